@@ -1,0 +1,78 @@
+===============================
+pecan-stick design review table
+===============================
+
+1 Scope
+=======
+
+This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the first release step, which holds pecan_hv_inv_1 and pecan_hv_tap_1.
+
+2 Findings
+==========
+
+The table below gives, for each finding, the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding that no test covers yet names the rows of signoff/pending that hold it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - 1
+     - Spare cells with tied inputs and open outputs are removed by Yosys and by the floorplan's eliminate_dead_logic, so the routed block lacks row cells.
+     - high
+     - Each spare output drives a block port of its own. A test requires an instance of every row cell in the synthesised and in the final netlist.
+     - None yet. The routed block is not built, and ``pecan:routed:run`` holds it.
+   * - 2
+     - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
+     - high
+     - Both get ``[[cell]]`` entries with ``row = false``, a bench and a reason. Both are drawn with pecan_hv_tap_1 at each end, and their return wires may use Metal3 on horizontal tracks.
+     - None yet. The bench cells are not built, and ``pecan:spec:ring_stage_tt``, ``pecan:spec:ring_stage_ss``, ``pecan:spec:div2_fmax_tt`` and ``pecan:spec:div2_fmax_ss`` hold them.
+   * - 3
+     - Contacted gate columns lie 0.38 um apart, above Gat.b1 and Gat.b, so a lowered poly spacing can leave every layout unchanged and the poly_space fault goes uncaught.
+     - high
+     - The fault lowers the poly spacing that a built cell draws at its minimum and comes with that cell. The drawing reads the committed rule table, the fault's build redraws the GDS, and a unit test shows that the patched table changes that cell's layout.
+     - None yet. Neither cell of this step draws a poly spacing at its minimum. The fault comes with the first cell that does (XOR2 or the flip-flop), and ``plan:faults:poly_space`` holds it until then.
+   * - 4
+     - The platform's config.mk, read after the block's, sets PLACE_SITE, the tie cells, MIN_BUF_CELL_AND_PORTS and ABC_DRIVER_CELL with a plain assignment and so replaces the block's values.
+     - high
+     - blocks/lag/config.mk writes these variables as ``override export``, and a test prints each with ``make print-VARIABLE``.
+     - None yet. The block's flow configuration is not written, and ``pecan:routed:run`` holds it.
+   * - 5
+     - With 5 x 5 constraint tables and 12-step bisections the flip-flop needs about 1,900 transients a corner, which takes CI past its 60 minutes on 2 cores.
+     - high
+     - Constraint tables are 3 x 3, and each bisection starts from its neighbour's result within a 64 ps bracket of six steps. The poly_space fault redraws only the GDS and never characterises. The 2-core time is measured once the flip-flop exists.
+     - None yet. The characteriser is not written, and ``pecan:liberty:run`` and ``pecan:arcs:run`` hold it.
+   * - 6
+     - A gate at the side margin followed by a contact column puts PMOS Activ 0.11 um from the side, so pSD.c fails against an end cap whose PMOS band holds an n+ tie, and pSD.d fails likewise on the NMOS side.
+     - medium
+     - pecan_hv_tap_1 carries pSD along both sides of its PMOS band and keeps the pSD of its p+ tie pSD.d clear of its sides. The template's side margin includes the gaps that pSD.c and pSD.d need.
+     - The drc and abutment items of signoff for pecan_hv_inv_1 and pecan_hv_tap_1, run by ``make test``.
+   * - 7
+     - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.
+     - medium
+     - A valid flag, cleared by rst_n and set by the first clock edge, gates all nine counter enables. The testbench starts a stream with no zero sample straight after reset.
+     - None yet. The lag block and its state-table test are not written, and ``plan:faults:lag_state`` and ``pecan:routed:run`` hold them.
+   * - 8
+     - The reset flip-flop's 16 gate columns and two diffusion breaks give a floor of 31 sites before routing, above the 30 sites first booked.
+     - medium
+     - 34 sites are booked. The locked area bound of the specification is unchanged.
+     - None yet. The flip-flop is not drawn, and ``pecan:spec:dffr_1_area`` holds it.
+   * - 9
+     - A 0.16 um wire on track 1 or 11 lies 0.12 um from a 0.44 um rail, closer than M1.b and M1.e allow.
+     - low
+     - Cells use Metal1 tracks 2 to 10 only, and the gate channel's track is k = 5 (y = 2.10 um) on the 0.42 um grid. The stick parser refuses a wire on track 1 or 11.
+     - tests/test_stick.py, in which a wire on track 1 or 11 is refused.
+   * - 10
+     - The kit's sg13g2_tech_default.json holds a text entry and counts, so a builder that tables every entry as a length stops on a clean kit or records counts as lengths.
+     - low
+     - The builder reads an explicit list of the rules it uses and stops only on those, naming the rule.
+     - tests/test_rules.py, which runs the builder on the kit's real JSON and shows that a missing deck, a missing listed rule and a garbled value each stop the build with the rule's name.
+   * - Second review, 1
+     - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
+     - high
+     - The characteriser simulates both ends of every starting bracket and widens the bracket until one end passes and the other fails. If no such bracket is found within the step limit, the build stops.
+     - None yet. The characteriser is not written, and ``pecan:liberty:run`` and ``pecan:arcs:run`` hold it.

@@ -1,0 +1,132 @@
+# ============================================================================
+# cell.py        cell sources: Hdl21 module and stick diagram
+# ============================================================================
+
+import importlib.util
+import io
+from dataclasses import dataclass
+from pathlib import Path
+
+import hdl21 as h
+
+
+class CellError(Exception):
+    pass
+
+
+MICRONS = 1e6
+
+
+@dataclass(frozen=True)
+class Device:
+    name:    str
+    kind:    str          # nmos or pmos
+    gate:    str
+    drain:   str
+    source:  str
+    bulk:    str
+    width:   float        # um, all fingers
+    length:  float        # um
+    fingers: int
+
+    @property
+    def finger_width(self):
+        return round(self.width / self.fingers, 6)
+
+    def diffusion(self):
+        return {self.drain, self.source}
+
+
+@dataclass(frozen=True)
+class Port:
+    name:      str
+    direction: str        # input, output, inout
+
+
+@dataclass
+class CellSource:
+    name:     str
+    module:   object
+    devices:  list
+    ports:    list
+    function: dict
+    path:     Path
+
+
+# ----------------------------------------------------------------------------
+# Module loading
+# ----------------------------------------------------------------------------
+
+def load(cells_dir, name):
+    path = Path(cells_dir) / f"{name}.py"
+    if not path.exists():
+        raise CellError(f"{path}: Hdl21 module missing")
+    spec = importlib.util.spec_from_file_location(f"pecan_cells.{name}", path)
+    namespace = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(namespace)
+
+    module = getattr(namespace, name, None)
+    if not isinstance(module, h.Module):
+        raise CellError(f"{path}: defines no Hdl21 module named {name}")
+    function = getattr(namespace, "FUNCTION", None)
+    if not isinstance(function, dict):
+        raise CellError(f"{path}: FUNCTION must map each output to its expression")
+
+    ports = [Port(port_name, direction_of(port)) for port_name, port in module.ports.items()]
+    outputs = {port.name for port in ports if port.direction == "output"}
+    if set(function) != outputs:
+        raise CellError(f"{path}: FUNCTION covers {sorted(function)}, outputs are {sorted(outputs)}")
+    return CellSource(name, module, devices(module, path), ports, function, path)
+
+
+def direction_of(port):
+    direction = port.direction
+    if direction == h.PortDir.INPUT:
+        return "input"
+    if direction == h.PortDir.OUTPUT:
+        return "output"
+    return "inout"
+
+
+def devices(module, path):
+    found = []
+    for name, instance in module.instances.items():
+        params = getattr(instance.of, "params", None)
+        if not isinstance(params, h.primitives.MosParams):
+            raise CellError(f"{path}: instance {name} is not a MOS device")
+        if params.family != h.MosFamily.IO:
+            raise CellError(f"{path}: {name} is not a thick-oxide (IO family) device")
+        if params.w is None or params.l is None:
+            raise CellError(f"{path}: {name} needs w and l")
+        kind = "pmos" if params.tp == h.MosType.PMOS else "nmos"
+        conns = {port: signal.name for port, signal in instance.conns.items()}
+        missing = {"d", "g", "s", "b"} - set(conns)
+        if missing:
+            raise CellError(f"{path}: {name} leaves {sorted(missing)} unconnected")
+        found.append(Device(
+            name    = name,
+            kind    = kind,
+            gate    = conns["g"],
+            drain   = conns["d"],
+            source  = conns["s"],
+            bulk    = conns["b"],
+            width   = round(float(params.w) * MICRONS, 6),
+            length  = round(float(params.l) * MICRONS, 6),
+            fingers = int(params.nf) if params.nf is not None else 1,
+        ))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# SPICE netlist
+# ----------------------------------------------------------------------------
+
+def netlist(source, header):
+    import ihp_hdl21
+
+    ihp_hdl21.compile(source.module)
+    buffer = io.StringIO()
+    h.netlist(source.module, buffer, fmt="spice")
+    body = [line for line in buffer.getvalue().splitlines()
+            if line.strip() and not line.startswith("*")]
+    return "\n".join(header + body) + "\n"

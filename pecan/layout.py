@@ -1,0 +1,490 @@
+# ============================================================================
+# layout.py        stick compaction and drawing with klayout.db
+# ============================================================================
+
+import math
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from pecan.template import snap_down, snap_up
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kit layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "Metal1.text": (8, 25),
+    "pSD":         (14, 0),
+    "DigiBnd":     (16, 0),
+    "NWell":       (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary":  (189, 4),
+}
+
+SUPPLY = {"pmos": "VDD", "nmos": "VSS"}
+DBU = 0.001
+
+
+@dataclass
+class Drawn:
+    name:      str
+    width:     float
+    sites:     int
+    layout:    object
+    metal:     dict = field(default_factory=dict)     # net -> list of boxes
+    crossings: dict = field(default_factory=dict)     # net -> (x, y)
+    columns:   list = field(default_factory=list)     # column centres
+
+
+# ----------------------------------------------------------------------------
+# Gate to device matching
+# ----------------------------------------------------------------------------
+
+def neighbour_net(stick, column, band, step):
+    entry = stick.columns[column.index - 1 + step].band(band)
+    return entry.net
+
+
+def match(stick, source, template, rules):
+    """Map (column index, band) of every gate to one device."""
+    matched = {}
+    uses = defaultdict(int)
+
+    for column in stick.columns:
+        if column.kind != "gate":
+            continue
+        for band in ("pmos", "nmos"):
+            gate = column.band(band).net
+            sides = {neighbour_net(stick, column, band, -1), neighbour_net(stick, column, band, +1)}
+            found = [device for device in source.devices
+                     if device.kind == band and device.gate == gate and device.diffusion() == sides]
+            where = f"{stick.name} column {column.index} {band} gate {gate} between {sorted(sides)}"
+            if not found:
+                raise LayoutError(f"{where}: no {band} device of the Hdl21 module matches")
+            if len(found) > 1:
+                names = ", ".join(device.name for device in found)
+                raise LayoutError(f"{where}: matches more than one device ({names})")
+            device = found[0]
+            matched[(column.index, band)] = device
+            uses[device.name] += 1
+
+    for device in source.devices:
+        if uses[device.name] != device.fingers:
+            raise LayoutError(f"{stick.name}: device {device.name} has {device.fingers} "
+                              f"finger(s) but {uses[device.name]} stick gate(s)")
+        check_device(device, template, rules, stick.name)
+    return matched
+
+
+def check_device(device, template, rules, cell):
+    band_width = (template.pmos_top - template.pmos_bottom if device.kind == "pmos"
+                  else template.nmos_top - template.nmos_bottom)
+    where = f"{cell}: device {device.name}"
+    if device.length < rules["Gat.a3"] - 1e-9:
+        raise LayoutError(f"{where}: length {device.length} is below Gat.a3")
+    if device.finger_width > band_width + 1e-9:
+        raise LayoutError(f"{where}: finger width {device.finger_width} exceeds the "
+                          f"{device.kind.upper()} band ({band_width:.2f})")
+    if device.finger_width < rules["Act.a"] - 1e-9:
+        raise LayoutError(f"{where}: finger width {device.finger_width} is below Act.a")
+    if abs(round(device.finger_width / template.grid) * template.grid - device.finger_width) > 1e-9:
+        raise LayoutError(f"{where}: finger width {device.finger_width} is off grid")
+    if device.bulk != SUPPLY[device.kind]:
+        raise LayoutError(f"{where}: body on {device.bulk}, the row ties it to "
+                          f"{SUPPLY[device.kind]}")
+
+
+# ----------------------------------------------------------------------------
+# Column placement
+# ----------------------------------------------------------------------------
+
+def gate_pad(rules, grid):
+    side = max(rules["Cnt.a"] + 2 * rules["Cnt.d"],
+               rules["Cnt.a"] + 2 * rules["M1.c1"],
+               rules["V1.a"] + 2 * rules["V1.c1"],
+               math.sqrt(rules["M1.d"]))
+    return snap_up(side, 2 * grid)
+
+
+def tie_width(rules, grid):
+    width = max(rules["Cnt.a"] + 2 * rules["Cnt.c.digibnd"],
+                rules["Cnt.a"] + 2 * (rules["Cnt.g1"] - rules["pSD.d1"]),
+                rules["Cnt.a"] + 2 * (rules["Cnt.g2"] - rules["pSD.c1"]))
+    return snap_up(width, 2 * grid)
+
+
+def gate_length(stick, matched, column):
+    lengths = {matched[(column.index, band)].length for band in ("pmos", "nmos")}
+    if len(lengths) != 1:
+        raise LayoutError(f"{stick.name} column {column.index}: one poly line carries "
+                          f"two gate lengths {sorted(lengths)}")
+    return lengths.pop()
+
+
+def pair_distance(left, right, left_length, right_length, rules, pad):
+    """Least centre distance of two neighbouring band entries."""
+    kinds = (left.kind, right.kind)
+    contact_half = rules["Cnt.a"] / 2
+    if kinds in (("contact", "gate"), ("gate", "contact")):
+        length = left_length if left.kind == "gate" else right_length
+        return max(length / 2 + rules["Cnt.f"] + contact_half,
+                   pad / 2 + rules["M1.b"] + contact_half)
+    if kinds in (("gap", "gate"), ("gate", "gap")):
+        length = left_length if left.kind == "gate" else right_length
+        return length / 2 + rules["Gat.b1"] / 2
+    if kinds in (("contact", "break"), ("break", "contact")):
+        return contact_half + rules["Cnt.c"] + rules["Act.b"] / 2
+    if kinds == ("break", "break"):
+        raise LayoutError("two breaks side by side")
+    raise LayoutError(f"no spacing rule for {kinds[0]} beside {kinds[1]}")
+
+
+def edge_distance(entry, length, rules, template):
+    """Least distance from a side edge to an outermost column centre."""
+    if entry.kind == "contact":
+        return max(rules["Cnt.a"] / 2 + rules["Cnt.c"] + template.activ_margin,
+                   rules["Cnt.a"] / 2 + template.metal_margin)
+    if entry.kind == "break":
+        return 0.0
+    if entry.kind == "gate":
+        return length / 2 + template.gate_margin
+    raise LayoutError(f"a {entry.kind} cannot stand at a side edge")
+
+
+def place(stick, matched, template, rules):
+    grid = template.grid
+    pad = gate_pad(rules, grid)
+    columns = stick.columns
+
+    if any(column.kind == "tie" for column in columns):
+        if len(columns) != 1:
+            raise LayoutError(f"{stick.name}: a tie column stands alone in its cell")
+        half = tie_width(rules, grid) / 2 + rules["pSD.d1"] + rules["pSD.a"]
+        width = snap_up(2 * half, template.site_width)
+        return [round(width / 2, 6)], width
+
+    lengths = {column.index: gate_length(stick, matched, column)
+               for column in columns if column.kind == "gate"}
+
+    centres = []
+    for position, column in enumerate(columns):
+        length = lengths.get(column.index, 0.0)
+        if position == 0:
+            x = max(edge_distance(column.band(band), length, rules, template)
+                    for band in ("pmos", "nmos"))
+        else:
+            previous = columns[position - 1]
+            step = max(pair_distance(previous.band(band), column.band(band),
+                                     lengths.get(previous.index, 0.0), length, rules, pad)
+                       for band in ("pmos", "nmos"))
+            x = centres[-1] + step
+        if column.kind == "gate":
+            x = max(x, length / 2 + template.gate_margin)
+        centres.append(snap_up(x, grid))
+
+    last = columns[-1]
+    needed = centres[-1] + max(edge_distance(last.band(band), lengths.get(last.index, 0.0),
+                                             rules, template) for band in ("pmos", "nmos"))
+    for column, x in zip(columns, centres):
+        if column.kind == "gate":
+            needed = max(needed, x + lengths[column.index] / 2 + template.gate_margin)
+
+    width = snap_up(needed, template.site_width)
+    shift = snap_down((width - needed) / 2, grid)
+    return [round(x + shift, 6) for x in centres], round(width, 6)
+
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.metal = defaultdict(list)
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index[layer]).insert(box)
+        return box
+
+    def wire(self, net, x1, y1, x2, y2):
+        self.metal[net].append(self.box("Metal1", x1, y1, x2, y2))
+
+    def text(self, layer, label, x, y):
+        self.cell.shapes(self.index[layer]).insert(kdb.DText(label, kdb.DTrans(x, y)))
+
+
+def contact_rows(low, high, rules, grid):
+    enclosure = rules["Cnt.c"]
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    span = high - low - 2 * enclosure
+    count = int(math.floor((span + space) / (size + space) + 1e-9))
+    if count < 1:
+        raise LayoutError(f"diffusion {high - low:.3f} um tall holds no contact")
+    total = count * size + (count - 1) * space
+    start = snap_down(low + enclosure + (span - total) / 2, grid)
+    return [round(start + k * (size + space), 6) for k in range(count)]
+
+
+def draw_template(canvas, width, template, rules, full_psd=True):
+    t = template
+    height = t.height
+    rail = t.rail_width / 2
+    grow = t.marker_grow
+    contact = rules["Cnt.a"] / 2
+
+    canvas.box("prBoundary", 0, 0, width, height)
+    canvas.box("ThickGateOx", -grow, -grow, width + grow, height + grow)
+    canvas.box("DigiBnd", -grow, -grow, width + grow, height + grow)
+    canvas.box("NWell", -t.nwell_side, t.nwell_bottom, width + t.nwell_side, t.nwell_top)
+
+    # Rails and tie stripes
+    canvas.wire("VSS", 0, -rail, width, rail)
+    canvas.wire("VDD", 0, height - rail, width, height + rail)
+    canvas.box("Activ", 0, -t.stripe_half, width, t.stripe_half)
+    canvas.box("Activ", 0, height - t.stripe_half, width, height + t.stripe_half)
+    canvas.box("pSD", -rules["pSD.c1"], -t.stripe_psd_half,
+               width + rules["pSD.c1"], t.stripe_psd_half)
+    sites = int(round(width / t.site_width))
+    for site in range(sites):
+        x = t.column_x(site)
+        for y in (0.0, height):
+            canvas.box("Cont", x - contact, y - contact, x + contact, y + contact)
+
+    if full_psd:
+        canvas.box("pSD", 0, t.nwell_bottom, width, t.psd_top)
+
+
+def band_span(template, band, width):
+    if band == "pmos":
+        return template.pmos_bottom, round(template.pmos_bottom + width, 6)
+    return round(template.nmos_top - width, 6), template.nmos_top
+
+
+def draw_devices(canvas, stick, matched, centres, template, rules):
+    contact = rules["Cnt.a"] / 2
+    strips = {}
+
+    for band in ("pmos", "nmos"):
+        entries = [column.band(band) for column in stick.columns]
+
+        # Diffusion runs between breaks
+        runs, current = [], []
+        for position, entry in enumerate(entries):
+            if entry.kind == "break":
+                if current:
+                    runs.append(current)
+                current = []
+            else:
+                current.append(position)
+        if current:
+            runs.append(current)
+
+        for run in runs:
+            heights = {}
+            for position in run:
+                if entries[position].kind == "gate":
+                    heights[position] = matched[(stick.columns[position].index, band)].finger_width
+            for position in run:
+                if position not in heights:
+                    near = [heights[p] for p in (position - 1, position + 1) if p in heights]
+                    heights[position] = max(near)
+
+            for order, position in enumerate(run):
+                x = centres[position]
+                left = (x - contact - rules["Cnt.c"] if order == 0
+                        else (centres[run[order - 1]] + x) / 2)
+                right = (x + contact + rules["Cnt.c"] if order == len(run) - 1
+                         else (x + centres[run[order + 1]]) / 2)
+                low, high = band_span(template, band, heights[position])
+                canvas.box("Activ", left, low, right, high)
+
+                entry = entries[position]
+                if entry.kind == "contact":
+                    rows = contact_rows(low, high, rules, template.grid)
+                    for y in rows:
+                        canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
+                    strips[(position, band)] = (entry.net, rows[0] - rules["M1.c1"],
+                                                rows[-1] + rules["Cnt.a"] + rules["M1.c1"])
+
+    # Contact strips, rail straps and joined drains
+    half = max(contact + rules["M1.c"], rules["M1.a"] / 2)
+    for position, column in enumerate(stick.columns):
+        x = centres[position]
+        upper = strips.get((position, "pmos"))
+        lower = strips.get((position, "nmos"))
+        if upper and lower and upper[0] == lower[0] and upper[0] not in SUPPLY.values():
+            canvas.wire(upper[0], x - half, lower[1], x + half, upper[2])
+            continue
+        for band, strip in (("pmos", upper), ("nmos", lower)):
+            if not strip:
+                continue
+            net, low, high = strip
+            if net in SUPPLY.values() and net != SUPPLY[band]:
+                raise LayoutError(f"{stick.name} column {column.index}: {net} in the "
+                                  f"{band} band has no rail to reach")
+            if net == "VDD":
+                high = template.height
+            if net == "VSS":
+                low = 0.0
+            canvas.wire(net, x - half, low, x + half, high)
+
+    # Gates with their channel contact
+    pad = gate_pad(rules, template.grid)
+    for position, column in enumerate(stick.columns):
+        if column.kind != "gate":
+            continue
+        x = centres[position]
+        upper = matched[(column.index, "pmos")]
+        lower = matched[(column.index, "nmos")]
+        length = upper.length
+        bottom = template.nmos_top - lower.finger_width - rules["Gat.c"]
+        top = template.pmos_bottom + upper.finger_width + rules["Gat.c"]
+        canvas.box("GatPoly", x - length / 2, bottom, x + length / 2, top)
+        y = template.channel_y
+        canvas.box("Cont", x - contact, y - contact, x + contact, y + contact)
+        canvas.wire(column.pmos.net, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def draw_ties(canvas, stick, centres, width, template, rules):
+    t = template
+    x = centres[0]
+    half = tie_width(rules, t.grid) / 2
+    contact = rules["Cnt.a"] / 2
+    enclosure = rules["Cnt.c.digibnd"]
+
+    # n+ tie to the VDD stripe
+    canvas.box("Activ", x - half, t.pmos_bottom, x + half, t.height)
+    rows = contact_rows_tie(t.pmos_bottom, t.pmos_top, rules, enclosure, t.grid)
+    for y in rows:
+        canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
+    canvas.wire("VDD", x - contact, rows[0] - rules["M1.c1"], x + contact, t.height)
+    gap = rules["pSD.d1"]
+    canvas.box("pSD", 0, t.nwell_bottom, x - half - gap, t.psd_top)
+    canvas.box("pSD", x + half + gap, t.nwell_bottom, width, t.psd_top)
+
+    # p+ tie to the VSS stripe
+    canvas.box("Activ", x - half, 0, x + half, t.nmos_top)
+    rows = contact_rows_tie(t.nmos_bottom, t.nmos_top, rules, enclosure, t.grid)
+    for y in rows:
+        canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
+    canvas.wire("VSS", x - contact, 0, x + contact, rows[-1] + rules["Cnt.a"] + rules["M1.c1"])
+    grow = rules["pSD.c1"]
+    canvas.box("pSD", x - half - grow, 0, x + half + grow, t.nmos_top + grow)
+
+
+def contact_rows_tie(low, high, rules, enclosure, grid):
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    span = high - low - 2 * enclosure
+    count = int(math.floor((span + space) / (size + space) + 1e-9))
+    total = count * size + (count - 1) * space
+    start = snap_down(low + enclosure + (span - total) / 2, grid)
+    return [round(start + k * (size + space), 6) for k in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Pins
+# ----------------------------------------------------------------------------
+
+def clear_of(box, net, metal, spacing):
+    grown = box.enlarged(spacing - 1e-6, spacing - 1e-6)
+    for other, boxes in metal.items():
+        if other == net:
+            continue
+        for shape in boxes:
+            if grown.overlaps(shape):
+                return False
+    return True
+
+
+def draw_pins(canvas, stick, width, template, rules):
+    t = template
+    crossings = {}
+    sites = int(round(width / t.site_width))
+    via = rules["V1.a"] / 2
+    landings = ((via + rules["V1.c1"], via + rules["V1.c"]),
+                (via + rules["V1.c"], via + rules["V1.c1"]))
+
+    for pin in stick.pins:
+        y = t.track_y(pin.track)
+        boxes = [box for box in canvas.metal[pin.net] if box.bottom <= y <= box.top]
+        candidates = []
+        for site in range(sites):
+            x = t.column_x(site)
+            for box in boxes:
+                if box.left <= x <= box.right:
+                    candidates.append((abs(x - box.center().x), x))
+        if not candidates:
+            raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} covers "
+                              "no crossing of a vertical and a horizontal track")
+
+        placed = None
+        for _, x in sorted(candidates):
+            for half_x, half_y in landings:
+                landing = kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
+                inside = (landing.left >= t.metal_margin - 1e-9
+                          and landing.right <= width - t.metal_margin + 1e-9)
+                if inside and clear_of(landing, pin.net, canvas.metal, rules["M1.b"]):
+                    placed = (x, landing)
+                    break
+            if placed:
+                break
+        if not placed:
+            raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} has no "
+                              "crossing with room for a Via1 landing")
+        x, landing = placed
+        canvas.wire(pin.net, landing.left, landing.bottom, landing.right, landing.top)
+        crossings[pin.net] = (x, y)
+
+    # Supply pins on the rails
+    crossings["VSS"] = (t.column_x(0), 0.0)
+    crossings["VDD"] = (t.column_x(0), t.height)
+
+    for net, (x, y) in crossings.items():
+        for box in canvas.metal[net]:
+            canvas.box("Metal1.pin", box.left, box.bottom, box.right, box.top)
+        canvas.text("Metal1.text", net, x, y)
+    return crossings
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+def draw(stick, source, template, rules):
+    matched = match(stick, source, template, rules)
+    centres, width = place(stick, matched, template, rules)
+
+    canvas = Canvas(stick.name)
+    is_tap = any(column.kind == "tie" for column in stick.columns)
+    draw_template(canvas, width, template, rules, full_psd=not is_tap)
+    if is_tap:
+        draw_ties(canvas, stick, centres, width, template, rules)
+    else:
+        draw_devices(canvas, stick, matched, centres, template, rules)
+
+    ports = {port.name for port in source.ports}
+    pinned = {pin.net for pin in stick.pins} | set(SUPPLY.values())
+    if ports != pinned:
+        raise LayoutError(f"{stick.name}: stick pins {sorted(pinned)} differ from the "
+                          f"module ports {sorted(ports)}")
+    crossings = draw_pins(canvas, stick, width, template, rules)
+
+    sites = int(round(width / template.site_width))
+    return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings, centres)

@@ -1,0 +1,234 @@
+# ============================================================================
+# stick.py        stick diagram parser
+# ============================================================================
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class StickError(Exception):
+    pass
+
+
+NET = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+BANDS = ("pmos", "nmos")
+
+
+# ----------------------------------------------------------------------------
+# Diagram
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Entry:
+    kind: str             # contact, gate, gap, break, tie
+    net:  str = None
+
+
+@dataclass(frozen=True)
+class Column:
+    index: int            # 1-based, as written
+    pmos:  Entry
+    nmos:  Entry
+
+    def band(self, name):
+        return self.pmos if name == "pmos" else self.nmos
+
+    @property
+    def kind(self):
+        kinds = {self.pmos.kind, self.nmos.kind}
+        if "gate" in kinds:
+            return "gate"
+        if "tie" in kinds:
+            return "tie"
+        if kinds == {"break"}:
+            return "break"
+        return "diffusion"
+
+
+@dataclass(frozen=True)
+class Wire:
+    net:   str
+    track: int
+    first: int
+    last:  int
+    line:  int
+
+
+@dataclass(frozen=True)
+class Pin:
+    net:   str
+    track: int
+    line:  int
+
+
+@dataclass
+class Stick:
+    name:    str
+    columns: list
+    wires:   list = field(default_factory=list)
+    pins:    list = field(default_factory=list)
+
+    def nets(self):
+        found = set()
+        for column in self.columns:
+            for band in BANDS:
+                if column.band(band).net:
+                    found.add(column.band(band).net)
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Parser
+# ----------------------------------------------------------------------------
+
+def parse_entry(token, where):
+    if token == "|":
+        return Entry("break")
+    if token == "tie":
+        return Entry("tie")
+    if token.startswith("[") and token.endswith("]"):
+        kind, net = "gate", token[1:-1]
+    elif token.startswith("~"):
+        kind, net = "gap", token[1:]
+    else:
+        kind, net = "contact", token
+    if not NET.match(net):
+        raise StickError(f"{where}: '{token}' is not a net, gate, gap, break or tie")
+    return Entry(kind, net)
+
+
+def parse_track(token, template, where):
+    try:
+        track = int(token)
+    except ValueError:
+        raise StickError(f"{where}: track '{token}' is not a number")
+    if not template.usable(track):
+        raise StickError(f"{where}: track {track} is not usable; cells route Metal1 "
+                         f"on tracks {template.first_track} to {template.last_track}")
+    return track
+
+
+def parse(text, template, name="stick", source="<stick>"):
+    rows = {}
+    wires = []
+    pins = []
+
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = f"{source}:{number}"
+        words = line.split()
+        keyword = words[0]
+
+        if keyword in BANDS:
+            if keyword in rows:
+                raise StickError(f"{where}: second {keyword} row")
+            rows[keyword] = [parse_entry(token, where) for token in words[1:]]
+
+        elif keyword == "wire":
+            if len(words) != 5:
+                raise StickError(f"{where}: a wire is 'wire NET TRACK FIRST LAST'")
+            net = words[1]
+            if not NET.match(net):
+                raise StickError(f"{where}: '{net}' is not a net")
+            track = parse_track(words[2], template, where)
+            try:
+                first, last = int(words[3]), int(words[4])
+            except ValueError:
+                raise StickError(f"{where}: wire columns must be numbers")
+            if first >= last:
+                raise StickError(f"{where}: a wire runs from a column to a later one")
+            wires.append(Wire(net, track, first, last, number))
+
+        elif keyword == "pin":
+            if len(words) != 3:
+                raise StickError(f"{where}: a pin is 'pin NET TRACK'")
+            net = words[1]
+            if not NET.match(net):
+                raise StickError(f"{where}: '{net}' is not a net")
+            pins.append(Pin(net, parse_track(words[2], template, where), number))
+
+        else:
+            raise StickError(f"{where}: unknown line '{keyword}'")
+
+    for band in BANDS:
+        if band not in rows:
+            raise StickError(f"{source}: no {band} row")
+    if len(rows["pmos"]) != len(rows["nmos"]):
+        raise StickError(f"{source}: pmos row has {len(rows['pmos'])} columns, "
+                         f"nmos row {len(rows['nmos'])}")
+    if not rows["pmos"]:
+        raise StickError(f"{source}: no columns")
+
+    columns = [Column(index, pmos, nmos)
+               for index, (pmos, nmos) in enumerate(zip(rows["pmos"], rows["nmos"]), start=1)]
+    stick = Stick(name, columns, wires, pins)
+    validate(stick, source)
+    return stick
+
+
+def read(path, template):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise StickError(f"{path}: stick diagram missing")
+    return parse(text, template, name=path.stem, source=str(path))
+
+
+# ----------------------------------------------------------------------------
+# Structure checks
+# ----------------------------------------------------------------------------
+
+def validate(stick, source):
+    count = len(stick.columns)
+
+    for column in stick.columns:
+        where = f"{source}: column {column.index}"
+        kinds = (column.pmos.kind, column.nmos.kind)
+
+        if "gate" in kinds and kinds != ("gate", "gate"):
+            raise StickError(f"{where}: a gate column is one poly line through both bands")
+        if "gate" in kinds and column.pmos.net != column.nmos.net:
+            raise StickError(f"{where}: split gates ({column.pmos.net}, {column.nmos.net}) "
+                             "are not drawn by this compiler")
+        if "tie" in kinds and kinds != ("tie", "tie"):
+            raise StickError(f"{where}: a tie column holds ties in both bands")
+
+        if column.kind == "gate":
+            for band in BANDS:
+                for side in (column.index - 1, column.index + 1):
+                    if not 1 <= side <= count:
+                        raise StickError(f"{where}: {band} gate has no diffusion beside it")
+                    neighbour = stick.columns[side - 1].band(band)
+                    if neighbour.kind not in ("contact", "gap"):
+                        raise StickError(f"{where}: {band} gate needs diffusion on both "
+                                         f"sides, column {side} is a {neighbour.kind}")
+
+        for band in BANDS:
+            entry = column.band(band)
+            if entry.kind == "gap":
+                for side in (column.index - 1, column.index + 1):
+                    if not 1 <= side <= count or stick.columns[side - 1].band(band).kind != "gate":
+                        raise StickError(f"{where}: {band} gap must lie between two gates")
+            if entry.kind == "contact":
+                for side in (column.index - 1, column.index + 1):
+                    if 1 <= side <= count and stick.columns[side - 1].band(band).kind == "contact":
+                        raise StickError(f"{where}: two {band} contacts side by side "
+                                         "need a gate or a break between them")
+
+    for wire in stick.wires:
+        where = f"{source}:{wire.line}"
+        for end in (wire.first, wire.last):
+            if not 1 <= end <= count:
+                raise StickError(f"{where}: wire end column {end} does not exist")
+            column = stick.columns[end - 1]
+            if wire.net not in (column.pmos.net, column.nmos.net):
+                raise StickError(f"{where}: wire {wire.net} ends at column {end}, "
+                                 f"which carries {column.pmos.net} and {column.nmos.net}")
+
+    for pin in stick.pins:
+        if pin.net not in stick.nets():
+            raise StickError(f"{source}:{pin.line}: pin {pin.net} is on no column")

@@ -1,0 +1,90 @@
+# ============================================================================
+# test_layout.py        gate matching, compaction and drawing
+# ============================================================================
+
+import time
+
+import klayout.db as kdb
+import pytest
+
+from pecan import build, cell, layout, stick
+from conftest import CASES, ROOT
+
+
+def draw(cells_dir, name, row, table, text=None):
+    source = cell.load(cells_dir, name)
+    if text is None:
+        diagram = stick.read(cells_dir / f"{name}.stick", row)
+    else:
+        diagram = stick.parse(text, row, name=name)
+    return layout.draw(diagram, source, row, table)
+
+
+def shapes(drawn, name):
+    index = drawn.layout.layer(*layout.LAYERS[name])
+    cell_ = drawn.layout.top_cell()
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (shape.dbox for shape in cell_.shapes(index).each()))
+
+
+# ----------------------------------------------------------------------------
+# Library cells
+# ----------------------------------------------------------------------------
+
+def test_inverter_fits_three_sites(row, table):
+    drawn = draw(ROOT / "cells", "pecan_hv_inv_1", row, table)
+    assert drawn.sites == 3
+    assert drawn.width == pytest.approx(1.44)
+    assert drawn.columns[1] == pytest.approx(0.72)
+    assert drawn.crossings["A"] == pytest.approx((0.72, 2.10))
+
+
+def test_tap_fits_two_sites(row, table):
+    drawn = draw(ROOT / "cells", "pecan_hv_tap_1", row, table)
+    assert drawn.sites == 2
+    left, right = [box for box in shapes(drawn, "pSD") if box[1] == pytest.approx(2.06)]
+    assert left[2] - left[0] == pytest.approx(table["pSD.a"])
+    assert right[2] - right[0] == pytest.approx(table["pSD.a"])
+
+
+def test_whole_library_draws_fast(tmp_path):
+    start = time.perf_counter()
+    build.build(ROOT, tmp_path)
+    assert time.perf_counter() - start < 10
+
+
+def test_patched_table_moves_contacts(row, patched_table):
+    plain = draw(ROOT / "cells", "pecan_hv_inv_1", row, patched_table())
+    wider = draw(ROOT / "cells", "pecan_hv_inv_1", row, patched_table(Cnt_f=0.13))
+    assert shapes(plain, "Cont") != shapes(wider, "Cont")
+
+
+# ----------------------------------------------------------------------------
+# Refused sources
+# ----------------------------------------------------------------------------
+
+def test_gate_without_device_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="no pmos device"):
+        draw(CASES / "unmatched", "pecan_hv_inv_1", row, table)
+
+
+def test_gate_with_two_devices_refused(row, table):
+    with pytest.raises(layout.LayoutError, match=r"more than one device \(mp, mp_twin\)"):
+        draw(CASES / "doubled", "pecan_hv_inv_1", row, table)
+
+
+def test_finger_count_mismatch_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="2 finger"):
+        draw(CASES / "fingers", "pecan_hv_inv_1", row, table)
+
+
+def test_pin_off_its_metal_refused(row, table):
+    text = (ROOT / "cells" / "pecan_hv_inv_1.stick").read_text().replace("pin     A      5",
+                                                                          "pin     A      8")
+    with pytest.raises(layout.LayoutError, match="pin A on track 8 covers no crossing"):
+        draw(ROOT / "cells", "pecan_hv_inv_1", row, table, text)
+
+
+def test_missing_module_refused(row, table, tmp_path):
+    with pytest.raises(cell.CellError, match="Hdl21 module missing"):
+        cell.load(tmp_path, "pecan_hv_inv_1")

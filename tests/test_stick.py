@@ -1,0 +1,100 @@
+# ============================================================================
+# test_stick.py        stick diagram parser
+# ============================================================================
+
+import pytest
+
+from pecan import stick
+from conftest import ROOT
+
+INVERTER = """
+pmos    VDD    [A]    Y
+nmos    VSS    [A]    Y
+pin     A      5
+pin     Y      5
+"""
+
+
+def parse(text, row):
+    return stick.parse(text, row, name="case")
+
+
+# ----------------------------------------------------------------------------
+# Accepted diagrams
+# ----------------------------------------------------------------------------
+
+def test_inverter(row):
+    diagram = stick.read(ROOT / "cells" / "pecan_hv_inv_1.stick", row)
+    assert [column.kind for column in diagram.columns] == ["diffusion", "gate", "diffusion"]
+    assert diagram.columns[1].pmos == stick.Entry("gate", "A")
+    assert [(pin.net, pin.track) for pin in diagram.pins] == [("A", 5), ("Y", 5)]
+
+
+@pytest.mark.parametrize("track", [2, 10])
+def test_wire_on_outermost_usable_track(row, track):
+    text = "pmos Y [A] Y\nnmos VSS [A] Y\n" + f"wire Y {track} 1 3\n"
+    diagram = parse(text, row)
+    assert diagram.wires[0].track == track
+
+
+# ----------------------------------------------------------------------------
+# Refused diagrams
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("track", [1, 11])
+def test_wire_next_to_rail_refused(row, track):
+    text = "pmos Y [A] Y\nnmos VSS [A] Y\n" + f"wire Y {track} 1 3\n"
+    with pytest.raises(stick.StickError, match=f"track {track} is not usable"):
+        parse(text, row)
+
+
+@pytest.mark.parametrize("track", [1, 11])
+def test_pin_next_to_rail_refused(row, track):
+    with pytest.raises(stick.StickError, match=f"track {track} is not usable"):
+        parse(INVERTER + f"pin A {track}\n", row)
+
+
+def test_wire_ends_on_other_net_refused(row):
+    text = "pmos VDD [A] Y\nnmos VSS [A] Y\nwire Y 3 1 3\n"
+    with pytest.raises(stick.StickError, match="wire Y ends at column 1"):
+        parse(text, row)
+
+
+def test_gate_in_one_band_refused(row):
+    with pytest.raises(stick.StickError, match="one poly line"):
+        parse("pmos VDD [A] Y\nnmos VSS ~n1 Y\n", row)
+
+
+def test_gate_beside_break_refused(row):
+    with pytest.raises(stick.StickError, match="needs diffusion on both sides"):
+        parse("pmos VDD [A] |\nnmos VSS [A] |\n", row)
+
+
+def test_contacts_side_by_side_refused(row):
+    with pytest.raises(stick.StickError, match="side by side"):
+        parse("pmos VDD Y [A] Y\nnmos VSS Y [A] Y\n", row)
+
+
+def test_unequal_rows_refused(row):
+    with pytest.raises(stick.StickError, match="columns"):
+        parse("pmos VDD [A] Y\nnmos VSS [A]\n", row)
+
+
+def test_missing_row_refused(row):
+    with pytest.raises(stick.StickError, match="no nmos row"):
+        parse("pmos VDD [A] Y\n", row)
+
+
+def test_garbled_entry_refused(row):
+    with pytest.raises(stick.StickError, match="not a net"):
+        parse("pmos VDD [A Y\nnmos VSS [A] Y\n", row)
+
+
+def test_unknown_line_refused(row):
+    with pytest.raises(stick.StickError, match="unknown line"):
+        parse(INVERTER + "via A 5\n", row)
+
+
+def test_missing_file_refused(row, tmp_path):
+    with pytest.raises(stick.StickError, match="missing"):
+        stick.read(tmp_path / "none.stick", row)

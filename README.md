@@ -1,0 +1,98 @@
+# pecan-stick
+
+## 1 Design
+
+pecan-stick is a 3.3 V standard-cell library for the IHP SG13G2 process, together with the Python generator that draws it. Every transistor is a thick-oxide device (sg13_hv_nmos, sg13_hv_pmos) with a 0.45 um gate. The library serves the digital logic of a radio-astronomy correlator front end, which sits between the samplers and the multiply-and-count lags. Its users are the designers who synthesise, place and route that logic with OpenROAD-flow-scripts.
+
+Each cell is written twice. An Hdl21 module gives the devices, their sizes and their nets. A stick diagram gives the order of the devices along the row, the Metal1 wiring between them and the pins, but no device widths. The generator matches every gate of the stick diagram to one device of the module, places the columns on the row template, compacts them with the spacings of the rule table and writes the layout with klayout.db. A device with no match, or with more than one, stops the build.
+
+The generator reads the four inputs in the table below.
+
+| Input | File | Gives |
+|---|---|---|
+| Hdl21 module | cells/CELL.py | devices, sizes and nets, netlisted with ihp-hdl21 |
+| Stick diagram | cells/CELL.stick | device order, Metal1 wires and pins on named tracks |
+| Rule table | rules/sg13g2.tsv | every width, space, enclosure, extension and area that the drawing uses |
+| Row template | template/pecan_hv.toml | site, tracks, rail width, band widths and side margin |
+
+The generator builds the rule table from the kit's KLayout DRC deck, from an explicit list of the rules it uses. Each line holds a rule's name, value in um, kind and the deck file and line it came from. No rule value is typed anywhere else, and the drawing reads the committed table, never the deck.
+
+The row template fixes the row for every cell, so that any two cells abut in any flip. The site is pecan_hv_site, 0.48 um by 5.04 um, with twelve horizontal tracks at a 0.42 um pitch. Metal1 rails 0.44 um wide run along the VSS and VDD edges over contacted p+ and n+ tie stripes, so every cell ties its wells. Cells route on Metal1 tracks 2 to 10, and the stick parser refuses a wire on track 1 or 11, which lie too close to the rails. Rows alternate between N and FS and share a rail with each neighbour.
+
+## 2 Folders
+
+The repository is arranged as in the table below. lib/, blocks/lag/ and benches/ come with later release steps.
+
+| Folder | Contents |
+|---|---|
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers |
+| cells/ | one Hdl21 module and one stick diagram for each cell |
+| template/ | the row template's design choices |
+| rules/ | the generated rule table |
+| spice/, lef/, verilog/ | committed views |
+| lib/ | Liberty files of the two corners |
+| blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
+| benches/ | ngspice decks of the specification's speed rows |
+| signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
+| tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
+| doc/ | datasheet and design review table |
+| .ci/ | the CI script, run |
+
+## 3 Building and testing
+
+The make targets are listed in the table below. `make` and `make test` each set up what they need on a fresh machine, the project's virtual environment included. The first run creates .venv with python3 -m venv and installs hdl21, ihp-hdl21, klayout, numpy and pytest from PyPI at the versions pinned in requirements.txt.
+
+| Command | Action |
+|---|---|
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog |
+| `make test` | runs the unit tests, builds everything and ends with `signoff run signoff/pecan.toml` |
+| `make views` | builds every view and copies the fresh views over the committed ones |
+| `make clean` | removes build/ |
+
+Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
+
+## 4 Sign-off
+
+The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part.
+
+Only a last line SIGNOFF PASS is signed off. Any other last line is not. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
+
+## 5 Committed views
+
+The views in the table below are generated and committed. signoff's rebuilt check compares each with a fresh build in build/, so a committed view that the generator would no longer write fails the run. After a change to a cell, the template, the generator or the kit, `make views` copies the freshly built views over the committed ones, and the changed files are committed with the change.
+
+| Committed view | Fresh build | Made from |
+|---|---|---|
+| rules/sg13g2.tsv | build/rules/sg13g2.tsv | the kit's KLayout DRC deck |
+| spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
+| lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
+| verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions |
+
+The layouts, build/gds/CELL.gds, are drawn on every build and are not committed.
+
+## 6 Tools
+
+The project relies on the tools in the table below.
+
+| Tool | Source | Use |
+|---|---|---|
+| ihp-sg13g2 PDK | machine, under $PDK_ROOT | DRC deck, device models, technology LEF |
+| KLayout Python module | PyPI (klayout), in .venv | layout and GDS |
+| Hdl21, ihp-hdl21 | PyPI, in .venv | schematics and netlists |
+| pytest, numpy | PyPI, in .venv | tests and tables |
+| ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
+| OpenROAD-flow-scripts, Yosys | machine | synthesis, placement and routing |
+| Icarus Verilog | machine | RTL testbench |
+| Magic, netgen | machine | extraction and LVS within signoff |
+| signoff | machine | sign-off |
+
+## 7 Cells
+
+The cells of this release step are listed in the table below. Further cells are listed in signoff/pending until they are built.
+
+| Cell | Function | Pins | Width |
+|---|---|---|---|
+| pecan_hv_inv_1 | Y = !A | A, Y, VDD, VSS | 3 sites, target |
+| pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 sites |
+
+pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
