@@ -46,6 +46,7 @@ class Drawn:
     metal:     dict = field(default_factory=dict)     # net -> list of boxes
     crossings: dict = field(default_factory=dict)     # net -> (x, y)
     columns:   list = field(default_factory=list)     # column centres
+    tap:       bool = False
 
 
 # ----------------------------------------------------------------------------
@@ -230,8 +231,7 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(kdb.DText(label, kdb.DTrans(x, y)))
 
 
-def contact_rows(low, high, rules, grid):
-    enclosure = rules["Cnt.c"]
+def contact_rows(low, high, rules, grid, enclosure):
     size, space = rules["Cnt.a"], rules["Cnt.b"]
     span = high - low - 2 * enclosure
     count = int(math.floor((span + space) / (size + space) + 1e-9))
@@ -317,7 +317,7 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
 
                 entry = entries[position]
                 if entry.kind == "contact":
-                    rows = contact_rows(low, high, rules, template.grid)
+                    rows = contact_rows(low, high, rules, template.grid, rules["Cnt.c"])
                     for y in rows:
                         canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
                     strips[(position, band)] = (entry.net, rows[0] - rules["M1.c1"],
@@ -371,7 +371,7 @@ def draw_ties(canvas, stick, centres, width, template, rules):
 
     # n+ tie to the VDD stripe
     canvas.box("Activ", x - half, t.pmos_bottom, x + half, t.height)
-    rows = contact_rows_tie(t.pmos_bottom, t.pmos_top, rules, enclosure, t.grid)
+    rows = contact_rows(t.pmos_bottom, t.pmos_top, rules, t.grid, enclosure)
     for y in rows:
         canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
     canvas.wire("VDD", x - contact, rows[0] - rules["M1.c1"], x + contact, t.height)
@@ -381,21 +381,12 @@ def draw_ties(canvas, stick, centres, width, template, rules):
 
     # p+ tie to the VSS stripe
     canvas.box("Activ", x - half, 0, x + half, t.nmos_top)
-    rows = contact_rows_tie(t.nmos_bottom, t.nmos_top, rules, enclosure, t.grid)
+    rows = contact_rows(t.nmos_bottom, t.nmos_top, rules, t.grid, enclosure)
     for y in rows:
         canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
     canvas.wire("VSS", x - contact, 0, x + contact, rows[-1] + rules["Cnt.a"] + rules["M1.c1"])
     grow = rules["pSD.c1"]
     canvas.box("pSD", x - half - grow, 0, x + half + grow, t.nmos_top + grow)
-
-
-def contact_rows_tie(low, high, rules, enclosure, grid):
-    size, space = rules["Cnt.a"], rules["Cnt.b"]
-    span = high - low - 2 * enclosure
-    count = int(math.floor((span + space) / (size + space) + 1e-9))
-    total = count * size + (count - 1) * space
-    start = snap_down(low + enclosure + (span - total) / 2, grid)
-    return [round(start + k * (size + space), 6) for k in range(count)]
 
 
 # ----------------------------------------------------------------------------
@@ -487,4 +478,5 @@ def draw(stick, source, template, rules):
     crossings = draw_pins(canvas, stick, width, template, rules)
 
     sites = int(round(width / template.site_width))
-    return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings, centres)
+    return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings,
+                 centres, is_tap)

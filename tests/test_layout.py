@@ -11,13 +11,15 @@ from pecan import build, cell, layout, stick
 from conftest import CASES, ROOT
 
 
-def draw(cells_dir, name, row, table, text=None):
-    source = cell.load(cells_dir, name)
-    if text is None:
-        diagram = stick.read(cells_dir / f"{name}.stick", row)
+def draw(row, table, module=ROOT / "cells", diagram=None, text=None):
+    name = "pecan_hv_inv_1"
+    source = cell.load(module, name)
+    if text is not None:
+        parsed = stick.parse(text, row, name=name)
     else:
-        diagram = stick.parse(text, row, name=name)
-    return layout.draw(diagram, source, row, table)
+        parsed = stick.read(diagram or ROOT / "cells" / f"{name}.stick", row)
+        parsed.name = name
+    return layout.draw(parsed, source, row, table)
 
 
 def shapes(drawn, name):
@@ -32,7 +34,7 @@ def shapes(drawn, name):
 # ----------------------------------------------------------------------------
 
 def test_inverter_fits_three_sites(row, table):
-    drawn = draw(ROOT / "cells", "pecan_hv_inv_1", row, table)
+    drawn = draw(row, table)
     assert drawn.sites == 3
     assert drawn.width == pytest.approx(1.44)
     assert drawn.columns[1] == pytest.approx(0.72)
@@ -40,7 +42,9 @@ def test_inverter_fits_three_sites(row, table):
 
 
 def test_tap_fits_two_sites(row, table):
-    drawn = draw(ROOT / "cells", "pecan_hv_tap_1", row, table)
+    source = cell.load(ROOT / "cells", "pecan_hv_tap_1")
+    diagram = stick.read(ROOT / "cells" / "pecan_hv_tap_1.stick", row)
+    drawn = layout.draw(diagram, source, row, table)
     assert drawn.sites == 2
     left, right = [box for box in shapes(drawn, "pSD") if box[1] == pytest.approx(2.06)]
     assert left[2] - left[0] == pytest.approx(table["pSD.a"])
@@ -54,8 +58,8 @@ def test_whole_library_draws_fast(tmp_path):
 
 
 def test_patched_table_moves_contacts(row, patched_table):
-    plain = draw(ROOT / "cells", "pecan_hv_inv_1", row, patched_table())
-    wider = draw(ROOT / "cells", "pecan_hv_inv_1", row, patched_table(Cnt_f=0.13))
+    plain = draw(row, patched_table())
+    wider = draw(row, patched_table(Cnt_f=0.13))
     assert shapes(plain, "Cont") != shapes(wider, "Cont")
 
 
@@ -65,24 +69,24 @@ def test_patched_table_moves_contacts(row, patched_table):
 
 def test_gate_without_device_refused(row, table):
     with pytest.raises(layout.LayoutError, match="no pmos device"):
-        draw(CASES / "unmatched", "pecan_hv_inv_1", row, table)
+        draw(row, table, diagram=CASES / "unmatched_gate.stick")
 
 
 def test_gate_with_two_devices_refused(row, table):
     with pytest.raises(layout.LayoutError, match=r"more than one device \(mp, mp_twin\)"):
-        draw(CASES / "doubled", "pecan_hv_inv_1", row, table)
+        draw(row, table, module=CASES / "doubled")
 
 
 def test_finger_count_mismatch_refused(row, table):
     with pytest.raises(layout.LayoutError, match="2 finger"):
-        draw(CASES / "fingers", "pecan_hv_inv_1", row, table)
+        draw(row, table, module=CASES / "fingers")
 
 
 def test_pin_off_its_metal_refused(row, table):
     text = (ROOT / "cells" / "pecan_hv_inv_1.stick").read_text().replace("pin     A      5",
                                                                           "pin     A      8")
     with pytest.raises(layout.LayoutError, match="pin A on track 8 covers no crossing"):
-        draw(ROOT / "cells", "pecan_hv_inv_1", row, table, text)
+        draw(row, table, text=text)
 
 
 def test_missing_module_refused(row, table, tmp_path):

@@ -88,11 +88,11 @@ The project relies on the tools in the table below.
 
 ## 7 Cells
 
-The cells of this release step are listed in the table below. Further cells are listed in signoff/pending until they are built.
+The cells of this release step are listed in the table below. Further cells are listed in signoff/pending until they are built. Widths and areas are those that `make` prints in its cell summary (python -m pecan.build) and that `make area` judges against the specification's area rows.
 
-| Cell | Function | Pins | Width |
-|---|---|---|---|
-| pecan_hv_inv_1 | Y = !A | A, Y, VDD, VSS | 3 sites, target |
-| pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 sites |
+| Cell | Function | Pins | Sites | Area |
+|---|---|---|---|---|
+| pecan_hv_inv_1 | Y = !A | A, Y, VDD, VSS | 3 | 7.2576 um2 |
+| pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 | 4.8384 um2 |
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
