@@ -49,7 +49,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
    * - 6
      - A gate at the side margin followed by a contact column puts PMOS Activ 0.11 um from the side, so pSD.c fails against an end cap whose PMOS band holds an n+ tie, and pSD.d fails likewise on the NMOS side.
      - medium
-     - pecan_hv_tap_1 carries pSD along both sides of its PMOS band and keeps the pSD of its p+ tie pSD.d clear of its sides. The template's side margin includes the gaps that pSD.c and pSD.d need.
+     - pecan_hv_tap_1 carries pSD one pSD.a wide along both sides of its PMOS band and keeps the pSD of its p+ tie 0.31 um inside its sides. A neighbour's edge Activ, at least Act.b / 2 from its side, then meets pSD.c and pSD.d.
      - The drc and abutment items of signoff for pecan_hv_inv_1 and pecan_hv_tap_1, run by ``make test``.
    * - 7
      - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.

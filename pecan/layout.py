@@ -218,6 +218,7 @@ class Canvas:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
         self.metal = defaultdict(list)
+        self.rails = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = kdb.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -257,6 +258,7 @@ def draw_template(canvas, width, template, rules, full_psd=True):
     # Rails and tie stripes
     canvas.wire("VSS", 0, -rail, width, rail)
     canvas.wire("VDD", 0, height - rail, width, height + rail)
+    canvas.rails = [canvas.metal["VSS"][0], canvas.metal["VDD"][0]]
     canvas.box("Activ", 0, -t.stripe_half, width, t.stripe_half)
     canvas.box("Activ", 0, height - t.stripe_half, width, height + t.stripe_half)
     canvas.box("pSD", -rules["pSD.c1"], -t.stripe_psd_half,
@@ -390,18 +392,60 @@ def draw_ties(canvas, stick, centres, width, template, rules):
 
 
 # ----------------------------------------------------------------------------
+# Metal1 wires
+# ----------------------------------------------------------------------------
+
+def draw_wires(canvas, stick, centres, template, rules):
+    strip = max(rules["Cnt.a"] / 2 + rules["M1.c"], rules["M1.a"] / 2)
+    half = rules["M1.a"] / 2
+
+    for wire in stick.wires:
+        where = f"{stick.name}: wire {wire.net} on track {wire.track}"
+        y = template.track_y(wire.track)
+        pieces = [kdb.DBox(centres[wire.first - 1] - strip, y - half,
+                           centres[wire.last - 1] + strip, y + half)]
+
+        # Stubs from each end column's own metal to the track
+        for end in (wire.first, wire.last):
+            column = stick.columns[end - 1]
+            x = centres[end - 1]
+            if column.kind == "gate":
+                if wire.track != template.channel_track:
+                    raise LayoutError(f"{where}: reaches gate column {end} off the "
+                                      "channel track")
+                continue
+            own = [box for box in canvas.metal[wire.net]
+                   if box.left - 1e-9 <= x <= box.right + 1e-9 and box not in canvas.rails]
+            if not own:
+                raise LayoutError(f"{where}: column {end} has no {wire.net} metal to join")
+            if any(box.bottom <= y <= box.top for box in own):
+                continue
+            nearest = min(own, key=lambda box: min(abs(box.bottom - y), abs(box.top - y)))
+            edge = nearest.top if nearest.top < y else nearest.bottom
+            pieces.append(kdb.DBox(x - strip, min(edge, y - half), x + strip, max(edge, y + half)))
+
+        for piece in pieces:
+            other = crossed_net(piece, wire.net, canvas.metal, rules["M1.b"])
+            if other:
+                raise LayoutError(f"{where}: comes closer than M1.b to {other}")
+        for piece in pieces:
+            canvas.wire(wire.net, piece.left, piece.bottom, piece.right, piece.top)
+
+
+# ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
-def clear_of(box, net, metal, spacing):
+def crossed_net(box, net, metal, spacing):
+    """First other net whose Metal1 lies closer than spacing to box."""
     grown = box.enlarged(spacing - 1e-6, spacing - 1e-6)
     for other, boxes in metal.items():
         if other == net:
             continue
         for shape in boxes:
             if grown.overlaps(shape):
-                return False
-    return True
+                return other
+    return None
 
 
 def draw_pins(canvas, stick, width, template, rules):
@@ -431,7 +475,7 @@ def draw_pins(canvas, stick, width, template, rules):
                 landing = kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
                 inside = (landing.left >= t.metal_margin - 1e-9
                           and landing.right <= width - t.metal_margin + 1e-9)
-                if inside and clear_of(landing, pin.net, canvas.metal, rules["M1.b"]):
+                if inside and not crossed_net(landing, pin.net, canvas.metal, rules["M1.b"]):
                     placed = (x, landing)
                     break
             if placed:
@@ -469,6 +513,7 @@ def draw(stick, source, template, rules):
         draw_ties(canvas, stick, centres, width, template, rules)
     else:
         draw_devices(canvas, stick, matched, centres, template, rules)
+        draw_wires(canvas, stick, centres, template, rules)
 
     ports = {port.name for port in source.ports}
     pinned = {pin.net for pin in stick.pins} | set(SUPPLY.values())

@@ -92,3 +92,28 @@ def test_pin_off_its_metal_refused(row, table):
 def test_missing_module_refused(row, table, tmp_path):
     with pytest.raises(cell.CellError, match="Hdl21 module missing"):
         cell.load(tmp_path, "pecan_hv_inv_1")
+
+
+# ----------------------------------------------------------------------------
+# Metal1 wires
+# ----------------------------------------------------------------------------
+
+def draw_nand2(row, table, wire="wire    Y      3      3      5"):
+    source = cell.load(CASES / "series", "case_nand2")
+    text = (CASES / "series" / "case_nand2.stick").read_text()
+    diagram = stick.parse(text.replace("wire    Y      3      3      5", wire), row,
+                          name="case_nand2")
+    return layout.draw(diagram, source, row, table)
+
+
+def test_wire_joins_output_columns(row, table):
+    drawn = draw_nand2(row, table)
+    left, right = drawn.columns[2], drawn.columns[4]
+    bars = [box for box in drawn.metal["Y"]
+            if box.left <= left and box.right >= right and box.bottom <= 1.26 <= box.top]
+    assert bars
+
+
+def test_wire_across_other_net_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="closer than M1.b to VDD"):
+        draw_nand2(row, table, wire="wire Y 8 3 5")
