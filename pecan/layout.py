@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from pecan.template import snap_down, snap_up
+from pecan.template import on_grid, snap_down, snap_up
 
 
 class LayoutError(Exception):
@@ -100,7 +100,7 @@ def check_device(device, template, rules, cell):
                           f"{device.kind.upper()} band ({band_width:.2f})")
     if device.finger_width < rules["Act.a"] - 1e-9:
         raise LayoutError(f"{where}: finger width {device.finger_width} is below Act.a")
-    if abs(round(device.finger_width / template.grid) * template.grid - device.finger_width) > 1e-9:
+    if not on_grid(device.finger_width, template.grid):
         raise LayoutError(f"{where}: finger width {device.finger_width} is off grid")
     if device.bulk != SUPPLY[device.kind]:
         raise LayoutError(f"{where}: body on {device.bulk}, the row ties it to "
