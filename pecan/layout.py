@@ -232,6 +232,10 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(kdb.DText(label, kdb.DTrans(x, y)))
 
 
+def strip_half(rules):
+    return max(rules["Cnt.a"] / 2 + rules["M1.c"], rules["M1.a"] / 2)
+
+
 def contact_rows(low, high, rules, grid, enclosure):
     size, space = rules["Cnt.a"], rules["Cnt.b"]
     span = high - low - 2 * enclosure
@@ -326,7 +330,7 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
                                                 rows[-1] + rules["Cnt.a"] + rules["M1.c1"])
 
     # Contact strips, rail straps and joined drains
-    half = max(contact + rules["M1.c"], rules["M1.a"] / 2)
+    half = strip_half(rules)
     for position, column in enumerate(stick.columns):
         x = centres[position]
         upper = strips.get((position, "pmos"))
@@ -396,7 +400,7 @@ def draw_ties(canvas, stick, centres, width, template, rules):
 # ----------------------------------------------------------------------------
 
 def draw_wires(canvas, stick, centres, template, rules):
-    strip = max(rules["Cnt.a"] / 2 + rules["M1.c"], rules["M1.a"] / 2)
+    strip = strip_half(rules)
     half = rules["M1.a"] / 2
 
     for wire in stick.wires:

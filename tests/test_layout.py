@@ -11,15 +11,11 @@ from pecan import build, cell, layout, stick
 from conftest import CASES, ROOT
 
 
-def draw(row, table, module=ROOT / "cells", diagram=None, text=None):
-    name = "pecan_hv_inv_1"
+def draw(row, table, module=ROOT / "cells", name="pecan_hv_inv_1", diagram=None, text=None):
     source = cell.load(module, name)
-    if text is not None:
-        parsed = stick.parse(text, row, name=name)
-    else:
-        parsed = stick.read(diagram or ROOT / "cells" / f"{name}.stick", row)
-        parsed.name = name
-    return layout.draw(parsed, source, row, table)
+    if text is None:
+        text = (diagram or module / f"{name}.stick").read_text()
+    return layout.draw(stick.parse(text, row, name=name), source, row, table)
 
 
 def shapes(drawn, name):
@@ -42,9 +38,7 @@ def test_inverter_fits_three_sites(row, table):
 
 
 def test_tap_fits_two_sites(row, table):
-    source = cell.load(ROOT / "cells", "pecan_hv_tap_1")
-    diagram = stick.read(ROOT / "cells" / "pecan_hv_tap_1.stick", row)
-    drawn = layout.draw(diagram, source, row, table)
+    drawn = draw(row, table, name="pecan_hv_tap_1")
     assert drawn.sites == 2
     left, right = [box for box in shapes(drawn, "pSD") if box[1] == pytest.approx(2.06)]
     assert left[2] - left[0] == pytest.approx(table["pSD.a"])
@@ -74,12 +68,12 @@ def test_gate_without_device_refused(row, table):
 
 def test_gate_with_two_devices_refused(row, table):
     with pytest.raises(layout.LayoutError, match=r"more than one device \(mp, mp_twin\)"):
-        draw(row, table, module=CASES / "doubled")
+        draw(row, table, module=CASES / "doubled", diagram=ROOT / "cells" / "pecan_hv_inv_1.stick")
 
 
 def test_finger_count_mismatch_refused(row, table):
     with pytest.raises(layout.LayoutError, match="2 finger"):
-        draw(row, table, module=CASES / "fingers")
+        draw(row, table, module=CASES / "fingers", diagram=ROOT / "cells" / "pecan_hv_inv_1.stick")
 
 
 def test_pin_off_its_metal_refused(row, table):
@@ -99,11 +93,9 @@ def test_missing_module_refused(row, table, tmp_path):
 # ----------------------------------------------------------------------------
 
 def draw_nand2(row, table, wire="wire    Y      3      3      5"):
-    source = cell.load(CASES / "series", "case_nand2")
     text = (CASES / "series" / "case_nand2.stick").read_text()
-    diagram = stick.parse(text.replace("wire    Y      3      3      5", wire), row,
-                          name="case_nand2")
-    return layout.draw(diagram, source, row, table)
+    return draw(row, table, module=CASES / "series", name="case_nand2",
+                text=text.replace("wire    Y      3      3      5", wire))
 
 
 def test_wire_joins_output_columns(row, table):
