@@ -11,7 +11,7 @@ SIGNOFF  := signoff/pecan.toml
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells views unit area test signoff clean
+.PHONY: all rules cells gds views unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -29,6 +29,10 @@ rules: $(VENV)/installed
 
 cells: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build
+
+# Layouts alone, as a fault's build redraws them from a patched rule table.
+gds: $(VENV)/installed
+	$(PYTHON) -m pecan.build --out build --gds-only
 
 # Committed views are replaced by a fresh build only on request.
 views: all

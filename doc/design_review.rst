@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the first release step, which holds pecan_hv_inv_1 and pecan_hv_tap_1.
+This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the release step that holds pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1 and pecan_hv_tap_1.
 
 2 Findings
 ==========
@@ -35,7 +35,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Contacted gate columns lie 0.38 um apart, above Gat.b1 and Gat.b, so a lowered poly spacing can leave every layout unchanged and the poly_space fault goes uncaught.
      - high
      - The fault lowers the poly spacing that a built cell draws at its minimum and comes with that cell. The drawing reads the committed rule table, the fault's build redraws the GDS, and a unit test shows that the patched table changes that cell's layout.
-     - None yet. Neither cell of this step draws a poly spacing at its minimum. The fault comes with the first cell that does (XOR2 or the flip-flop), and ``plan:faults:poly_space`` holds it until then.
+     - The poly_space fault, tests/faults/poly_space.patch with its ``[[fault]]`` in signoff/pecan.toml. It lowers Gat.b, which pecan_hv_xor2_1 draws at its minimum between the halves of its two split gates, and its build (``make gds``) redraws only the layouts. signoff's faults item passes when drc of pecan_hv_xor2_1 fails on the patched copy. tests/test_layout.py applies the patch to a copy of the rule table and shows that the XOR2's poly moves and breaks the kit's Gat.b.
    * - 4
      - The platform's config.mk, read after the block's, sets PLACE_SITE, the tie cells, MIN_BUF_CELL_AND_PORTS and ABC_DRIVER_CELL with a plain assignment and so replaces the block's values.
      - high
@@ -50,7 +50,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - A gate at the side margin followed by a contact column puts PMOS Activ 0.11 um from the side, so pSD.c fails against an end cap whose PMOS band holds an n+ tie, and pSD.d fails likewise on the NMOS side.
      - medium
      - pecan_hv_tap_1 carries pSD one pSD.a wide along both sides of its PMOS band and keeps the pSD of its p+ tie 0.31 um inside its sides. A neighbour's edge Activ, at least Act.b / 2 from its side, then meets pSD.c and pSD.d.
-     - The drc and abutment items of signoff for pecan_hv_inv_1 and pecan_hv_tap_1, run by ``make test``.
+     - The drc and abutment items of signoff for pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1 and pecan_hv_tap_1, run by ``make test``.
    * - 7
      - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.
      - medium

@@ -18,7 +18,7 @@ def cell_names(cells_dir):
     return sorted(path.stem for path in Path(cells_dir).glob("*.stick"))
 
 
-def build(root, out, names=None):
+def build(root, out, names=None, gds_only=False):
     root, out = Path(root), Path(out)
     table = rules.load(root / "rules" / "sg13g2.tsv")
     row = template.load(root / "template" / "pecan_hv.toml", table)
@@ -38,6 +38,9 @@ def build(root, out, names=None):
         sources.append(source)
         drawn.append(result)
     drawing = time.perf_counter() - start
+    if gds_only:
+        print(f"drew {len(drawn)} cells in {drawing:.2f} s")
+        return drawn
 
     # Netlists
     for source in sources:
@@ -68,10 +71,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pecan.build")
     parser.add_argument("--root", default=".")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--gds-only", action="store_true")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
     try:
-        build(args.root, args.out, args.cells or None)
+        build(args.root, args.out, args.cells or None, args.gds_only)
     except ERRORS as error:
         print(f"pecan.build: {error}", file=sys.stderr)
         return 1

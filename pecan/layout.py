@@ -26,6 +26,8 @@ LAYERS = {
     "Metal1":      (8, 0),
     "Metal1.pin":  (8, 2),
     "Metal1.text": (8, 25),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
     "pSD":         (14, 0),
     "DigiBnd":     (16, 0),
     "NWell":       (31, 0),
@@ -46,6 +48,7 @@ class Drawn:
     metal:     dict = field(default_factory=dict)     # net -> list of boxes
     crossings: dict = field(default_factory=dict)     # net -> (x, y)
     columns:   list = field(default_factory=list)     # column centres
+    metal2:    list = field(default_factory=list)     # jumper boxes
     tap:       bool = False
 
 
@@ -126,6 +129,43 @@ def tie_width(rules, grid):
     return snap_up(width, 2 * grid)
 
 
+@dataclass(frozen=True)
+class SplitGate:
+    offset:    float      # head centre from the column centre
+    head:      float      # poly head side
+    nmos_line: float      # top end of the NMOS half
+    pmos_line: float      # bottom end of the PMOS half
+    nmos_head: tuple      # (bottom, top)
+    pmos_head: tuple
+
+
+def split_gate(template, rules, where="split gate"):
+    """Heads of a split gate: NMOS half contacted left, PMOS half right."""
+    t = template
+    head = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    pad = gate_pad(rules, t.grid)
+    nmos_line = round(t.nmos_top + rules["Gat.c"], 6)
+    pmos_line = round(t.pmos_bottom - rules["Gat.c"], 6)
+    nmos_top = round(pmos_line - rules["Gat.b"], 6)
+    pmos_bottom = round(nmos_line + rules["Gat.b"], 6)
+    nmos_head = (round(nmos_top - head, 6), nmos_top)
+    pmos_head = (pmos_bottom, round(pmos_bottom + head, 6))
+
+    # Each head must join its own half and keep clear of the diffusion
+    fits = (nmos_head[0] <= nmos_line + 1e-9
+            and pmos_head[1] >= pmos_line - 1e-9
+            and nmos_head[0] + rules["Cnt.d"] - t.nmos_top >= rules["Cnt.e"] - 1e-9
+            and t.pmos_bottom - pmos_head[1] + rules["Cnt.d"] >= rules["Cnt.e"] - 1e-9
+            and nmos_head[0] - t.nmos_top >= rules["Gat.d"] - 1e-9
+            and t.pmos_bottom - pmos_head[1] >= rules["Gat.d"] - 1e-9)
+    if not fits:
+        raise LayoutError(f"{where}: halves would overlap; the channel between "
+                          f"{t.nmos_top} and {t.pmos_bottom} holds no two contacted "
+                          f"heads {rules['Gat.b']} um apart")
+    offset = snap_up(max(head + rules["Gat.b"], pad + rules["M1.b"]) / 2, t.grid)
+    return SplitGate(offset, head, nmos_line, pmos_line, nmos_head, pmos_head)
+
+
 def gate_length(stick, matched, column):
     lengths = {matched[(column.index, band)].length for band in ("pmos", "nmos")}
     if len(lengths) != 1:
@@ -164,10 +204,43 @@ def edge_distance(entry, length, rules, template):
     raise LayoutError(f"a {entry.kind} cannot stand at a side edge")
 
 
+def channel_columns(stick, template):
+    """Diffusion columns whose Metal1 crosses or enters the channel."""
+    crossing = set()
+    for column in stick.columns:
+        if column.kind == "diffusion" and column.pmos.kind == column.nmos.kind == "contact" \
+                and column.pmos.net == column.nmos.net and column.pmos.net not in SUPPLY.values() \
+                and not stick.jumped(column.pmos.net, column.index):
+            crossing.add(column.index)
+    for wire in stick.wires:
+        for end in (wire.first, wire.last):
+            column = stick.columns[end - 1]
+            if column.kind != "diffusion":
+                continue
+            bands = {band for band in ("pmos", "nmos")
+                     if column.band(band).kind == "contact" and column.band(band).net == wire.net}
+            above = wire.track >= template.channel_track
+            below = wire.track <= template.channel_track
+            if ("pmos" in bands and below) or ("nmos" in bands and above) or not bands:
+                crossing.add(column.index)
+    return crossing
+
+
+def reaches(column, length, rules, template):
+    """Poly and Metal1 reach of a gate column into the channel, each side."""
+    pad = gate_pad(rules, template.grid)
+    if column.split:
+        split = split_gate(template, rules)
+        return split.offset + split.head / 2, split.offset + pad / 2
+    return length / 2, pad / 2
+
+
 def place(stick, matched, template, rules):
     grid = template.grid
     pad = gate_pad(rules, grid)
     columns = stick.columns
+    crossing = channel_columns(stick, template)
+    strip = strip_half(rules)
 
     if any(column.kind == "tie" for column in columns):
         if len(columns) != 1:
@@ -193,6 +266,21 @@ def place(stick, matched, template, rules):
             x = centres[-1] + step
         if column.kind == "gate":
             x = max(x, length / 2 + template.gate_margin)
+            poly, metal = reaches(column, length, rules, template)
+            gates = [k for k in range(position) if columns[k].kind == "gate"]
+            if gates:
+                k = gates[-1]
+                other_poly, other_metal = reaches(columns[k], lengths[columns[k].index],
+                                                  rules, template)
+                x = max(x, centres[k] + poly + other_poly + rules["Gat.b"],
+                        centres[k] + metal + other_metal + rules["M1.b"])
+            if position > 0 and columns[position - 1].index in crossing:
+                x = max(x, centres[-1] + metal + rules["M1.b"] + strip)
+
+        elif position > 0 and column.index in crossing and columns[position - 1].kind == "gate":
+            previous = columns[position - 1]
+            _, metal = reaches(previous, lengths[previous.index], rules, template)
+            x = max(x, centres[-1] + metal + rules["M1.b"] + strip)
         centres.append(snap_up(x, grid))
 
     last = columns[-1]
@@ -283,9 +371,69 @@ def band_span(template, band, width):
     return round(template.nmos_top - width, 6), template.nmos_top
 
 
+def passing_wires(stick, centres, template, rules):
+    """Metal1 bands that other nets' wires keep clear in each contact column."""
+    strip = strip_half(rules)
+    half = rules["M1.a"] / 2
+    space = rules["M1.b"]
+    passing = defaultdict(list)
+    for wire in stick.wires:
+        y = template.track_y(wire.track)
+        band = "pmos" if y > template.channel_y else "nmos"
+        left = end_x(stick.columns[wire.first - 1], wire.net, centres[wire.first - 1],
+                     template, rules) - strip
+        right = end_x(stick.columns[wire.last - 1], wire.net, centres[wire.last - 1],
+                      template, rules) + strip
+        for position, column in enumerate(stick.columns):
+            entry = column.band(band)
+            x = centres[position]
+            if entry.kind != "contact" or entry.net == wire.net or y == template.channel_y:
+                continue
+            if x + strip > left - space and x - strip < right + space:
+                passing[(position, band)].append((y - half - space, y + half + space))
+
+    # Split heads sit closer than M1.b to the band edge
+    pad = gate_pad(rules, template.grid)
+    for index, column in enumerate(stick.columns):
+        if not column.split:
+            continue
+        split = split_gate(template, rules)
+        for band, head_x, (low, high) in (
+                ("nmos", centres[index] - split.offset, split.nmos_head),
+                ("pmos", centres[index] + split.offset, split.pmos_head)):
+            middle = (low + high) / 2
+            for position, other in enumerate(stick.columns):
+                entry = other.band(band)
+                x = centres[position]
+                if entry.kind != "contact" or entry.net == column.band(band).net:
+                    continue
+                if abs(x - head_x) < pad / 2 + strip + space:
+                    passing[(position, band)].append((middle - pad / 2 - space,
+                                                      middle + pad / 2 + space))
+    return passing
+
+
+def clear_rows(rows, band, keep_out, rules, where):
+    """Contact rows left on the rail side of every passing wire."""
+    enclosure, size = rules["M1.c1"], rules["Cnt.a"]
+    kept = list(rows)
+    for low, high in keep_out:
+        blocked = [y for y in kept if y - enclosure < high and y + size + enclosure > low]
+        if not blocked:
+            continue
+        if band == "pmos":
+            kept = [y for y in kept if y > max(blocked)]
+        else:
+            kept = [y for y in kept if y < min(blocked)]
+    if not kept:
+        raise LayoutError(f"{where}: wires across the {band} band leave no contact")
+    return kept
+
+
 def draw_devices(canvas, stick, matched, centres, template, rules):
     contact = rules["Cnt.a"] / 2
     strips = {}
+    passing = passing_wires(stick, centres, template, rules)
 
     for band in ("pmos", "nmos"):
         entries = [column.band(band) for column in stick.columns]
@@ -324,6 +472,8 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
                 entry = entries[position]
                 if entry.kind == "contact":
                     rows = contact_rows(low, high, rules, template.grid, rules["Cnt.c"])
+                    rows = clear_rows(rows, band, passing.get((position, band), []), rules,
+                                      f"{stick.name} column {stick.columns[position].index}")
                     for y in rows:
                         canvas.box("Cont", x - contact, y, x + contact, y + rules["Cnt.a"])
                     strips[(position, band)] = (entry.net, rows[0] - rules["M1.c1"],
@@ -335,7 +485,8 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
         x = centres[position]
         upper = strips.get((position, "pmos"))
         lower = strips.get((position, "nmos"))
-        if upper and lower and upper[0] == lower[0] and upper[0] not in SUPPLY.values():
+        if upper and lower and upper[0] == lower[0] and upper[0] not in SUPPLY.values() \
+                and not stick.jumped(upper[0], column.index):
             canvas.wire(upper[0], x - half, lower[1], x + half, upper[2])
             continue
         for band, strip in (("pmos", upper), ("nmos", lower)):
@@ -351,7 +502,7 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
                 low = 0.0
             canvas.wire(net, x - half, low, x + half, high)
 
-    # Gates with their channel contact
+    # Gates with their channel contacts
     pad = gate_pad(rules, template.grid)
     for position, column in enumerate(stick.columns):
         if column.kind != "gate":
@@ -362,10 +513,26 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
         length = upper.length
         bottom = template.nmos_top - lower.finger_width - rules["Gat.c"]
         top = template.pmos_bottom + upper.finger_width + rules["Gat.c"]
-        canvas.box("GatPoly", x - length / 2, bottom, x + length / 2, top)
-        y = template.channel_y
-        canvas.box("Cont", x - contact, y - contact, x + contact, y + contact)
-        canvas.wire(column.pmos.net, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+        if not column.split:
+            canvas.box("GatPoly", x - length / 2, bottom, x + length / 2, top)
+            y = template.channel_y
+            canvas.box("Cont", x - contact, y - contact, x + contact, y + contact)
+            canvas.wire(column.pmos.net, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+            continue
+
+        # Split halves, each with a head beside the column
+        split = split_gate(template, rules, f"{stick.name} column {column.index}")
+        halves = (("nmos", bottom, split.nmos_line, x - split.offset, split.nmos_head),
+                  ("pmos", split.pmos_line, top, x + split.offset, split.pmos_head))
+        for band, low, high, head_x, (head_low, head_high) in halves:
+            canvas.box("GatPoly", x - length / 2, low, x + length / 2, high)
+            canvas.box("GatPoly", head_x - split.head / 2, head_low,
+                       head_x + split.head / 2, head_high)
+            y = round((head_low + head_high) / 2, 6)
+            canvas.box("Cont", head_x - contact, y - contact, head_x + contact, y + contact)
+            canvas.wire(column.band(band).net, head_x - pad / 2, y - pad / 2,
+                        head_x + pad / 2, y + pad / 2)
 
 
 def draw_ties(canvas, stick, centres, width, template, rules):
@@ -399,24 +566,29 @@ def draw_ties(canvas, stick, centres, width, template, rules):
 # Metal1 wires
 # ----------------------------------------------------------------------------
 
+def end_x(column, net, x, template, rules):
+    """Where a wire meets a column: the head of a split gate's half."""
+    if not column.split:
+        return x
+    offset = split_gate(template, rules).offset
+    return x - offset if column.nmos.net == net else x + offset
+
+
 def draw_wires(canvas, stick, centres, template, rules):
     strip = strip_half(rules)
     half = rules["M1.a"] / 2
+    pad = gate_pad(rules, template.grid)
 
     for wire in stick.wires:
         where = f"{stick.name}: wire {wire.net} on track {wire.track}"
         y = template.track_y(wire.track)
-        pieces = [kdb.DBox(centres[wire.first - 1] - strip, y - half,
-                           centres[wire.last - 1] + strip, y + half)]
+        ends = [end_x(stick.columns[end - 1], wire.net, centres[end - 1], template, rules)
+                for end in (wire.first, wire.last)]
+        pieces = [kdb.DBox(ends[0] - strip, y - half, ends[1] + strip, y + half)]
 
         # Stubs from each end column's own metal to the track
-        for end in (wire.first, wire.last):
-            column = stick.columns[end - 1]
-            x = centres[end - 1]
-            if column.kind == "gate":
-                if wire.track != template.channel_track:
-                    raise LayoutError(f"{where}: reaches gate column {end} off the "
-                                      "channel track")
+        for end, x in zip((wire.first, wire.last), ends):
+            if stick.jumped(wire.net, end):
                 continue
             own = [box for box in canvas.metal[wire.net]
                    if box.left - 1e-9 <= x <= box.right + 1e-9 and box not in canvas.rails]
@@ -426,7 +598,11 @@ def draw_wires(canvas, stick, centres, template, rules):
                 continue
             nearest = min(own, key=lambda box: min(abs(box.bottom - y), abs(box.top - y)))
             edge = nearest.top if nearest.top < y else nearest.bottom
-            pieces.append(kdb.DBox(x - strip, min(edge, y - half), x + strip, max(edge, y + half)))
+
+            # A stub as wide as a gate pad leaves no notch beside the track
+            left = min(x - strip, max(nearest.left, x - pad / 2))
+            right = max(x + strip, min(nearest.right, x + pad / 2))
+            pieces.append(kdb.DBox(left, min(edge, y - half), right, max(edge, y + half)))
 
         for piece in pieces:
             other = crossed_net(piece, wire.net, canvas.metal, rules["M1.b"])
@@ -437,8 +613,92 @@ def draw_wires(canvas, stick, centres, template, rules):
 
 
 # ----------------------------------------------------------------------------
+# Metal2 jumpers
+# ----------------------------------------------------------------------------
+
+def landing_boxes(x, y, rules):
+    """Metal1 Via1 landings, long side across and along the track."""
+    via = rules["V1.a"] / 2
+    for half_x, half_y in ((via + rules["V1.c1"], via + rules["V1.c"]),
+                           (via + rules["V1.c"], via + rules["V1.c1"])):
+        yield kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def reach_on_track(canvas, net, x, y, rules, limit):
+    """Landing at (x, y) joined to the net's metal on that track."""
+    boxes = [box for box in canvas.metal[net] if box.bottom <= y <= box.top]
+    for landing in landing_boxes(x, y, rules):
+        for box in sorted(boxes, key=lambda box: max(box.left - x, x - box.right, 0.0)):
+            gap = max(box.left - x, x - box.right, 0.0)
+            if gap > limit + 1e-9:
+                break
+            tab = None
+            if not landing.overlaps(box):
+                tab = kdb.DBox(min(x, box.center().x), landing.bottom,
+                               max(x, box.center().x), landing.top)
+            shapes = [landing] + ([tab] if tab else [])
+            if not any(crossed_net(shape, net, canvas.metal, rules["M1.b"]) for shape in shapes) \
+                    and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
+                return shapes
+    return None
+
+
+def draw_jumpers(canvas, stick, centres, width, template, rules):
+    t = template
+    via = rules["V1.a"] / 2
+    half = max(rules["Mn.a"] / 2, via + rules["Mn.c"])
+    end = via + rules["M2.c1"]
+    sites = int(round(width / t.site_width))
+    drawn = []
+
+    for jumper in stick.jumpers:
+        where = f"{stick.name}: jumper {jumper.net} at column {jumper.column}"
+        column = stick.columns[jumper.column - 1]
+        wanted = end_x(column, jumper.net, centres[jumper.column - 1], t, rules)
+        low, high = t.track_y(jumper.low), t.track_y(jumper.high)
+        extra = max(0.0, rules["Mn.d"] / (2 * half) - (high - low + 2 * end)) / 2
+        placed = None
+        for x in sorted((t.column_x(site) for site in range(sites)), key=lambda x: abs(x - wanted)):
+            line = kdb.DBox(x - half, low - end - extra, x + half, high + end + extra)
+            if any(line.enlarged(rules["Mn.b"] - 1e-6, rules["Mn.b"] - 1e-6).overlaps(other)
+                   for other in drawn):
+                continue
+            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t.site_width)
+                    for y in (low, high)]
+            if all(ends):
+                placed = (x, line, ends)
+                break
+        if not placed:
+            raise LayoutError(f"{where}: no vertical track reaches {jumper.net} Metal1 on "
+                              f"tracks {jumper.low} and {jumper.high}")
+        x, line, ends = placed
+        for shapes in ends:
+            for shape in shapes:
+                canvas.wire(jumper.net, shape.left, shape.bottom, shape.right, shape.top)
+        for y in (low, high):
+            canvas.box("Via1", x - via, y - via, x + via, y + via)
+        canvas.box("Metal2", line.left, line.bottom, line.right, line.top)
+        drawn.append(line)
+    return drawn
+
+
+# ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
+
+def notch_free(shapes, net, metal, spacing):
+    """New shapes leave no Metal1 gap or notch under spacing within the net."""
+    own = kdb.Region()
+    for box in metal[net] + list(shapes):
+        own.insert(box.to_itype(DBU))
+    added = kdb.Region()
+    for box in shapes:
+        added.insert(box.to_itype(DBU))
+    limit = int(round(spacing / DBU))
+    merged = own.merged()
+    faults = merged.space_check(limit).edges() + merged.notch_check(limit).edges()
+    return faults.interacting(added.sized(1)).is_empty()
+
 
 def crossed_net(box, net, metal, spacing):
     """First other net whose Metal1 lies closer than spacing to box."""
@@ -463,32 +723,42 @@ def draw_pins(canvas, stick, width, template, rules):
     for pin in stick.pins:
         y = t.track_y(pin.track)
         boxes = [box for box in canvas.metal[pin.net] if box.bottom <= y <= box.top]
-        candidates = []
-        for site in range(sites):
-            x = t.column_x(site)
-            for box in boxes:
-                if box.left <= x <= box.right:
-                    candidates.append((abs(x - box.center().x), x))
-        if not candidates:
+        if not boxes:
             raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} covers "
                               "no crossing of a vertical and a horizontal track")
 
+        # Crossings on the net's metal first, then one site along the track
+        candidates = []
+        for site in range(sites):
+            x = t.column_x(site)
+            reach = min(max(box.left - x, x - box.right, 0.0) for box in boxes)
+            if reach <= t.site_width + 1e-9:
+                near = min(boxes, key=lambda box: max(box.left - x, x - box.right, 0.0))
+                candidates.append((round(reach, 6), abs(x - near.center().x), x, near))
+
         placed = None
-        for _, x in sorted(candidates):
+        for reach, _, x, near in sorted(candidates, key=lambda item: item[:3]):
             for half_x, half_y in landings:
                 landing = kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
+                tab = kdb.DBox(min(x, near.center().x), landing.bottom,
+                               max(x, near.center().x), landing.top)
                 inside = (landing.left >= t.metal_margin - 1e-9
                           and landing.right <= width - t.metal_margin + 1e-9)
-                if inside and not crossed_net(landing, pin.net, canvas.metal, rules["M1.b"]):
-                    placed = (x, landing)
+                shapes = [landing] + ([tab] if reach > 0 else [])
+                if inside and not any(crossed_net(shape, pin.net, canvas.metal, rules["M1.b"])
+                                      for shape in shapes) \
+                        and notch_free(shapes, pin.net, canvas.metal, rules["M1.b"]):
+                    placed = (x, landing, tab if reach > 0 else None)
                     break
             if placed:
                 break
         if not placed:
             raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} has no "
                               "crossing with room for a Via1 landing")
-        x, landing = placed
+        x, landing, tab = placed
         canvas.wire(pin.net, landing.left, landing.bottom, landing.right, landing.top)
+        if tab:
+            canvas.wire(pin.net, tab.left, tab.bottom, tab.right, tab.top)
         crossings[pin.net] = (x, y)
 
     # Supply pins on the rails
@@ -511,6 +781,7 @@ def draw(stick, source, template, rules):
     centres, width = place(stick, matched, template, rules)
 
     canvas = Canvas(stick.name)
+    metal2 = []
     is_tap = any(column.kind == "tie" for column in stick.columns)
     draw_template(canvas, width, template, rules, full_psd=not is_tap)
     if is_tap:
@@ -518,6 +789,7 @@ def draw(stick, source, template, rules):
     else:
         draw_devices(canvas, stick, matched, centres, template, rules)
         draw_wires(canvas, stick, centres, template, rules)
+        metal2 = draw_jumpers(canvas, stick, centres, width, template, rules)
 
     ports = {port.name for port in source.ports}
     pinned = {pin.net for pin in stick.pins} | set(SUPPLY.values())
@@ -528,4 +800,4 @@ def draw(stick, source, template, rules):
 
     sites = int(round(width / template.site_width))
     return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings,
-                 centres, is_tap)
+                 centres, metal2, is_tap)

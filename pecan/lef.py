@@ -87,9 +87,15 @@ def macro(gds_path, source, site, is_tap):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect_line(box) for box in rectangles(pins[port.name], dbu)]
         lines += ["    END", f"  END {port.name}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "      LAYER Metal1 ;"]
-        lines += [rect_line(box) for box in rectangles(obstruction, dbu)]
+    jumpers = kdb.Region(cell.begin_shapes_rec(layer(layout, "Metal2")))
+    if not obstruction.is_empty() or not jumpers.is_empty():
+        lines += ["  OBS"]
+        if not obstruction.is_empty():
+            lines += ["      LAYER Metal1 ;"]
+            lines += [rect_line(box) for box in rectangles(obstruction, dbu)]
+        if not jumpers.is_empty():
+            lines += ["      LAYER Metal2 ;"]
+            lines += [rect_line(box) for box in rectangles(jumpers, dbu)]
         lines += ["  END"]
     lines += [f"END {source.name}", ""]
     return "\n".join(lines)

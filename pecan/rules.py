@@ -68,6 +68,11 @@ RULE_LIST = """
     V1.b                space        json
     V1.c                enclosure    json
     V1.c1               enclosure    json
+    Mn.a                width        json
+    Mn.b                space        json
+    Mn.c                enclosure    json
+    Mn.d                area         json
+    M2.c1               enclosure    maximal
     pSD.a               width        json
     pSD.b               space        json
     pSD.c               enclosure    json

@@ -35,6 +35,10 @@ class Column:
         return self.pmos if name == "pmos" else self.nmos
 
     @property
+    def split(self):
+        return self.pmos.kind == "gate" and self.pmos.net != self.nmos.net
+
+    @property
     def kind(self):
         kinds = {self.pmos.kind, self.nmos.kind}
         if "gate" in kinds:
@@ -56,6 +60,15 @@ class Wire:
 
 
 @dataclass(frozen=True)
+class Jumper:
+    net:    str
+    column: int
+    low:    int           # tracks joined through Metal2
+    high:   int
+    line:   int
+
+
+@dataclass(frozen=True)
 class Pin:
     net:   str
     track: int
@@ -68,6 +81,10 @@ class Stick:
     columns: list
     wires:   list = field(default_factory=list)
     pins:    list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)
+
+    def jumped(self, net, index):
+        return any(jumper.net == net and jumper.column == index for jumper in self.jumpers)
 
     def nets(self):
         found = set()
@@ -113,6 +130,7 @@ def parse(text, template, name="stick", source="<stick>"):
     rows = {}
     wires = []
     pins = []
+    jumpers = []
 
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
@@ -142,6 +160,21 @@ def parse(text, template, name="stick", source="<stick>"):
                 raise StickError(f"{where}: a wire runs from a column to a later one")
             wires.append(Wire(net, track, first, last, number))
 
+        elif keyword == "jumper":
+            if len(words) != 5:
+                raise StickError(f"{where}: a jumper is 'jumper NET COLUMN TRACK TRACK'")
+            net = words[1]
+            if not NET.match(net):
+                raise StickError(f"{where}: '{net}' is not a net")
+            try:
+                column = int(words[2])
+            except ValueError:
+                raise StickError(f"{where}: jumper column '{words[2]}' is not a number")
+            low, high = (parse_track(word, template, where) for word in words[3:5])
+            if low >= high:
+                raise StickError(f"{where}: a jumper runs from a lower track to a higher one")
+            jumpers.append(Jumper(net, column, low, high, number))
+
         elif keyword == "pin":
             if len(words) != 3:
                 raise StickError(f"{where}: a pin is 'pin NET TRACK'")
@@ -164,7 +197,7 @@ def parse(text, template, name="stick", source="<stick>"):
 
     columns = [Column(index, pmos, nmos)
                for index, (pmos, nmos) in enumerate(zip(rows["pmos"], rows["nmos"]), start=1)]
-    stick = Stick(name, columns, wires, pins)
+    stick = Stick(name, columns, wires, pins, jumpers)
     validate(stick, source)
     return stick
 
@@ -191,9 +224,6 @@ def validate(stick, source):
 
         if "gate" in kinds and kinds != ("gate", "gate"):
             raise StickError(f"{where}: a gate column is one poly line through both bands")
-        if "gate" in kinds and column.pmos.net != column.nmos.net:
-            raise StickError(f"{where}: split gates ({column.pmos.net}, {column.nmos.net}) "
-                             "are not drawn by this compiler")
         if "tie" in kinds and kinds != ("tie", "tie"):
             raise StickError(f"{where}: a tie column holds ties in both bands")
 
@@ -228,6 +258,15 @@ def validate(stick, source):
             if wire.net not in (column.pmos.net, column.nmos.net):
                 raise StickError(f"{where}: wire {wire.net} ends at column {end}, "
                                  f"which carries {column.pmos.net} and {column.nmos.net}")
+
+    for jumper in stick.jumpers:
+        where = f"{source}:{jumper.line}"
+        if not 1 <= jumper.column <= count:
+            raise StickError(f"{where}: jumper column {jumper.column} does not exist")
+        column = stick.columns[jumper.column - 1]
+        if jumper.net not in (column.pmos.net, column.nmos.net):
+            raise StickError(f"{where}: jumper {jumper.net} stands at column {jumper.column}, "
+                             f"which carries {column.pmos.net} and {column.nmos.net}")
 
     for pin in stick.pins:
         if pin.net not in stick.nets():

@@ -2,12 +2,14 @@
 # test_layout.py        gate matching, compaction and drawing
 # ============================================================================
 
+import shutil
+import subprocess
 import time
 
 import klayout.db as kdb
 import pytest
 
-from pecan import build, cell, layout, stick
+from pecan import build, cell, layout, rules, stick
 from conftest import CASES, ROOT
 
 
@@ -93,9 +95,15 @@ def test_missing_module_refused(row, table, tmp_path):
 # ----------------------------------------------------------------------------
 
 def draw_nand2(row, table, wire="wire    Y      3      3      5"):
-    text = (CASES / "series" / "case_nand2.stick").read_text()
-    return draw(row, table, module=CASES / "series", name="case_nand2",
+    text = (ROOT / "cells" / "pecan_hv_nand2_1.stick").read_text()
+    return draw(row, table, name="pecan_hv_nand2_1",
                 text=text.replace("wire    Y      3      3      5", wire))
+
+
+def test_nand2_fits_five_sites(row, table):
+    drawn = draw_nand2(row, table)
+    assert drawn.sites == 5
+    assert drawn.width == pytest.approx(2.40)
 
 
 def test_wire_joins_output_columns(row, table):
@@ -106,6 +114,122 @@ def test_wire_joins_output_columns(row, table):
     assert bars
 
 
-def test_wire_across_other_net_refused(row, table):
-    with pytest.raises(layout.LayoutError, match="closer than M1.b to VDD"):
-        draw_nand2(row, table, wire="wire Y 8 3 5")
+def test_wire_across_gate_pad_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="closer than M1.b to B"):
+        draw_nand2(row, table, wire="wire Y 5 3 5")
+
+
+PMOS_ROWS = [2.53, 2.87, 3.21, 3.55, 3.89, 4.23]
+
+
+def test_wire_under_strip_drops_channel_side_rows(table):
+    kept = layout.clear_rows(PMOS_ROWS, "pmos", [(2.26, 2.78)], table, "case")
+    assert kept == PMOS_ROWS[1:]
+    kept = layout.clear_rows([0.70, 1.04, 1.38], "nmos", [(1.42, 1.94)], table, "case")
+    assert kept == [0.70, 1.04]
+
+
+def test_wire_through_every_row_refused(table):
+    with pytest.raises(layout.LayoutError, match="leave no contact"):
+        layout.clear_rows(PMOS_ROWS, "pmos", [(4.20, 4.70)], table, "case")
+
+
+def test_breaks_side_by_side_refused(row, table):
+    text = (ROOT / "cells" / "pecan_hv_inv_1.stick").read_text()
+    text = text.replace("[A]    Y", "[A]    Y    |    |").replace("pin     Y      5", "pin Y 5")
+    with pytest.raises(layout.LayoutError, match="two breaks side by side"):
+        draw(row, table, text=text)
+
+
+# ----------------------------------------------------------------------------
+# Split gates
+# ----------------------------------------------------------------------------
+
+def draw_split(row, table):
+    return draw(row, table, module=CASES / "split", name="case_split",
+                diagram=CASES / "split" / "case_split.stick")
+
+
+def poly(drawn):
+    index = drawn.layout.layer(*layout.LAYERS["GatPoly"])
+    return kdb.Region(drawn.layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_split_halves_are_gat_b_apart(row, table):
+    drawn = draw_split(row, table)
+    halves = poly(drawn)
+    grid = int(round(table["grid"] / layout.DBU))
+    assert halves.count() == 2
+    assert halves.space_check(int(round(table["Gat.b"] / layout.DBU))).is_empty()
+    assert not halves.space_check(int(round(table["Gat.b"] / layout.DBU)) + grid).is_empty()
+
+
+def test_split_heads_carry_their_nets(row, table):
+    drawn = draw_split(row, table)
+    centre = drawn.columns[1]
+    assert drawn.crossings["B"][0] < centre < drawn.crossings["A"][0]
+
+
+def test_xor2_fits_twelve_sites(row, table):
+    drawn = draw(row, table, name="pecan_hv_xor2_1")
+    assert drawn.sites == 12
+    assert len(drawn.metal2) == 3
+
+
+def test_jumper_frees_the_channel(row, table):
+    drawn = draw(row, table, name="pecan_hv_xor2_1")
+    x = drawn.columns[6]
+    across = [box for box in drawn.metal["X"] if box.left <= x <= box.right
+              and box.bottom < row.channel_y < box.top]
+    assert not across
+    assert any(box.left <= x <= box.right and box.bottom <= row.channel_y <= box.top
+               for box in drawn.metal["Ab"])
+
+
+def test_wire_reaches_split_head_off_the_channel(row, table):
+    drawn = draw(row, table, name="pecan_hv_xor2_1")
+    head = drawn.columns[5] - layout.split_gate(row, table).offset
+    assert any(box.left < head < box.right and box.bottom <= 2.10 and box.top >= 2.94
+               for box in drawn.metal["A"])
+
+
+def test_jumper_without_metal_refused(row, table):
+    text = (ROOT / "cells" / "pecan_hv_xor2_1.stick").read_text()
+    text = text.replace("jumper  X     7      2      10", "jumper  X     7      2      9")
+    with pytest.raises(layout.LayoutError, match="no vertical track reaches X"):
+        draw(row, table, name="pecan_hv_xor2_1", text=text)
+
+
+def test_split_halves_that_would_overlap_refused(row, patched_table):
+    with pytest.raises(layout.LayoutError, match="halves would overlap"):
+        draw_split(row, patched_table(Gat_b=0.40))
+
+
+# ----------------------------------------------------------------------------
+# Fault patches
+# ----------------------------------------------------------------------------
+
+def patched_rules(tmp_path, name):
+    copy = tmp_path / "copy"
+    (copy / "rules").mkdir(parents=True)
+    shutil.copy(ROOT / "rules" / "sg13g2.tsv", copy / "rules")
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    return rules.load(copy / "rules" / "sg13g2.tsv")
+
+
+def test_poly_space_patch_says_it_is_a_test_bug():
+    first = (ROOT / "tests" / "faults" / "poly_space.patch").read_text().splitlines()[0]
+    assert first.lower().startswith("deliberate test bug")
+
+
+def test_poly_space_patch_moves_xor2_split_heads(row, table, tmp_path):
+    faulty = patched_rules(tmp_path, "poly_space")
+    assert faulty["Gat.b"] < table["Gat.b"]
+    plain = draw(row, table, name="pecan_hv_xor2_1")
+    moved = draw(row, faulty, name="pecan_hv_xor2_1")
+    assert shapes(plain, "GatPoly") != shapes(moved, "GatPoly")
+
+    kit = int(round(table["Gat.b"] / layout.DBU))
+    assert poly(plain).space_check(kit).is_empty()
+    assert not poly(moved).space_check(kit).is_empty()

@@ -95,7 +95,7 @@ def test_build_real_deck(installed_kit):
 
 def test_missing_deck_names_file_and_first_rule(kit):
     (kit / R.MAXIMAL_DECK).unlink()
-    message = _raises("NW.c1.dig", R.build, kit)
+    message = _raises("M2.c1", R.build, kit)
     assert "sg13g2_maximal.drc" in message and "not found" in message
     (kit / R.JSON_DECK).unlink()
     message = _raises("grid", R.build, kit)

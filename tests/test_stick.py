@@ -30,6 +30,20 @@ def test_inverter(row):
     assert [(pin.net, pin.track) for pin in diagram.pins] == [("A", 5), ("Y", 5)]
 
 
+def test_series_gap_and_break(row):
+    text = "pmos VDD [A] Y [B] VDD | VDD\nnmos VSS [A] ~n1 [B] Y | Y\n"
+    diagram = parse(text, row)
+    assert [column.kind for column in diagram.columns] == [
+        "diffusion", "gate", "diffusion", "gate", "diffusion", "break", "diffusion"]
+    assert diagram.columns[2].nmos == stick.Entry("gap", "n1")
+
+
+def test_split_gate(row):
+    diagram = parse("pmos VDD [A] Y\nnmos VSS [B] Y\n", row)
+    assert diagram.columns[1].split
+    assert not parse(INVERTER, row).columns[1].split
+
+
 @pytest.mark.parametrize("track", [2, 10])
 def test_wire_on_outermost_usable_track(row, track):
     text = "pmos Y [A] Y\nnmos VSS [A] Y\n" + f"wire Y {track} 1 3\n"
@@ -58,6 +72,33 @@ def test_wire_ends_on_other_net_refused(row):
     text = "pmos VDD [A] Y\nnmos VSS [A] Y\nwire Y 3 1 3\n"
     with pytest.raises(stick.StickError, match="wire Y ends at column 1"):
         parse(text, row)
+
+
+def test_wire_between_two_other_nets_refused(row):
+    text = "pmos VDD [A] Y [B] VDD\nnmos VSS [A] ~n1 [B] Y\nwire n1 3 1 5\n"
+    with pytest.raises(stick.StickError, match="wire n1 ends at column 1"):
+        parse(text, row)
+
+
+def test_jumper(row):
+    diagram = parse(INVERTER + "jumper Y 3 2 9\n", row)
+    assert diagram.jumpers[0] == stick.Jumper("Y", 3, 2, 9, 6)
+    assert diagram.jumped("Y", 3) and not diagram.jumped("A", 3)
+
+
+def test_jumper_on_other_net_refused(row):
+    with pytest.raises(stick.StickError, match="jumper A stands at column 3"):
+        parse(INVERTER + "jumper A 3 2 9\n", row)
+
+
+def test_jumper_downwards_refused(row):
+    with pytest.raises(stick.StickError, match="lower track to a higher one"):
+        parse(INVERTER + "jumper Y 3 9 2\n", row)
+
+
+def test_gap_beside_contact_refused(row):
+    with pytest.raises(stick.StickError, match="gap must lie between two gates"):
+        parse("pmos VDD [A] ~Y\nnmos VSS [A] ~Y\n", row)
 
 
 def test_gate_in_one_band_refused(row):

@@ -10,6 +10,24 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pecan_hv_nand2_1 (A, B, Y);
+  input  A;
+  input  B;
+  output Y;
+  assign Y = ~(A & B);
+endmodule
+`endcelldefine
+
+`celldefine
 module pecan_hv_tap_1;
+endmodule
+`endcelldefine
+
+`celldefine
+module pecan_hv_xor2_1 (A, B, X);
+  input  A;
+  input  B;
+  output X;
+  assign X = A ^ B;
 endmodule
 `endcelldefine

@@ -1,5 +1,5 @@
 # ============================================================================
-# case_nand2.py        two-input NAND with a series NMOS stack
+# pecan_hv_nand2_1.py        two-input NAND, one finger
 # ============================================================================
 
 import hdl21 as h
@@ -9,7 +9,7 @@ FUNCTION = {"Y": "!(A & B)"}
 
 
 @h.module
-class case_nand2:
+class pecan_hv_nand2_1:
     A, B     = h.Inputs(2)
     Y        = h.Output()
     VDD, VSS = h.Ports(2)

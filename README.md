@@ -11,9 +11,20 @@ The generator reads the four inputs in the table below.
 | Input | File | Gives |
 |---|---|---|
 | Hdl21 module | cells/CELL.py | devices, sizes and nets, netlisted with ihp-hdl21 |
-| Stick diagram | cells/CELL.stick | device order, Metal1 wires and pins on named tracks |
+| Stick diagram | cells/CELL.stick | device order, Metal1 wires, Metal2 jumpers and pins on named tracks |
 | Rule table | rules/sg13g2.tsv | every width, space, enclosure, extension and area that the drawing uses |
 | Row template | template/pecan_hv.toml | site, tracks, rail width, band widths and side margin |
+
+A stick diagram holds the lines in the table below. Each device row has one entry for every column, and entries are separated by spaces.
+
+| Line | Form | Meaning |
+|---|---|---|
+| pmos, nmos | entries `NET`, `[NET]`, `~NET`, `\|`, `tie` | a contact, a gate, uncontacted diffusion between two gates, a diffusion break, a well tie |
+| wire | `wire NET TRACK FIRST LAST` | Metal1 on a horizontal track from one column to a later one, with a stub from each end column's own metal |
+| jumper | `jumper NET COLUMN LOW HIGH` | Metal2 on the vertical track nearest the column, joining the net's Metal1 on two horizontal tracks |
+| pin | `pin NET TRACK` | the net's pin, with a Via1 landing on a crossing of a vertical and a horizontal track |
+
+A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column gets no stub there, as the jumper makes that connection.
 
 The generator builds the rule table from the kit's KLayout DRC deck, from an explicit list of the rules it uses. Each line holds a rule's name, value in um, kind and the deck file and line it came from. No rule value is typed anywhere else, and the drawing reads the committed table, never the deck.
 
@@ -93,6 +104,10 @@ The cells of this release step are listed in the table below. Further cells are 
 | Cell | Function | Pins | Sites | Area |
 |---|---|---|---|---|
 | pecan_hv_inv_1 | Y = !A | A, Y, VDD, VSS | 3 | 7.2576 um2 |
+| pecan_hv_nand2_1 | Y = !(A & B) | A, B, Y, VDD, VSS | 5 | 12.0960 um2 |
+| pecan_hv_xor2_1 | X = A ^ B | A, B, X, VDD, VSS | 12 | 29.0304 um2 |
 | pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 | 4.8384 um2 |
+
+pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
