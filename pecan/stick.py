@@ -126,6 +126,29 @@ def parse_track(token, template, where):
     return track
 
 
+FORMS = {
+    "wire":   "wire NET TRACK FIRST LAST",
+    "jumper": "jumper NET COLUMN TRACK TRACK",
+    "pin":    "pin NET TRACK",
+}
+
+
+def line_net(words, where):
+    form = FORMS[words[0]]
+    if len(words) != len(form.split()):
+        raise StickError(f"{where}: a {words[0]} is '{form}'")
+    if not NET.match(words[1]):
+        raise StickError(f"{where}: '{words[1]}' is not a net")
+    return words[1]
+
+
+def parse_column(token, where):
+    try:
+        return int(token)
+    except ValueError:
+        raise StickError(f"{where}: column '{token}' is not a number")
+
+
 def parse(text, template, name="stick", source="<stick>"):
     rows = {}
     wires = []
@@ -146,41 +169,23 @@ def parse(text, template, name="stick", source="<stick>"):
             rows[keyword] = [parse_entry(token, where) for token in words[1:]]
 
         elif keyword == "wire":
-            if len(words) != 5:
-                raise StickError(f"{where}: a wire is 'wire NET TRACK FIRST LAST'")
-            net = words[1]
-            if not NET.match(net):
-                raise StickError(f"{where}: '{net}' is not a net")
+            net = line_net(words, where)
             track = parse_track(words[2], template, where)
-            try:
-                first, last = int(words[3]), int(words[4])
-            except ValueError:
-                raise StickError(f"{where}: wire columns must be numbers")
+            first, last = (parse_column(word, where) for word in words[3:5])
             if first >= last:
                 raise StickError(f"{where}: a wire runs from a column to a later one")
             wires.append(Wire(net, track, first, last, number))
 
         elif keyword == "jumper":
-            if len(words) != 5:
-                raise StickError(f"{where}: a jumper is 'jumper NET COLUMN TRACK TRACK'")
-            net = words[1]
-            if not NET.match(net):
-                raise StickError(f"{where}: '{net}' is not a net")
-            try:
-                column = int(words[2])
-            except ValueError:
-                raise StickError(f"{where}: jumper column '{words[2]}' is not a number")
+            net = line_net(words, where)
+            column = parse_column(words[2], where)
             low, high = (parse_track(word, template, where) for word in words[3:5])
             if low >= high:
                 raise StickError(f"{where}: a jumper runs from a lower track to a higher one")
             jumpers.append(Jumper(net, column, low, high, number))
 
         elif keyword == "pin":
-            if len(words) != 3:
-                raise StickError(f"{where}: a pin is 'pin NET TRACK'")
-            net = words[1]
-            if not NET.match(net):
-                raise StickError(f"{where}: '{net}' is not a net")
+            net = line_net(words, where)
             pins.append(Pin(net, parse_track(words[2], template, where), number))
 
         else:
