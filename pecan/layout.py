@@ -151,17 +151,18 @@ def split_gate(template, rules, where="split gate"):
     nmos_head = (round(nmos_top - head, 6), nmos_top)
     pmos_head = (pmos_bottom, round(pmos_bottom + head, 6))
 
-    # Each head must join its own half and keep clear of the diffusion
-    fits = (nmos_head[0] <= nmos_line + 1e-9
-            and pmos_head[1] >= pmos_line - 1e-9
-            and nmos_head[0] + rules["Cnt.d"] - t.nmos_top >= rules["Cnt.e"] - 1e-9
-            and t.pmos_bottom - pmos_head[1] + rules["Cnt.d"] >= rules["Cnt.e"] - 1e-9
-            and nmos_head[0] - t.nmos_top >= rules["Gat.d"] - 1e-9
-            and t.pmos_bottom - pmos_head[1] >= rules["Gat.d"] - 1e-9)
-    if not fits:
+    # Each head keeps clear of the diffusion and joins its own half
+    clear = (nmos_head[0] + rules["Cnt.d"] - t.nmos_top >= rules["Cnt.e"] - 1e-9
+             and t.pmos_bottom - pmos_head[1] + rules["Cnt.d"] >= rules["Cnt.e"] - 1e-9
+             and nmos_head[0] - t.nmos_top >= rules["Gat.d"] - 1e-9
+             and t.pmos_bottom - pmos_head[1] >= rules["Gat.d"] - 1e-9)
+    if not clear:
         raise LayoutError(f"{where}: halves would overlap; the channel between "
                           f"{t.nmos_top} and {t.pmos_bottom} holds no two contacted "
                           f"heads {rules['Gat.b']} um apart")
+    if nmos_head[0] > nmos_line + 1e-9 or pmos_head[1] < pmos_line - 1e-9:
+        raise LayoutError(f"{where}: with Gat.b {rules['Gat.b']} um the heads leave "
+                          "the ends of their halves")
     offset = snap_up(max(head + rules["Gat.b"], pad + rules["M1.b"]) / 2, t.grid)
     return SplitGate(offset, head, nmos_line, pmos_line, nmos_head, pmos_head)
 

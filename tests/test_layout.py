@@ -129,6 +129,18 @@ def test_wire_under_strip_drops_channel_side_rows(table):
     assert kept == [0.70, 1.04]
 
 
+@pytest.mark.parametrize("edge, kept", [(2.48, 6), (2.485, 5)])
+def test_wire_just_clear_of_a_row(table, edge, kept):
+    assert len(layout.clear_rows(PMOS_ROWS, "pmos", [(2.00, edge)], table, "case")) == kept
+
+
+def test_two_wires_in_either_order(table):
+    zones = [(2.26, 2.78), (2.68, 3.20)]
+    first = layout.clear_rows(PMOS_ROWS, "pmos", zones, table, "case")
+    second = layout.clear_rows(PMOS_ROWS, "pmos", zones[::-1], table, "case")
+    assert first == second == PMOS_ROWS[3:]
+
+
 def test_wire_through_every_row_refused(table):
     with pytest.raises(layout.LayoutError, match="leave no contact"):
         layout.clear_rows(PMOS_ROWS, "pmos", [(4.20, 4.70)], table, "case")
@@ -200,9 +212,20 @@ def test_jumper_without_metal_refused(row, table):
         draw(row, table, name="pecan_hv_xor2_1", text=text)
 
 
+@pytest.mark.parametrize("space", [0.14, 0.25])
+def test_split_gate_at_its_space_limits(row, patched_table, space):
+    split = layout.split_gate(row, patched_table(Gat_b=space))
+    assert split.pmos_head[0] - split.nmos_line == pytest.approx(space)
+
+
 def test_split_halves_that_would_overlap_refused(row, patched_table):
     with pytest.raises(layout.LayoutError, match="halves would overlap"):
-        draw_split(row, patched_table(Gat_b=0.40))
+        draw_split(row, patched_table(Gat_b=0.255))
+
+
+def test_split_heads_off_their_halves_refused(row, patched_table):
+    with pytest.raises(layout.LayoutError, match="heads leave the ends"):
+        layout.split_gate(row, patched_table(Gat_b=0.135))
 
 
 # ----------------------------------------------------------------------------
