@@ -141,6 +141,21 @@ def test_two_wires_in_either_order(table):
     assert first == second == PMOS_ROWS[3:]
 
 
+# Listed miss: pin B finds no Via1 landing beside the Y stub in this placement.
+@pytest.mark.xfail(raises=layout.LayoutError, strict=True,
+                   reason="pin B on a gate pad finds no room for a Via1 landing")
+def test_wire_under_vdd_strip_in_a_cell(row, table):
+    drawn = draw(row, table, name="pecan_hv_nand2_1",
+                 diagram=CASES / "trim" / "pecan_hv_nand2_1.stick")
+    index = drawn.layout.layer(*layout.LAYERS["Cont"])
+    rows = {}
+    for shape in drawn.layout.top_cell().shapes(index).each():
+        box = shape.dbox
+        if row.pmos_bottom < box.bottom < row.pmos_top:
+            rows[round(box.center().x, 3)] = rows.get(round(box.center().x, 3), 0) + 1
+    assert rows[round(drawn.columns[0], 3)] < rows[round(drawn.columns[4], 3)]
+
+
 def test_wire_through_every_row_refused(table):
     with pytest.raises(layout.LayoutError, match="leave no contact"):
         layout.clear_rows(PMOS_ROWS, "pmos", [(4.20, 4.70)], table, "case")
@@ -174,6 +189,15 @@ def test_split_halves_are_gat_b_apart(row, table):
     assert halves.count() == 2
     assert halves.space_check(int(round(table["Gat.b"] / layout.DBU))).is_empty()
     assert not halves.space_check(int(round(table["Gat.b"] / layout.DBU)) + grid).is_empty()
+
+
+# Listed miss: the joined output leaves pin A no Via1 landing on its head.
+@pytest.mark.xfail(raises=layout.LayoutError, strict=True,
+                   reason="pin A on a split head finds no room for a Via1 landing")
+def test_split_gate_beside_joined_output(row, table):
+    drawn = draw(row, table, module=CASES / "split", name="case_split",
+                 diagram=CASES / "split" / "case_split_joined.stick")
+    assert poly(drawn).count() == 2
 
 
 def test_split_heads_carry_their_nets(row, table):
