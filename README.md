@@ -58,6 +58,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog |
 | `make test` | runs the unit tests, builds everything and ends with `signoff run signoff/pecan.toml` |
 | `make views` | builds every view and copies the fresh views over the committed ones |
+| `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make clean` | removes build/ |
 
 Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
