@@ -609,6 +609,8 @@ def draw_wires(canvas, stick, centres, template, rules):
             other = crossed_net(piece, wire.net, canvas.metal, rules["M1.b"])
             if other:
                 raise LayoutError(f"{where}: comes closer than M1.b to {other}")
+        if not notch_free(pieces, wire.net, canvas.metal, rules["M1.b"]):
+            raise LayoutError(f"{where}: leaves a notch under M1.b in its own net")
         for piece in pieces:
             canvas.wire(wire.net, piece.left, piece.bottom, piece.right, piece.top)
 
@@ -625,23 +627,28 @@ def landing_boxes(x, y, rules):
         yield kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
 
 
-def reach_on_track(canvas, net, x, y, rules, limit):
-    """Landing at (x, y) joined to the net's metal on that track."""
+def reach_on_track(canvas, net, x, y, rules, template, width):
+    """Via1 landing at (x, y), joined to the net's metal on that track within a site."""
     boxes = [box for box in canvas.metal[net] if box.bottom <= y <= box.top]
     for landing in landing_boxes(x, y, rules):
-        for box in sorted(boxes, key=lambda box: max(box.left - x, x - box.right, 0.0)):
-            gap = max(box.left - x, x - box.right, 0.0)
-            if gap > limit + 1e-9:
+        if landing.left < template.metal_margin - 1e-9 \
+                or landing.right > width - template.metal_margin + 1e-9:
+            continue
+        for box in sorted(boxes, key=lambda box: (gap_to(box, x), abs(x - box.center().x))):
+            if gap_to(box, x) > template.site_width + 1e-9:
                 break
-            tab = None
+            shapes = [landing]
             if not landing.overlaps(box):
-                tab = kdb.DBox(min(x, box.center().x), landing.bottom,
-                               max(x, box.center().x), landing.top)
-            shapes = [landing] + ([tab] if tab else [])
+                shapes.append(kdb.DBox(min(x, box.center().x), landing.bottom,
+                                       max(x, box.center().x), landing.top))
             if not any(crossed_net(shape, net, canvas.metal, rules["M1.b"]) for shape in shapes) \
                     and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
                 return shapes
     return None
+
+
+def gap_to(box, x):
+    return max(box.left - x, x - box.right, 0.0)
 
 
 def draw_jumpers(canvas, stick, centres, width, template, rules):
@@ -664,7 +671,7 @@ def draw_jumpers(canvas, stick, centres, width, template, rules):
             if any(line.enlarged(rules["Mn.b"] - 1e-6, rules["Mn.b"] - 1e-6).overlaps(other)
                    for other in drawn):
                 continue
-            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t.site_width)
+            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t, width)
                     for y in (low, high)]
             if all(ends):
                 placed = (x, line, ends)
@@ -717,9 +724,6 @@ def draw_pins(canvas, stick, width, template, rules):
     t = template
     crossings = {}
     sites = int(round(width / t.site_width))
-    via = rules["V1.a"] / 2
-    landings = ((via + rules["V1.c1"], via + rules["V1.c"]),
-                (via + rules["V1.c"], via + rules["V1.c1"]))
 
     for pin in stick.pins:
         y = t.track_y(pin.track)
@@ -729,37 +733,22 @@ def draw_pins(canvas, stick, width, template, rules):
                               "no crossing of a vertical and a horizontal track")
 
         # Crossings on the net's metal first, then one site along the track
-        candidates = []
-        for site in range(sites):
-            x = t.column_x(site)
-            reach = min(max(box.left - x, x - box.right, 0.0) for box in boxes)
-            if reach <= t.site_width + 1e-9:
-                near = min(boxes, key=lambda box: max(box.left - x, x - box.right, 0.0))
-                candidates.append((round(reach, 6), abs(x - near.center().x), x, near))
+        def preference(x):
+            return min((round(gap_to(box, x), 6), abs(x - box.center().x), x) for box in boxes)
 
+        columns = sorted((t.column_x(site) for site in range(sites)), key=preference)
         placed = None
-        for reach, _, x, near in sorted(candidates, key=lambda item: item[:3]):
-            for half_x, half_y in landings:
-                landing = kdb.DBox(x - half_x, y - half_y, x + half_x, y + half_y)
-                tab = kdb.DBox(min(x, near.center().x), landing.bottom,
-                               max(x, near.center().x), landing.top)
-                inside = (landing.left >= t.metal_margin - 1e-9
-                          and landing.right <= width - t.metal_margin + 1e-9)
-                shapes = [landing] + ([tab] if reach > 0 else [])
-                if inside and not any(crossed_net(shape, pin.net, canvas.metal, rules["M1.b"])
-                                      for shape in shapes) \
-                        and notch_free(shapes, pin.net, canvas.metal, rules["M1.b"]):
-                    placed = (x, landing, tab if reach > 0 else None)
-                    break
-            if placed:
+        for x in columns:
+            shapes = reach_on_track(canvas, pin.net, x, y, rules, t, width)
+            if shapes:
+                placed = (x, shapes)
                 break
         if not placed:
             raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} has no "
                               "crossing with room for a Via1 landing")
-        x, landing, tab = placed
-        canvas.wire(pin.net, landing.left, landing.bottom, landing.right, landing.top)
-        if tab:
-            canvas.wire(pin.net, tab.left, tab.bottom, tab.right, tab.top)
+        x, shapes = placed
+        for shape in shapes:
+            canvas.wire(pin.net, shape.left, shape.bottom, shape.right, shape.top)
         crossings[pin.net] = (x, y)
 
     # Supply pins on the rails

@@ -255,24 +255,22 @@ def validate(stick, source):
                                          "need a gate or a break between them")
 
     for wire in stick.wires:
-        where = f"{source}:{wire.line}"
         for end in (wire.first, wire.last):
-            if not 1 <= end <= count:
-                raise StickError(f"{where}: wire end column {end} does not exist")
-            column = stick.columns[end - 1]
-            if wire.net not in (column.pmos.net, column.nmos.net):
-                raise StickError(f"{where}: wire {wire.net} ends at column {end}, "
-                                 f"which carries {column.pmos.net} and {column.nmos.net}")
+            carries(stick, end, wire.net, f"{source}:{wire.line}: wire {wire.net} ends")
 
     for jumper in stick.jumpers:
-        where = f"{source}:{jumper.line}"
-        if not 1 <= jumper.column <= count:
-            raise StickError(f"{where}: jumper column {jumper.column} does not exist")
-        column = stick.columns[jumper.column - 1]
-        if jumper.net not in (column.pmos.net, column.nmos.net):
-            raise StickError(f"{where}: jumper {jumper.net} stands at column {jumper.column}, "
-                             f"which carries {column.pmos.net} and {column.nmos.net}")
+        carries(stick, jumper.column, jumper.net,
+                f"{source}:{jumper.line}: jumper {jumper.net} stands")
 
     for pin in stick.pins:
         if pin.net not in stick.nets():
             raise StickError(f"{source}:{pin.line}: pin {pin.net} is on no column")
+
+
+def carries(stick, index, net, what):
+    if not 1 <= index <= len(stick.columns):
+        raise StickError(f"{what} at column {index}, which does not exist")
+    column = stick.columns[index - 1]
+    if net not in (column.pmos.net, column.nmos.net):
+        raise StickError(f"{what} at column {index}, "
+                         f"which carries {column.pmos.net} and {column.nmos.net}")

@@ -91,6 +91,13 @@ def test_jumper_on_other_net_refused(row):
         parse(INVERTER + "jumper A 3 2 9\n", row)
 
 
+@pytest.mark.parametrize("line, what", [("wire Y 5 3 4", "wire Y ends"),
+                                        ("jumper Y 4 2 9", "jumper Y stands")])
+def test_line_past_the_last_column_refused(row, line, what):
+    with pytest.raises(stick.StickError, match=f"{what} at column 4, which does not exist"):
+        parse(INVERTER + line + "\n", row)
+
+
 def test_jumper_downwards_refused(row):
     with pytest.raises(stick.StickError, match="lower track to a higher one"):
         parse(INVERTER + "jumper Y 3 9 2\n", row)
