@@ -580,6 +580,14 @@ def draw_wires(canvas, stick, centres, template, rules):
     half = rules["M1.a"] / 2
     pad = gate_pad(rules, template.grid)
 
+    # Track pieces of every wire, so that no stub blocks a wire drawn later
+    tracks = defaultdict(list)
+    for wire in stick.wires:
+        y = template.track_y(wire.track)
+        ends = [end_x(stick.columns[end - 1], wire.net, centres[end - 1], template, rules)
+                for end in (wire.first, wire.last)]
+        tracks[wire.net].append(kdb.DBox(ends[0] - strip, y - half, ends[1] + strip, y + half))
+
     for wire in stick.wires:
         where = f"{stick.name}: wire {wire.net} on track {wire.track}"
         y = template.track_y(wire.track)
@@ -589,13 +597,14 @@ def draw_wires(canvas, stick, centres, template, rules):
 
         # Stubs from each end column's own metal to the track
         for end, x in zip((wire.first, wire.last), ends):
-            if stick.jumped(wire.net, end):
-                continue
+            jumped = stick.jumped(wire.net, end)
+            # Column metal only: a passing wire of the net is no place to end
             own = [box for box in canvas.metal[wire.net]
-                   if box.left - 1e-9 <= x <= box.right + 1e-9 and box not in canvas.rails]
-            if not own:
+                   if box.left - 1e-9 <= x <= box.right + 1e-9 and box.width() <= pad + 1e-9
+                   and (not jumped or same_side(box, y, template.channel_y))]
+            if not own and not jumped:
                 raise LayoutError(f"{where}: column {end} has no {wire.net} metal to join")
-            if any(box.bottom <= y <= box.top for box in own):
+            if not own or any(box.bottom <= y <= box.top for box in own):
                 continue
             nearest = min(own, key=lambda box: min(abs(box.bottom - y), abs(box.top - y)))
             edge = nearest.top if nearest.top < y else nearest.bottom
@@ -603,7 +612,13 @@ def draw_wires(canvas, stick, centres, template, rules):
             # A stub as wide as a gate pad leaves no notch beside the track
             left = min(x - strip, max(nearest.left, x - pad / 2))
             right = max(x + strip, min(nearest.right, x + pad / 2))
-            pieces.append(kdb.DBox(left, min(edge, y - half), right, max(edge, y + half)))
+            stub = kdb.DBox(left, min(edge, y - half), right, max(edge, y + half))
+
+            # At a jumped column the Metal2 lands on the track if the strip is out of reach
+            if jumped and (crossed_net(stub, wire.net, canvas.metal, rules["M1.b"])
+                           or crossed_net(stub, wire.net, tracks, rules["M1.b"])):
+                continue
+            pieces.append(stub)
 
         for piece in pieces:
             other = crossed_net(piece, wire.net, canvas.metal, rules["M1.b"])
@@ -613,6 +628,15 @@ def draw_wires(canvas, stick, centres, template, rules):
             raise LayoutError(f"{where}: leaves a notch under M1.b in its own net")
         for piece in pieces:
             canvas.wire(wire.net, piece.left, piece.bottom, piece.right, piece.top)
+
+
+def same_side(box, y, channel_y):
+    """Box lies wholly on the side of the channel track that y is on."""
+    if y > channel_y:
+        return box.bottom >= channel_y
+    if y < channel_y:
+        return box.top <= channel_y
+    return False
 
 
 # ----------------------------------------------------------------------------
@@ -631,20 +655,51 @@ def reach_on_track(canvas, net, x, y, rules, template, width):
     """Via1 landing at (x, y), joined to the net's metal on that track within a site."""
     boxes = [box for box in canvas.metal[net] if box.bottom <= y <= box.top]
     for landing in landing_boxes(x, y, rules):
-        if landing.left < template.metal_margin - 1e-9 \
-                or landing.right > width - template.metal_margin + 1e-9:
-            continue
         for box in sorted(boxes, key=lambda box: (gap_to(box, x), abs(x - box.center().x))):
             if gap_to(box, x) > template.site_width + 1e-9:
                 break
-            shapes = [landing]
-            if not landing.overlaps(box):
-                shapes.append(kdb.DBox(min(x, box.center().x), landing.bottom,
-                                       max(x, box.center().x), landing.top))
-            if not any(crossed_net(shape, net, canvas.metal, rules["M1.b"]) for shape in shapes) \
-                    and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
-                return shapes
+            for shapes in joins(landing, box, x, canvas.metal[net], rules, template.grid):
+                inside = all(shape.left >= template.metal_margin - 1e-9
+                             and shape.right <= width - template.metal_margin + 1e-9
+                             for shape in shapes)
+                if inside and not any(crossed_net(shape, net, canvas.metal, rules["M1.b"])
+                                      for shape in shapes) \
+                        and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
+                    return shapes
     return None
+
+
+def joins(landing, box, x, own, rules, grid):
+    """Landing and bar to box as one piece, stretched along the track to the
+    least area."""
+    if box.width() < landing.width() and not (landing.left <= box.left and box.right <= landing.right):
+        # A strip only partly under the landing would leave a neck under M1.a
+        piece = kdb.DBox(min(landing.left, box.left), landing.bottom,
+                         max(landing.right, box.right), landing.top)
+    elif not landing.overlaps(box):
+        piece = kdb.DBox(min(landing.left, box.center().x), landing.bottom,
+                         max(landing.right, box.center().x), landing.top)
+    else:
+        piece = landing
+
+    short = rules["M1.d"] - island_area([piece], own)
+    if short <= 1e-9:
+        yield [piece]
+        return
+    grow = snap_up(short / piece.height(), 2 * grid)
+    for left, right in ((grow / 2, grow / 2), (grow, 0.0), (0.0, grow)):
+        yield [kdb.DBox(piece.left - left, piece.bottom, piece.right + right, piece.top)]
+
+
+def island_area(shapes, own):
+    """Area of the Metal1 island that the new shapes join."""
+    added = kdb.Region()
+    for shape in shapes:
+        added.insert(shape.to_itype(DBU))
+    region = added.dup()
+    for box in own:
+        region.insert(box.to_itype(DBU))
+    return region.merged().interacting(added).area() * DBU * DBU
 
 
 def gap_to(box, x):
@@ -663,7 +718,8 @@ def draw_jumpers(canvas, stick, centres, width, template, rules):
         where = f"{stick.name}: jumper {jumper.net} at column {jumper.column}"
         column = stick.columns[jumper.column - 1]
         wanted = end_x(column, jumper.net, centres[jumper.column - 1], t, rules)
-        low, high = t.track_y(jumper.low), t.track_y(jumper.high)
+        heights = [t.track_y(track) for track in jumper.tracks]
+        low, high = heights[0], heights[-1]
         extra = max(0.0, rules["Mn.d"] / (2 * half) - (high - low + 2 * end)) / 2
         placed = None
         for x in sorted((t.column_x(site) for site in range(sites)), key=lambda x: abs(x - wanted)):
@@ -671,19 +727,19 @@ def draw_jumpers(canvas, stick, centres, width, template, rules):
             if any(line.enlarged(rules["Mn.b"] - 1e-6, rules["Mn.b"] - 1e-6).overlaps(other)
                    for other in drawn):
                 continue
-            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t, width)
-                    for y in (low, high)]
+            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t, width) for y in heights]
             if all(ends):
                 placed = (x, line, ends)
                 break
         if not placed:
+            tracks = ", ".join(str(track) for track in jumper.tracks)
             raise LayoutError(f"{where}: no vertical track reaches {jumper.net} Metal1 on "
-                              f"tracks {jumper.low} and {jumper.high}")
+                              f"tracks {tracks}")
         x, line, ends = placed
         for shapes in ends:
             for shape in shapes:
                 canvas.wire(jumper.net, shape.left, shape.bottom, shape.right, shape.top)
-        for y in (low, high):
+        for y in heights:
             canvas.box("Via1", x - via, y - via, x + via, y + via)
         canvas.box("Metal2", line.left, line.bottom, line.right, line.top)
         drawn.append(line)
@@ -709,15 +765,21 @@ def notch_free(shapes, net, metal, spacing):
 
 
 def crossed_net(box, net, metal, spacing):
-    """First other net whose Metal1 lies closer than spacing to box."""
-    grown = box.enlarged(spacing - 1e-6, spacing - 1e-6)
+    """First other net whose Metal1 lies closer than spacing to box, measured
+    corner to corner as the kit's deck does."""
     for other, boxes in metal.items():
         if other == net:
             continue
         for shape in boxes:
-            if grown.overlaps(shape):
+            if distance(box, shape) < spacing - 1e-6:
                 return other
     return None
+
+
+def distance(first, second):
+    across = max(first.left - second.right, second.left - first.right, 0.0)
+    along = max(first.bottom - second.top, second.bottom - first.top, 0.0)
+    return math.hypot(across, along)
 
 
 def draw_pins(canvas, stick, width, template, rules):

@@ -63,9 +63,16 @@ class Wire:
 class Jumper:
     net:    str
     column: int
-    low:    int           # tracks joined through Metal2
-    high:   int
+    tracks: tuple         # Via1 landings joined through Metal2, lowest first
     line:   int
+
+    @property
+    def low(self):
+        return self.tracks[0]
+
+    @property
+    def high(self):
+        return self.tracks[-1]
 
 
 @dataclass(frozen=True)
@@ -128,14 +135,16 @@ def parse_track(token, template, where):
 
 FORMS = {
     "wire":   "wire NET TRACK FIRST LAST",
-    "jumper": "jumper NET COLUMN TRACK TRACK",
+    "jumper": "jumper NET COLUMN TRACK TRACK [TRACK ...]",
     "pin":    "pin NET TRACK",
 }
 
 
 def line_net(words, where):
     form = FORMS[words[0]]
-    if len(words) != len(form.split()):
+    required, _, repeated = form.partition(" [")
+    count = len(required.split())
+    if len(words) < count or len(words) > count and not repeated:
         raise StickError(f"{where}: a {words[0]} is '{form}'")
     if not NET.match(words[1]):
         raise StickError(f"{where}: '{words[1]}' is not a net")
@@ -179,10 +188,10 @@ def parse(text, template, name="stick", source="<stick>"):
         elif keyword == "jumper":
             net = line_net(words, where)
             column = parse_column(words[2], where)
-            low, high = (parse_track(word, template, where) for word in words[3:5])
-            if low >= high:
-                raise StickError(f"{where}: a jumper runs from a lower track to a higher one")
-            jumpers.append(Jumper(net, column, low, high, number))
+            tracks = tuple(parse_track(word, template, where) for word in words[3:])
+            if any(lower >= upper for lower, upper in zip(tracks, tracks[1:])):
+                raise StickError(f"{where}: a jumper lists its tracks from the lowest up")
+            jumpers.append(Jumper(net, column, tracks, number))
 
         elif keyword == "pin":
             net = line_net(words, where)

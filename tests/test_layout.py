@@ -253,6 +253,46 @@ def test_split_heads_off_their_halves_refused(row, patched_table):
 
 
 # ----------------------------------------------------------------------------
+# Metal1 spacing and Via1 landings
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("across, along, clear", [(0.108, 0.144, True),
+                                                  (0.107, 0.143, False),
+                                                  (0.18, 0.0, True),
+                                                  (0.0, 0.175, False)])
+def test_spacing_is_measured_corner_to_corner(across, along, clear):
+    fixed = kdb.DBox(0.0, 0.0, 0.3, 0.3)
+    moved = kdb.DBox(0.3 + across, 0.3 + along, 0.6 + across, 0.6 + along)
+    metal = {"B": [moved]}
+    assert (layout.crossed_net(fixed, "A", metal, 0.18) is None) == clear
+    metal = {"B": [fixed]}
+    assert (layout.crossed_net(moved, "A", metal, 0.18) is None) == clear
+
+
+def test_landing_covers_a_narrow_strip(table):
+    strip = kdb.DBox(1.00, 4.18, 1.16, 4.44)
+    landing = kdb.DBox(0.735, 4.095, 1.025, 4.305)
+    pieces = list(layout.joins(landing, strip, 0.88, [strip], table, 0.005))
+    first = pieces[0][0]
+    assert first.left == pytest.approx(0.735) and first.right == pytest.approx(1.16)
+
+
+def test_landing_on_one_row_strip_stretched_to_least_area(table):
+    strip = kdb.DBox(1.00, 0.65, 1.16, 0.91)
+    landing = kdb.DBox(0.815, 0.735, 1.105, 0.945)
+    for pieces in layout.joins(landing, strip, 0.96, [strip], table, 0.005):
+        assert layout.island_area(pieces, [strip]) >= table["M1.d"] - 1e-9
+        assert all(round(edge / 0.005, 6).is_integer()
+                   for piece in pieces for edge in (piece.left, piece.right))
+
+
+def test_landing_on_long_wire_kept_as_drawn(table):
+    wire = kdb.DBox(0.0, 2.86, 3.0, 3.02)
+    landing = kdb.DBox(0.855, 2.835, 1.145, 3.045)
+    assert list(layout.joins(landing, wire, 1.0, [wire], table, 0.005)) == [[landing]]
+
+
+# ----------------------------------------------------------------------------
 # Fault patches
 # ----------------------------------------------------------------------------
 

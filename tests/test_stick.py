@@ -82,8 +82,25 @@ def test_wire_between_two_other_nets_refused(row):
 
 def test_jumper(row):
     diagram = parse(INVERTER + "jumper Y 3 2 9\n", row)
-    assert diagram.jumpers[0] == stick.Jumper("Y", 3, 2, 9, 6)
+    assert diagram.jumpers[0] == stick.Jumper("Y", 3, (2, 9), 6)
     assert diagram.jumped("Y", 3) and not diagram.jumped("A", 3)
+
+
+def test_jumper_with_three_landings(row):
+    jumper = parse(INVERTER + "jumper Y 3 2 6 9\n", row).jumpers[0]
+    assert jumper.tracks == (2, 6, 9)
+    assert (jumper.low, jumper.high) == (2, 9)
+
+
+@pytest.mark.parametrize("line", ["jumper Y 3 2", "jumper Y 3"])
+def test_jumper_with_one_landing_refused(row, line):
+    with pytest.raises(stick.StickError, match="a jumper is 'jumper NET COLUMN TRACK TRACK"):
+        parse(INVERTER + line + "\n", row)
+
+
+def test_wire_with_extra_word_refused(row):
+    with pytest.raises(stick.StickError, match="a wire is 'wire NET TRACK FIRST LAST'"):
+        parse(INVERTER + "wire Y 5 1 3 4\n", row)
 
 
 def test_jumper_on_other_net_refused(row):
@@ -98,9 +115,10 @@ def test_line_past_the_last_column_refused(row, line, what):
         parse(INVERTER + line + "\n", row)
 
 
-def test_jumper_downwards_refused(row):
-    with pytest.raises(stick.StickError, match="lower track to a higher one"):
-        parse(INVERTER + "jumper Y 3 9 2\n", row)
+@pytest.mark.parametrize("tracks", ["9 2", "2 9 6", "2 6 6"])
+def test_jumper_tracks_out_of_order_refused(row, tracks):
+    with pytest.raises(stick.StickError, match="lists its tracks from the lowest up"):
+        parse(INVERTER + f"jumper Y 3 {tracks}\n", row)
 
 
 def test_gap_beside_contact_refused(row):
