@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the release step that holds pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1 and pecan_hv_tap_1.
+This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the release step that holds pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1, pecan_hv_dffr_1 and pecan_hv_tap_1.
 
 2 Findings
 ==========
@@ -50,7 +50,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - A gate at the side margin followed by a contact column puts PMOS Activ 0.11 um from the side, so pSD.c fails against an end cap whose PMOS band holds an n+ tie, and pSD.d fails likewise on the NMOS side.
      - medium
      - pecan_hv_tap_1 carries pSD one pSD.a wide along both sides of its PMOS band and keeps the pSD of its p+ tie 0.31 um inside its sides. A neighbour's edge Activ, at least Act.b / 2 from its side, then meets pSD.c and pSD.d.
-     - The drc and abutment items of signoff for pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1 and pecan_hv_tap_1, run by ``make test``.
+     - The drc and abutment items of signoff for pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1, pecan_hv_dffr_1 and pecan_hv_tap_1, run by ``make test``.
    * - 7
      - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.
      - medium
@@ -60,7 +60,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The reset flip-flop's 16 gate columns and two diffusion breaks give a floor of 31 sites before routing, above the 30 sites first booked.
      - medium
      - 34 sites are booked. The locked area bound of the specification is unchanged.
-     - None yet. The flip-flop is not drawn, and ``pecan:spec:dffr_1_area`` holds it.
+     - pecan_hv_dffr_1 is drawn in 32 sites, 77.41 um2 at its outline, with 15 gate columns and two diffusion breaks. tests/test_layout.py requires it to fit the 34 booked sites, ``make area`` judges its LEF SIZE against the area row, and signoff's spec item dffr_1_area passes.
    * - 9
      - A 0.16 um wire on track 1 or 11 lies 0.12 um from a 0.44 um rail, closer than M1.b and M1.e allow.
      - low

@@ -15,6 +15,7 @@ class CellError(Exception):
 
 
 MICRONS = 1e6
+STATE_KEYS = {"clocked_on", "next_state", "clear"}
 
 
 @dataclass(frozen=True)
@@ -51,6 +52,7 @@ class CellSource:
     ports:    list
     function: dict
     path:     Path
+    flipflop: dict = None     # output -> clocked_on, next_state, clear
 
 
 # ----------------------------------------------------------------------------
@@ -68,15 +70,23 @@ def load(cells_dir, name):
     module = getattr(namespace, name, None)
     if not isinstance(module, h.Module):
         raise CellError(f"{path}: defines no Hdl21 module named {name}")
-    function = getattr(namespace, "FUNCTION", None)
-    if not isinstance(function, dict):
-        raise CellError(f"{path}: FUNCTION must map each output to its expression")
+    function = getattr(namespace, "FUNCTION", {})
+    flipflop = getattr(namespace, "FLIPFLOP", {})
+    if not isinstance(function, dict) or not isinstance(flipflop, dict):
+        raise CellError(f"{path}: FUNCTION and FLIPFLOP map each output to its behaviour")
 
     ports = [Port(port_name, direction_of(port)) for port_name, port in module.ports.items()]
     outputs = {port.name for port in ports if port.direction == "output"}
-    if set(function) != outputs:
-        raise CellError(f"{path}: FUNCTION covers {sorted(function)}, outputs are {sorted(outputs)}")
-    return CellSource(name, module, devices(module, path), ports, function, path)
+    covered = set(function) | set(flipflop)
+    if covered != outputs or set(function) & set(flipflop):
+        raise CellError(f"{path}: FUNCTION and FLIPFLOP cover {sorted(covered)}, "
+                        f"outputs are {sorted(outputs)}")
+    for output, state in flipflop.items():
+        if not isinstance(state, dict) or set(state) - STATE_KEYS \
+                or not {"clocked_on", "next_state"} <= set(state):
+            raise CellError(f"{path}: FLIPFLOP {output} needs clocked_on and next_state, "
+                            f"and may add clear")
+    return CellSource(name, module, devices(module, path), ports, function, path, flipflop)
 
 
 def direction_of(port):

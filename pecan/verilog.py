@@ -31,8 +31,32 @@ def module(source):
         lines.append(f"  {port.direction:<6} {port.name};")
     for output, function in source.function.items():
         lines.append(f"  assign {output} = {expression(function, inputs)};")
+    for output, state in source.flipflop.items():
+        lines += register(output, state, inputs)
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def register(output, state, inputs):
+    clock = state["clocked_on"]
+    if clock not in inputs:
+        raise VerilogError(f"{output} is clocked on {clock}, which is no input")
+    data = expression(state["next_state"], inputs)
+    events = [f"posedge {clock}"]
+    clear = state.get("clear")
+    if clear:
+        pin = clear.lstrip("!").strip()
+        if pin not in inputs or clear.count("!") > 1 or not re.match(r"^!?\s*\w+$", clear):
+            raise VerilogError(f"clear of {output} must be one input, inverted or not")
+        events.append(f"{'negedge' if clear.startswith('!') else 'posedge'} {pin}")
+
+    lines = [f"  reg    {output};", f"  always @({' or '.join(events)})"]
+    if clear:
+        lines += [f"    if ({expression(clear, inputs)}) {output} <= 1'b0;",
+                  f"    else {output} <= {data};"]
+    else:
+        lines.append(f"    {output} <= {data};")
+    return lines
 
 
 def library(header, sources):

@@ -253,8 +253,54 @@ def test_split_heads_off_their_halves_refused(row, patched_table):
 
 
 # ----------------------------------------------------------------------------
-# Metal1 spacing and Via1 landings
+# Flip-flop and Metal1 spacing
 # ----------------------------------------------------------------------------
+
+def test_dffr_fits_its_booked_sites(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    assert drawn.sites <= 34
+    assert {pin for pin in drawn.crossings} >= {"CLK", "D", "RESET_B", "Q"}
+
+
+def test_dffr_jumper_lands_on_three_tracks(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    via = layout.LAYERS["Via1"]
+    cell_ = drawn.layout.top_cell()
+    x = drawn.columns[20]
+    heights = sorted(round(shape.dbox.center().y, 3)
+                     for shape in cell_.shapes(drawn.layout.layer(*via)).each()
+                     if abs(shape.dbox.center().x - x) < row.site_width)
+    assert {0.84, 2.94, 4.2} <= set(heights)
+
+
+def test_wire_ends_on_head_not_on_passing_wire(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    head = drawn.columns[15] + layout.split_gate(row, table).offset
+    track_4, head_bottom = row.track_y(4), 2.02
+    assert any(box.left < head < box.right and box.bottom <= track_4 and box.top >= head_bottom
+               for box in drawn.metal["ckb"])
+
+
+def test_wire_at_jumped_column_meets_strip_on_its_side(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    x, track_9 = drawn.columns[14], row.track_y(9)
+    region = kdb.Region()
+    for box in drawn.metal["s1"]:
+        region.insert(box.to_itype(layout.DBU))
+    probe = kdb.Box(int((x - 0.01) / layout.DBU), int(track_9 / layout.DBU),
+                    int((x + 0.01) / layout.DBU), int(4.30 / layout.DBU))
+    assert (kdb.Region(probe) - region.merged()).is_empty()
+
+
+def test_dffr_metal1_islands_meet_least_area(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    for net, boxes in drawn.metal.items():
+        region = kdb.Region()
+        for box in boxes:
+            region.insert(box.to_itype(layout.DBU))
+        for polygon in region.merged().each():
+            assert polygon.area() * layout.DBU ** 2 >= table["M1.d"] - 1e-9, net
+
 
 @pytest.mark.parametrize("across, along, clear", [(0.108, 0.144, True),
                                                   (0.107, 0.143, False),

@@ -2,6 +2,19 @@
 `timescale 1ns/1ps
 
 `celldefine
+module pecan_hv_dffr_1 (CLK, D, RESET_B, Q);
+  input  CLK;
+  input  D;
+  input  RESET_B;
+  output Q;
+  reg    Q;
+  always @(posedge CLK or negedge RESET_B)
+    if (~RESET_B) Q <= 1'b0;
+    else Q <= D;
+endmodule
+`endcelldefine
+
+`celldefine
 module pecan_hv_inv_1 (A, Y);
   input  A;
   output Y;
