@@ -588,6 +588,7 @@ def draw_wires(canvas, stick, centres, template, rules):
                 for end in (wire.first, wire.last)]
         tracks[wire.net].append(kdb.DBox(ends[0] - strip, y - half, ends[1] + strip, y + half))
 
+    loose = []
     for wire in stick.wires:
         where = f"{stick.name}: wire {wire.net} on track {wire.track}"
         y = template.track_y(wire.track)
@@ -604,7 +605,10 @@ def draw_wires(canvas, stick, centres, template, rules):
                    and (not jumped or same_side(box, y, template.channel_y))]
             if not own and not jumped:
                 raise LayoutError(f"{where}: column {end} has no {wire.net} metal to join")
-            if not own or any(box.bottom <= y <= box.top for box in own):
+            if any(box.bottom <= y <= box.top for box in own):
+                continue
+            if not own:
+                loose.append((wire, end))
                 continue
             nearest = min(own, key=lambda box: min(abs(box.bottom - y), abs(box.top - y)))
             edge = nearest.top if nearest.top < y else nearest.bottom
@@ -617,6 +621,7 @@ def draw_wires(canvas, stick, centres, template, rules):
             # At a jumped column the Metal2 lands on the track if the strip is out of reach
             if jumped and (crossed_net(stub, wire.net, canvas.metal, rules["M1.b"])
                            or crossed_net(stub, wire.net, tracks, rules["M1.b"])):
+                loose.append((wire, end))
                 continue
             pieces.append(stub)
 
@@ -628,6 +633,7 @@ def draw_wires(canvas, stick, centres, template, rules):
             raise LayoutError(f"{where}: leaves a notch under M1.b in its own net")
         for piece in pieces:
             canvas.wire(wire.net, piece.left, piece.bottom, piece.right, piece.top)
+    return loose
 
 
 def same_side(box, y, channel_y):
@@ -702,6 +708,30 @@ def island_area(shapes, own):
     return region.merged().interacting(added).area() * DBU * DBU
 
 
+def landings(canvas, net, x, heights, rules, template, width):
+    """Landings on every track at x, each one clear of those before it."""
+    found = []
+    for y in heights:
+        shapes = reach_on_track(canvas, net, x, y, rules, template, width)
+        if not shapes:
+            break
+        found.append(shapes)
+        canvas.metal[net].extend(shapes)
+    for shapes in found:
+        for shape in shapes:
+            canvas.metal[net].remove(shape)
+    return found if len(found) == len(heights) else None
+
+
+def loose_ends(stick, loose):
+    """Wire ends at jumped columns that no stub joined must meet a landing."""
+    for wire, end in loose:
+        if not any(jumper.net == wire.net and jumper.column == end and wire.track in jumper.tracks
+                   for jumper in stick.jumpers):
+            raise LayoutError(f"{stick.name}: wire {wire.net} on track {wire.track} ends at "
+                              f"column {end} with neither a stub nor a jumper landing")
+
+
 def gap_to(box, x):
     return max(box.left - x, x - box.right, 0.0)
 
@@ -727,8 +757,8 @@ def draw_jumpers(canvas, stick, centres, width, template, rules):
             if any(line.enlarged(rules["Mn.b"] - 1e-6, rules["Mn.b"] - 1e-6).overlaps(other)
                    for other in drawn):
                 continue
-            ends = [reach_on_track(canvas, jumper.net, x, y, rules, t, width) for y in heights]
-            if all(ends):
+            ends = landings(canvas, jumper.net, x, heights, rules, t, width)
+            if ends:
                 placed = (x, line, ends)
                 break
         if not placed:
@@ -840,7 +870,8 @@ def draw(stick, source, template, rules):
         draw_ties(canvas, stick, centres, width, template, rules)
     else:
         draw_devices(canvas, stick, matched, centres, template, rules)
-        draw_wires(canvas, stick, centres, template, rules)
+        loose = draw_wires(canvas, stick, centres, template, rules)
+        loose_ends(stick, loose)
         metal2 = draw_jumpers(canvas, stick, centres, width, template, rules)
 
     ports = {port.name for port in source.ports}

@@ -292,6 +292,15 @@ def test_wire_at_jumped_column_meets_strip_on_its_side(row, table):
     assert (kdb.Region(probe) - region.merged()).is_empty()
 
 
+def test_wire_end_with_neither_stub_nor_landing_refused(row, table):
+    text = (ROOT / "cells" / "pecan_hv_dffr_1.stick").read_text()
+    assert "jumper  ck       21   2     7     10" in text
+    text = text.replace("jumper  ck       21   2     7     10", "jumper  ck       21   2     10")
+    with pytest.raises(layout.LayoutError, match="wire ck on track 7 ends at column 21 with "
+                                                 "neither a stub nor a jumper landing"):
+        draw(row, table, name="pecan_hv_dffr_1", text=text)
+
+
 def test_dffr_metal1_islands_meet_least_area(row, table):
     drawn = draw(row, table, name="pecan_hv_dffr_1")
     for net, boxes in drawn.metal.items():
