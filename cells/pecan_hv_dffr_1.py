@@ -45,10 +45,10 @@ class pecan_hv_dffr_1:
     mn_in_ckb = nmos()(d=m1, g=ckb, s=c2, b=VSS)
 
     # Master keeper, enabled while CLK is high
-    mp_fb_m2  = pmos()(d=b, g=m2, s=VDD, b=VDD)
-    mp_fb_ckb = pmos()(d=m1, g=ckb, s=b, b=VDD)
-    mn_fb_ck  = nmos()(d=m1, g=ck, s=d1, b=VSS)
-    mn_fb_m2  = nmos()(d=d1, g=m2, s=d2, b=VSS)
+    mp_fb_m2  = pmos(1.00)(d=b, g=m2, s=VDD, b=VDD)
+    mp_fb_ckb = pmos(1.00)(d=m1, g=ckb, s=b, b=VDD)
+    mn_fb_ck  = nmos(0.54)(d=m1, g=ck, s=d1, b=VSS)
+    mn_fb_m2  = nmos(0.54)(d=d1, g=m2, s=d2, b=VSS)
     mn_fb_rst = nmos()(d=d2, g=RESET_B, s=VSS, b=VSS)
 
     # Master reset and output. The reset PMOS has full-width fingers because
@@ -63,10 +63,10 @@ class pecan_hv_dffr_1:
     mn_tg = nmos()(d=s1, g=ck, s=m2, b=VSS)
 
     # Slave keeper, enabled while CLK is low
-    mp_fb_s2  = pmos()(d=e, g=s2, s=VDD, b=VDD)
-    mp_fb_ck  = pmos()(d=s1, g=ck, s=e, b=VDD)
-    mn_fb_s2  = nmos()(d=f, g=s2, s=VSS, b=VSS)
-    mn_fb_ckb = nmos()(d=s1, g=ckb, s=f, b=VSS)
+    mp_fb_s2  = pmos(1.00)(d=e, g=s2, s=VDD, b=VDD)
+    mp_fb_ck  = pmos(1.00)(d=s1, g=ck, s=e, b=VDD)
+    mn_fb_s2  = nmos(0.54)(d=f, g=s2, s=VSS, b=VSS)
+    mn_fb_ckb = nmos(0.54)(d=s1, g=ckb, s=f, b=VSS)
 
     # Slave NAND with reset
     mp_s1    = pmos()(d=s2, g=s1, s=VDD, b=VDD)

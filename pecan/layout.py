@@ -193,6 +193,18 @@ def pair_distance(left, right, left_length, right_length, rules, pad):
     raise LayoutError(f"no spacing rule for {kinds[0]} beside {kinds[1]}")
 
 
+def stepped_distance(heights, position, rules, lengths, columns, band):
+    """Least pitch of a contact beside a narrower gate, whose diffusion steps
+    down Gat.d beyond the poly and Cnt.c before the contact."""
+    pair = [(position - 1, position), (position, position - 1)]
+    for gate, contact in pair:
+        if columns[gate].band(band).kind == "gate" and columns[contact].band(band).kind == "contact" \
+                and heights[gate] < heights[contact]:
+            return (lengths[columns[gate].index] / 2 + rules["Gat.d"] + rules["Cnt.c"]
+                    + rules["Cnt.a"] / 2)
+    return 0.0
+
+
 def edge_distance(entry, length, rules, template):
     """Least distance from a side edge to an outermost column centre."""
     if entry.kind == "contact":
@@ -252,6 +264,7 @@ def place(stick, matched, template, rules):
 
     lengths = {column.index: gate_length(stick, matched, column)
                for column in columns if column.kind == "gate"}
+    heights = {band: band_heights(stick, matched, band)[1] for band in ("pmos", "nmos")}
 
     centres = []
     for position, column in enumerate(columns):
@@ -264,6 +277,8 @@ def place(stick, matched, template, rules):
             step = max(pair_distance(previous.band(band), column.band(band),
                                      lengths.get(previous.index, 0.0), length, rules, pad)
                        for band in ("pmos", "nmos"))
+            step = max([step] + [stepped_distance(heights[band], position, rules, lengths,
+                                                  columns, band) for band in ("pmos", "nmos")])
             x = centres[-1] + step
         if column.kind == "gate":
             x = max(x, length / 2 + template.gate_margin)
@@ -431,6 +446,34 @@ def clear_rows(rows, band, keep_out, rules, where):
     return kept
 
 
+def band_heights(stick, matched, band):
+    """Diffusion runs between breaks, and the height of every column in them:
+    a gate's finger width, or the taller of the gates beside a contact or gap."""
+    entries = [column.band(band) for column in stick.columns]
+    runs, current = [], []
+    for position, entry in enumerate(entries):
+        if entry.kind == "break":
+            if current:
+                runs.append(current)
+            current = []
+        else:
+            current.append(position)
+    if current:
+        runs.append(current)
+
+    heights = {}
+    for run in runs:
+        for position in run:
+            if entries[position].kind == "gate":
+                heights[position] = matched[(stick.columns[position].index, band)].finger_width
+        for position in run:
+            if position not in heights:
+                near = [heights[p] for p in (position - 1, position + 1)
+                        if p in heights and p in run]
+                heights[position] = max(near)
+    return runs, heights
+
+
 def draw_devices(canvas, stick, matched, centres, template, rules):
     contact = rules["Cnt.a"] / 2
     strips = {}
@@ -438,35 +481,26 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
 
     for band in ("pmos", "nmos"):
         entries = [column.band(band) for column in stick.columns]
+        runs, heights = band_heights(stick, matched, band)
 
-        # Diffusion runs between breaks
-        runs, current = [], []
-        for position, entry in enumerate(entries):
-            if entry.kind == "break":
-                if current:
-                    runs.append(current)
-                current = []
-            else:
-                current.append(position)
-        if current:
-            runs.append(current)
+        # A narrower gate's diffusion steps down Gat.d beyond its poly
+        def edge(left_position, right_position):
+            for gate, other, side in ((left_position, right_position, +1),
+                                      (right_position, left_position, -1)):
+                if entries[gate].kind == "gate":
+                    length = matched[(stick.columns[gate].index, band)].length
+                    reach = length / 2 + (rules["Gat.d"] if heights[gate] < heights[other] else 0.0)
+                    return round(centres[gate] + side * reach, 6)
+            return (centres[left_position] + centres[right_position]) / 2
 
         for run in runs:
-            heights = {}
-            for position in run:
-                if entries[position].kind == "gate":
-                    heights[position] = matched[(stick.columns[position].index, band)].finger_width
-            for position in run:
-                if position not in heights:
-                    near = [heights[p] for p in (position - 1, position + 1) if p in heights]
-                    heights[position] = max(near)
 
             for order, position in enumerate(run):
                 x = centres[position]
                 left = (x - contact - rules["Cnt.c"] if order == 0
-                        else (centres[run[order - 1]] + x) / 2)
+                        else edge(run[order - 1], position))
                 right = (x + contact + rules["Cnt.c"] if order == len(run) - 1
-                         else (x + centres[run[order + 1]]) / 2)
+                         else edge(position, run[order + 1]))
                 low, high = band_span(template, band, heights[position])
                 canvas.box("Activ", left, low, right, high)
 

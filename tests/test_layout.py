@@ -301,6 +301,50 @@ def test_wire_end_with_neither_stub_nor_landing_refused(row, table):
         draw(row, table, name="pecan_hv_dffr_1", text=text)
 
 
+def narrow_row(row):
+    return stick.parse("pmos VDD [A] Y [B] VDD\nnmos VSS [A] ~n [B] Y\n", row).columns
+
+
+@pytest.mark.parametrize("narrow, contact", [(1, 2), (3, 2)])
+def test_contact_beside_narrower_gate_moves_out(row, table, narrow, contact):
+    columns = narrow_row(row)
+    heights = {0: 2.0, 1: 2.0, 2: 2.0, 3: 2.0, 4: 2.0}
+    heights[narrow] = 1.0
+    lengths = {2: 0.45, 4: 0.45}
+    later = max(narrow, contact)
+    pitch = layout.stepped_distance(heights, later, table, lengths, columns, "pmos")
+    expected = 0.45 / 2 + table["Gat.d"] + table["Cnt.c"] + table["Cnt.a"] / 2
+    assert pitch == pytest.approx(expected)
+
+
+def test_contact_beside_gate_of_equal_width_keeps_its_pitch(row, table):
+    columns = narrow_row(row)
+    heights = {position: 2.0 for position in range(5)}
+    assert layout.stepped_distance(heights, 2, table, {2: 0.45, 4: 0.45}, columns, "pmos") == 0
+
+
+def test_gap_and_contact_take_the_taller_gate(row, table):
+    diagram = stick.parse("pmos VDD [A] Y [B] VDD\nnmos VSS [A] ~n [B] Y\n", row)
+    wide = cell.Device("wide", "nmos", "A", "n", "VSS", "VSS", 1.08, 0.45, 1)
+    narrow = cell.Device("narrow", "nmos", "B", "Y", "n", "VSS", 0.54, 0.45, 1)
+    matched = {(2, "nmos"): wide, (4, "nmos"): narrow}
+    runs, heights = layout.band_heights(diagram, matched, "nmos")
+    assert runs == [[0, 1, 2, 3, 4]]
+    assert heights == {0: 1.08, 1: 1.08, 2: 1.08, 3: 0.54, 4: 0.54}
+
+
+def test_dffr_keeper_diffusion_steps_clear_of_its_poly(row, table):
+    drawn = draw(row, table, name="pecan_hv_dffr_1")
+    keeper = drawn.columns[11]
+    step = round(keeper - 0.45 / 2 - table["Gat.d"], 3)
+    region = kdb.Region()
+    for box in shapes(drawn, "Activ"):
+        region.insert(kdb.DBox(*box).to_itype(layout.DBU))
+    edges = [edge for edge in region.merged().edges().each()
+             if edge.dx() == 0 and abs(edge.p1.x * layout.DBU - step) < 1e-6]
+    assert edges, f"no Activ step at x = {step}"
+
+
 def test_dffr_metal1_islands_meet_least_area(row, table):
     drawn = draw(row, table, name="pecan_hv_dffr_1")
     for net, boxes in drawn.metal.items():

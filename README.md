@@ -24,7 +24,7 @@ A stick diagram holds the lines in the table below. Each device row has one entr
 | jumper | `jumper NET COLUMN TRACK TRACK [TRACK ...]` | Metal2 on the vertical track nearest the column, joining the net's Metal1 on two or more horizontal tracks, listed from the lowest up |
 | pin | `pin NET TRACK` | the net's pin, with a Via1 landing on a crossing of a vertical and a horizontal track |
 
-A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does.
+A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
 
 The generator builds the rule table from the kit's KLayout DRC deck, from an explicit list of the rules it uses. Each line holds a rule's name, value in um, kind and the deck file and line it came from. No rule value is typed anywhere else, and the drawing reads the committed table, never the deck.
 
@@ -112,6 +112,6 @@ The cells of this release step are listed in the table below. Further cells are 
 
 pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
-pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is one complex gate: a clocked stack of D, open while CLK is low, and a clocked keeper of m2, open while CLK is high, each with an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers that lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. So while RESET_B is low, m1 and s2 are high in either clock phase and Q is low, and no node is driven from both rails. Its four clocked stacks use split gates. Ten Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the Metal2 is listed as an obstruction in the LEF. Its Verilog model is a register with an asynchronous clear.
+pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The four clocked stacks use split gates. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
