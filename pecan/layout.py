@@ -846,10 +846,11 @@ def distance(first, second):
     return math.hypot(across, along)
 
 
-def draw_pins(canvas, stick, width, template, rules):
+def draw_pins(canvas, stick, width, template, rules, metal2=()):
     t = template
     crossings = {}
     sites = int(round(width / t.site_width))
+    reach = rules["V1.a"] / 2 + rules["Mn.c"] + rules["Mn.b"]
 
     for pin in stick.pins:
         y = t.track_y(pin.track)
@@ -862,16 +863,21 @@ def draw_pins(canvas, stick, width, template, rules):
         def preference(x):
             return min((round(gap_to(box, x), 6), abs(x - box.center().x), x) for box in boxes)
 
+        # The router's Metal2 over the pin's Via1 must not meet a jumper
+        def open_above(x):
+            return not any(line.left < x < line.right and line.bottom - reach < y < line.top + reach
+                           for line in metal2)
+
         columns = sorted((t.column_x(site) for site in range(sites)), key=preference)
         placed = None
-        for x in columns:
+        for x in filter(open_above, columns):
             shapes = reach_on_track(canvas, pin.net, x, y, rules, t, width)
             if shapes:
                 placed = (x, shapes)
                 break
         if not placed:
             raise LayoutError(f"{stick.name}: pin {pin.net} on track {pin.track} has no "
-                              "crossing with room for a Via1 landing")
+                              "crossing with room for a Via1 landing and Metal2 above it")
         x, shapes = placed
         for shape in shapes:
             canvas.wire(pin.net, shape.left, shape.bottom, shape.right, shape.top)
@@ -913,7 +919,7 @@ def draw(stick, source, template, rules):
     if ports != pinned:
         raise LayoutError(f"{stick.name}: stick pins {sorted(pinned)} differ from the "
                           f"module ports {sorted(ports)}")
-    crossings = draw_pins(canvas, stick, width, template, rules)
+    crossings = draw_pins(canvas, stick, width, template, rules, metal2)
 
     sites = int(round(width / template.site_width))
     return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings,

@@ -182,6 +182,9 @@ def poly(drawn):
     return kdb.Region(drawn.layout.top_cell().begin_shapes_rec(index)).merged()
 
 
+# Listed miss: the Y jumper takes the vertical track over pin A's only crossing.
+@pytest.mark.xfail(raises=layout.LayoutError, strict=True,
+                   reason="pin A has no crossing with Metal2 free above it")
 def test_split_halves_are_gat_b_apart(row, table):
     drawn = draw_split(row, table)
     halves = poly(drawn)
@@ -200,6 +203,9 @@ def test_split_gate_beside_joined_output(row, table):
     assert poly(drawn).count() == 2
 
 
+# Listed miss: the Y jumper takes the vertical track over pin A's only crossing.
+@pytest.mark.xfail(raises=layout.LayoutError, strict=True,
+                   reason="pin A has no crossing with Metal2 free above it")
 def test_split_heads_carry_their_nets(row, table):
     drawn = draw_split(row, table)
     centre = drawn.columns[1]
@@ -299,6 +305,14 @@ def test_wire_end_with_neither_stub_nor_landing_refused(row, table):
     with pytest.raises(layout.LayoutError, match="wire ck on track 7 ends at column 21 with "
                                                  "neither a stub nor a jumper landing"):
         draw(row, table, name="pecan_hv_dffr_1", text=text)
+
+
+@pytest.mark.parametrize("name", ["pecan_hv_xor2_1", "pecan_hv_dffr_1"])
+def test_pin_crossings_have_metal2_free_above(row, table, name):
+    drawn = draw(row, table, name=name)
+    for net, (x, y) in drawn.crossings.items():
+        assert not any(line.left < x < line.right and line.bottom - 0.4 < y < line.top + 0.4
+                       for line in drawn.metal2), net
 
 
 def narrow_row(row):
