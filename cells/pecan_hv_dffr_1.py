@@ -19,8 +19,8 @@ def nmos(width=1.08):
 
 # The master node m1 is a single complex gate, so RESET_B lifts it through one
 # PMOS of two fingers while a series NMOS opens each pull-down. The slave
-# passes m2 through a transmission gate and keeps it with a NAND, which
-# clears s2 high without a fight in either clock phase.
+# passes m2 through a transmission gate and holds it through a NAND of s1 and
+# RESET_B, so reset raises s2 in either clock phase with no fight.
 @h.module
 class pecan_hv_dffr_1:
     CLK, D, RESET_B = h.Inputs(3)
@@ -44,7 +44,9 @@ class pecan_hv_dffr_1:
     mn_d      = nmos()(d=c2, g=D, s=c1, b=VSS)
     mn_in_ckb = nmos()(d=m1, g=ckb, s=c2, b=VSS)
 
-    # Master keeper, enabled while CLK is high
+    # Master keeper, enabled while CLK is high. Keepers are half width to load
+    # m1 and s1 less, but the reset NMOS stays full width: at half width its
+    # VSS contact would lie under the ckb wire on track 3 and lose every row.
     mp_fb_m2  = pmos(1.00)(d=b, g=m2, s=VDD, b=VDD)
     mp_fb_ckb = pmos(1.00)(d=m1, g=ckb, s=b, b=VDD)
     mn_fb_ck  = nmos(0.54)(d=m1, g=ck, s=d1, b=VSS)
