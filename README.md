@@ -22,7 +22,7 @@ A stick diagram holds the lines in the table below. Each device row has one entr
 | pmos, nmos | entries `NET`, `[NET]`, `~NET`, `\|`, `tie` | a contact, a gate, uncontacted diffusion between two gates, a diffusion break, a well tie |
 | wire | `wire NET TRACK FIRST LAST` | Metal1 on a horizontal track from one column to a later one, with a stub from each end column's own metal (contact strip, gate contact or split-gate head) |
 | jumper | `jumper NET COLUMN TRACK TRACK [TRACK ...]` | Metal2 on the vertical track nearest the column, joining the net's Metal1 on two or more horizontal tracks, listed from the lowest up |
-| pin | `pin NET TRACK` | the net's pin, with a Via1 landing on a crossing of a vertical and a horizontal track |
+| pin | `pin NET TRACK` | the net's pin, with a Via1 landing on a crossing of a vertical and a horizontal track whose Metal2 above is free of jumpers |
 
 A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
 
