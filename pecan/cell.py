@@ -4,7 +4,7 @@
 
 import importlib.util
 import io
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import hdl21 as h
@@ -52,7 +52,7 @@ class CellSource:
     ports:    list
     function: dict
     path:     Path
-    flipflop: dict = None     # output -> clocked_on, next_state, clear
+    flipflop: dict = field(default_factory=dict)   # output -> clocked_on, next_state, clear
 
 
 # ----------------------------------------------------------------------------

@@ -494,7 +494,6 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
             return (centres[left_position] + centres[right_position]) / 2
 
         for run in runs:
-
             for order, position in enumerate(run):
                 x = centres[position]
                 left = (x - contact - rules["Cnt.c"] if order == 0

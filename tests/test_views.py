@@ -59,6 +59,13 @@ def test_flipflop_with_unknown_key_refused(tmp_path):
         load(tmp_path, '{"Q": {"clocked_on": "CLK", "next_state": "D", "preset": "D"}}')
 
 
+def test_output_with_function_and_register_refused(tmp_path):
+    text = LATCH.replace("{STATE}", '{"Q": {"clocked_on": "CLK", "next_state": "D"}}')
+    (tmp_path / "pecan_hv_test_1.py").write_text(text + '\nFUNCTION = {"Q": "D"}\n')
+    with pytest.raises(cell.CellError, match="FUNCTION and FLIPFLOP cover"):
+        cell.load(tmp_path, "pecan_hv_test_1")
+
+
 def test_flipflop_on_no_output_refused(tmp_path):
     with pytest.raises(cell.CellError, match="outputs are \\['Q'\\]"):
         load(tmp_path, '{"QN": {"clocked_on": "CLK", "next_state": "D"}}')
