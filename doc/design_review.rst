@@ -60,7 +60,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The reset flip-flop's 16 gate columns and two diffusion breaks give a floor of 31 sites before routing, above the 30 sites first booked.
      - medium
      - 34 sites are booked. The locked area bound of the specification is unchanged.
-     - pecan_hv_dffr_1 is drawn in 32 sites, 77.41 um2 at its outline, with 15 gate columns and two diffusion breaks. tests/test_layout.py requires it to fit the 34 booked sites, ``make area`` judges its LEF SIZE against the area row, and signoff's spec item dffr_1_area passes.
+     - pecan_hv_dffr_1 is drawn in 32 sites, 77.41 um2 at its outline, with 15 gate columns and two diffusion breaks. tests/test_layout.py requires it to fit the 34 booked sites, ``make area`` judges its LEF SIZE against the area row. signoff's spec item dffr_1_area passes as well, although it measures the GDS bounding box with the 0.42 um markers, 95.26 um2 against 96.77.
    * - 9
      - A 0.16 um wire on track 1 or 11 lies 0.12 um from a 0.44 um rail, closer than M1.b and M1.e allow.
      - low

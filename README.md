@@ -112,6 +112,6 @@ The cells of this release step are listed in the table below. Further cells are 
 
 pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
-pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The four clocked stacks use split gates. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
+pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
