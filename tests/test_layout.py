@@ -337,14 +337,20 @@ def test_contact_beside_gate_of_equal_width_keeps_its_pitch(row, table):
     assert layout.stepped_distance(heights, 2, table, {2: 0.45, 4: 0.45}, columns, "pmos") == 0
 
 
-def test_gap_and_contact_take_the_taller_gate(row, table):
+@pytest.mark.parametrize("first, second", [(1.08, 0.54), (0.54, 1.08)])
+def test_gap_and_contact_take_the_taller_gate(row, first, second):
     diagram = stick.parse("pmos VDD [A] Y [B] VDD\nnmos VSS [A] ~n [B] Y\n", row)
-    wide = cell.Device("wide", "nmos", "A", "n", "VSS", "VSS", 1.08, 0.45, 1)
-    narrow = cell.Device("narrow", "nmos", "B", "Y", "n", "VSS", 0.54, 0.45, 1)
-    matched = {(2, "nmos"): wide, (4, "nmos"): narrow}
+    matched = {(2, "nmos"): cell.Device("a", "nmos", "A", "n", "VSS", "VSS", first, 0.45, 1),
+               (4, "nmos"): cell.Device("b", "nmos", "B", "Y", "n", "VSS", second, 0.45, 1)}
     runs, heights = layout.band_heights(diagram, matched, "nmos")
     assert runs == [[0, 1, 2, 3, 4]]
-    assert heights == {0: 1.08, 1: 1.08, 2: 1.08, 3: 0.54, 4: 0.54}
+    assert heights == {0: first, 1: first, 2: 1.08, 3: second, 4: second}
+
+
+def test_pin_whose_only_crossing_is_under_a_jumper_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="pin A on track 5 has no crossing with room "
+                                                 "for a Via1 landing and Metal2 above it"):
+        draw_split(row, table)
 
 
 def test_dffr_keeper_diffusion_steps_clear_of_its_poly(row, table):
@@ -397,6 +403,16 @@ def test_landing_on_one_row_strip_stretched_to_least_area(table):
         assert layout.island_area(pieces, [strip]) >= table["M1.d"] - 1e-9
         assert all(round(edge / 0.005, 6).is_integer()
                    for piece in pieces for edge in (piece.left, piece.right))
+
+
+@pytest.mark.parametrize("top, stretched", [(0.91, True), (1.00, False)])
+def test_landing_stretched_only_below_least_area(table, top, stretched):
+    strip = kdb.DBox(1.00, 0.65, 1.16, top)
+    landing = kdb.DBox(0.815, 0.735, 1.105, 0.945)
+    first = next(layout.joins(landing, strip, 0.96, [strip], table, 0.005))[0]
+    assert layout.island_area([first], [strip]) >= table["M1.d"] - 1e-9
+    plain = kdb.DBox(0.815, 0.735, 1.16, 0.945)
+    assert (first != plain) == stretched
 
 
 def test_landing_on_long_wire_kept_as_drawn(table):
