@@ -396,10 +396,8 @@ def passing_wires(stick, centres, template, rules):
     for wire in stick.wires:
         y = template.track_y(wire.track)
         band = "pmos" if y > template.channel_y else "nmos"
-        left = end_x(stick.columns[wire.first - 1], wire.net, centres[wire.first - 1],
-                     template, rules) - strip
-        right = end_x(stick.columns[wire.last - 1], wire.net, centres[wire.last - 1],
-                      template, rules) + strip
+        piece = track_piece(wire, stick, centres, template, rules)
+        left, right = piece.left, piece.right
         for position, column in enumerate(stick.columns):
             entry = column.band(band)
             x = centres[position]
@@ -608,26 +606,33 @@ def end_x(column, net, x, template, rules):
     return x - offset if column.nmos.net == net else x + offset
 
 
+def track_piece(wire, stick, centres, template, rules):
+    """Metal1 of a wire on its track, from end column to end column."""
+    strip = strip_half(rules)
+    half = rules["M1.a"] / 2
+    y = template.track_y(wire.track)
+    first, last = (end_x(stick.columns[end - 1], wire.net, centres[end - 1], template, rules)
+                   for end in (wire.first, wire.last))
+    return kdb.DBox(first - strip, y - half, last + strip, y + half)
+
+
 def draw_wires(canvas, stick, centres, template, rules):
     strip = strip_half(rules)
     half = rules["M1.a"] / 2
     pad = gate_pad(rules, template.grid)
 
     # Track pieces of every wire, so that no stub blocks a wire drawn later
+    planned = [track_piece(wire, stick, centres, template, rules) for wire in stick.wires]
     tracks = defaultdict(list)
-    for wire in stick.wires:
-        y = template.track_y(wire.track)
-        ends = [end_x(stick.columns[end - 1], wire.net, centres[end - 1], template, rules)
-                for end in (wire.first, wire.last)]
-        tracks[wire.net].append(kdb.DBox(ends[0] - strip, y - half, ends[1] + strip, y + half))
+    for wire, piece in zip(stick.wires, planned):
+        tracks[wire.net].append(piece)
 
     loose = []
-    for wire in stick.wires:
+    for wire, piece in zip(stick.wires, planned):
         where = f"{stick.name}: wire {wire.net} on track {wire.track}"
         y = template.track_y(wire.track)
-        ends = [end_x(stick.columns[end - 1], wire.net, centres[end - 1], template, rules)
-                for end in (wire.first, wire.last)]
-        pieces = [kdb.DBox(ends[0] - strip, y - half, ends[1] + strip, y + half)]
+        ends = (round(piece.left + strip, 6), round(piece.right - strip, 6))
+        pieces = [piece]
 
         # Stubs from each end column's own metal to the track
         for end, x in zip((wire.first, wire.last), ends):

@@ -66,14 +66,6 @@ class Jumper:
     tracks: tuple         # Via1 landings joined through Metal2, lowest first
     line:   int
 
-    @property
-    def low(self):
-        return self.tracks[0]
-
-    @property
-    def high(self):
-        return self.tracks[-1]
-
 
 @dataclass(frozen=True)
 class Pin:

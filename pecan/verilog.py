@@ -45,10 +45,11 @@ def register(output, state, inputs):
     events = [f"posedge {clock}"]
     clear = state.get("clear")
     if clear:
-        pin = clear.lstrip("!").strip()
-        if pin not in inputs or clear.count("!") > 1 or not re.match(r"^!?\s*\w+$", clear):
+        single = re.match(r"^(!?)\s*(\w+)$", clear)
+        if not single or single.group(2) not in inputs:
             raise VerilogError(f"clear of {output} must be one input, inverted or not")
-        events.append(f"{'negedge' if clear.startswith('!') else 'posedge'} {pin}")
+        inverted, pin = single.groups()
+        events.append(f"{'negedge' if inverted else 'posedge'} {pin}")
 
     lines = [f"  reg    {output};", f"  always @({' or '.join(events)})"]
     if clear:

@@ -89,7 +89,6 @@ def test_jumper(row):
 def test_jumper_with_three_landings(row):
     jumper = parse(INVERTER + "jumper Y 3 2 6 9\n", row).jumpers[0]
     assert jumper.tracks == (2, 6, 9)
-    assert (jumper.low, jumper.high) == (2, 9)
 
 
 @pytest.mark.parametrize("line", ["jumper Y 3 2", "jumper Y 3"])
