@@ -7,6 +7,7 @@ KIT      := ihp-sg13g2
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  := signoff/pecan.toml
+LIBERTY  := lib/pecan_hv_tt_3p30V_25C.lib
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
@@ -28,7 +29,7 @@ rules: $(VENV)/installed
 	$(PYTHON) -m pecan.rules --pdk-root $(PDK_ROOT) --kit $(KIT) --out build/rules/sg13g2.tsv
 
 cells: $(VENV)/installed
-	$(PYTHON) -m pecan.build --out build
+	$(PYTHON) -m pecan.build --out build --liberty $(LIBERTY)
 
 # Layouts alone, as a fault's build redraws them from a patched rule table.
 gds: $(VENV)/installed

@@ -49,7 +49,7 @@ def test_tap_fits_two_sites(row, table):
 
 def test_whole_library_draws_fast(tmp_path):
     start = time.perf_counter()
-    build.build(ROOT, tmp_path)
+    build.build(ROOT, tmp_path, liberty=CASES / "liberty" / "pecan_hv_case.lib")
     assert time.perf_counter() - start < 10
 
 

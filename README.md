@@ -36,7 +36,7 @@ The repository is arranged as in the table below. lib/, blocks/lag/ and benches/
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader |
 | cells/ | one Hdl21 module and one stick diagram for each cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
@@ -55,7 +55,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 
 | Command | Action |
 |---|---|
-| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog |
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib |
 | `make test` | runs the unit tests, builds everything and ends with `signoff run signoff/pecan.toml` |
 | `make views` | builds every view and copies the fresh views over the committed ones |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
@@ -78,9 +78,23 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | rules/sg13g2.tsv | build/rules/sg13g2.tsv | the kit's KLayout DRC deck |
 | spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
 | lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
-| verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions |
+| verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
 
 The layouts, build/gds/CELL.gds, are drawn on every build and are not committed.
+
+Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, and all timing checks at one entry of theirs. The header of the file names both entries with their transition and load. The Liberty timing groups and attributes become the statements in the table below.
+
+| Liberty | Verilog |
+|---|---|
+| combinational arc without when, positive_unate, negative_unate or non_unate | `(A +=> Y)`, `(A -=> Y)` or `(A => Y)` = (cell_rise, cell_fall) |
+| combinational arcs with when | `if (!B) (A +=> X)` for each, and no unconditional path for that pair |
+| rising_edge arc of Q | `(posedge CLK => (Q +: D))` = (cell_rise, cell_fall) |
+| clear arc of Q | `(negedge RESET_B => (Q +: 1'b0))` = cell_fall |
+| setup_rising and hold_rising of D | `$setuphold` on each edge of D, from rise_constraint and fall_constraint |
+| recovery_rising and removal_rising of RESET_B | `$recrem(posedge RESET_B, posedge CLK, ...)` from rise_constraint |
+| min_pulse_width_high and min_pulse_width_low | `$width` on both edges of CLK and the falling edge of RESET_B |
+
+A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes. pecan_hv_tap_1 has no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
 
 ## 6 Tools
 
@@ -94,7 +108,7 @@ The project relies on the tools in the table below.
 | pytest, numpy | PyPI, in .venv | tests and tables |
 | ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
 | OpenROAD-flow-scripts, Yosys | machine | synthesis, placement and routing |
-| Icarus Verilog | machine | RTL testbench |
+| Icarus Verilog | machine | RTL testbench, and compiling the Verilog view in the unit tests |
 | Magic, netgen | machine | extraction and LVS within signoff |
 | signoff | machine | sign-off |
 
