@@ -1,0 +1,274 @@
+# ============================================================================
+# test_characterise.py        characteriser logic, bisection and ngspice replies
+# ============================================================================
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from pecan import characterise as ch
+from pecan import ngspice
+from conftest import CASES, ROOT
+
+PDK_ROOT = "/opt/pdk"
+FAKE = CASES / "characterise" / "fake_ngspice.py"
+
+
+# ----------------------------------------------------------------------------
+# Logic of a cell
+# ----------------------------------------------------------------------------
+
+def test_nand_arcs_and_quiet_states():
+    arcs, quiet = ch.combinational_arcs(["A", "B"], "!(A & B)", "Y")
+    assert [(arc.pin, arc.sense, arc.states) for arc in arcs] == [
+        ("A", "negative_unate", [{"B": 1}]), ("B", "negative_unate", [{"A": 1}])]
+    assert [(still.pin, still.states) for still in quiet] == [("A", [{"B": 0}]),
+                                                              ("B", [{"A": 0}])]
+
+
+def test_xor_has_both_senses():
+    arcs, quiet = ch.combinational_arcs(["A", "B"], "A ^ B", "X")
+    assert [(arc.pin, arc.sense, arc.states) for arc in arcs] == [
+        ("A", "positive_unate", [{"B": 0}]), ("A", "negative_unate", [{"B": 1}]),
+        ("B", "positive_unate", [{"A": 0}]), ("B", "negative_unate", [{"A": 1}])]
+    assert quiet == []
+
+
+@pytest.mark.parametrize("function", ["A + B", "A & C", "import os"])
+def test_foreign_function_refused(function):
+    with pytest.raises(ch.CharacterisationError):
+        ch.evaluate(function, {"A": 0, "B": 1})
+
+
+# ----------------------------------------------------------------------------
+# Worst of side states
+# ----------------------------------------------------------------------------
+
+LOW  = [[1.0, 2.0], [3.0, 4.0]]
+HIGH = [[1.5, 1.0], [3.5, 4.5]]
+
+
+@pytest.mark.parametrize("tables", [[LOW, HIGH], [HIGH, LOW]])
+def test_worst_takes_greater_point_in_either_order(tables):
+    assert ch.worst(tables) == [[1.5, 2.0], [3.5, 4.5]]
+
+
+def test_worst_refuses_unequal_shapes():
+    with pytest.raises(ch.CharacterisationError, match="unequal shape"):
+        ch.worst([LOW, [[1.0, 2.0]]])
+
+
+def fake_arc_result(scale):
+    table = [[scale * (i + j + 1) for j in range(5)] for i in range(5)]
+    tables = {key: table for key in ("cell_rise", "rise_transition", "rise_power",
+                                     "cell_fall", "fall_transition", "fall_power")}
+    return {"tables": tables, "capacitance": (scale * 1e-15, scale * 1e-15)}
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_xor_default_arc_is_slower_side_state(first, second):
+    source = SimpleNamespace(name="pecan_hv_xor2_1", function={"X": "A ^ B"}, flipflop={},
+                             ports=[SimpleNamespace(name=name, direction=direction)
+                                    for name, direction in (("A", "input"), ("B", "input"),
+                                                            ("X", "output"))])
+    bench = SimpleNamespace(source=source, inputs=["A", "B"], outputs=["X"])
+    results = {
+        "arc A positive_unate !B": fake_arc_result(first),
+        "arc A negative_unate B": fake_arc_result(second),
+        "arc B positive_unate !A": fake_arc_result(1.0),
+        "arc B negative_unate A": fake_arc_result(1.0),
+    }
+    cell_result = {"pins": {"A": {}, "B": {}}, "timing": [], "power": []}
+    ch.assemble_logic(bench, results, cell_result)
+    default = [arc for arc in cell_result["timing"]
+               if arc["related"] == "A" and arc["when"] is None]
+    assert len(default) == 1 and default[0]["sense"] == "non_unate"
+    assert default[0]["tables"]["cell_rise"][4][4] == pytest.approx(9 * 2.0 * ch.NS)
+    conditional = {arc["when"]: arc for arc in cell_result["timing"]
+                   if arc["related"] == "A" and arc["when"]}
+    assert conditional["!B"]["tables"]["cell_fall"][0][0] == pytest.approx(first * ch.NS)
+    assert conditional["B"]["tables"]["cell_fall"][0][0] == pytest.approx(second * ch.NS)
+
+
+# ----------------------------------------------------------------------------
+# Bisection
+# ----------------------------------------------------------------------------
+
+def threshold(limit):
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= limit
+    return passes, calls
+
+
+def test_bisection_meets_resolution_in_six_steps():
+    passes, calls = threshold(10.3e-12)
+    value, count = ch.bisect(passes, -22e-12, 42e-12)
+    assert count == 8 and calls[:2] == [-22e-12, 42e-12]
+    assert 10.3e-12 <= value < 10.3e-12 + ch.RESOLUTION
+
+
+def test_bisection_widens_down_when_both_ends_pass():
+    passes, calls = threshold(-100e-12)
+    value, count = ch.bisect(passes, -32e-12, 32e-12)
+    assert -100e-12 <= value < -100e-12 + ch.RESOLUTION
+    assert calls[2] == -96e-12 and calls[3] == -224e-12
+
+
+def test_bisection_widens_up_when_both_ends_fail():
+    passes, calls = threshold(100e-12)
+    value, _ = ch.bisect(passes, -32e-12, 32e-12)
+    assert 100e-12 <= value < 100e-12 + ch.RESOLUTION
+    assert calls[2] == 96e-12
+
+
+def test_bisection_just_past_its_step_limit_stops():
+    passes, _ = threshold(10.3e-12)
+    assert ch.bisect(passes, -22e-12, 42e-12, limit=8)[1] == 8
+    with pytest.raises(ch.CharacterisationError, match="more than 7 simulations"):
+        ch.bisect(passes, -22e-12, 42e-12, limit=7)
+
+
+def test_bisection_refuses_falling_pass():
+    with pytest.raises(ch.CharacterisationError, match="passes at"):
+        ch.bisect(lambda value: value < 0, -32e-12, 32e-12)
+
+
+def test_constraint_table_seeds_each_point_from_its_neighbour():
+    limits = {(i, j): (100 + 10 * i + 5 * j) * 1e-12 for i in range(3) for j in range(3)}
+    brackets = []
+
+    def passes(data_slew, clock_slew, offset):
+        key = (ch.CONSTRAINT_SLEWS.index(data_slew), ch.CONSTRAINT_SLEWS.index(clock_slew))
+        brackets.append(key)
+        return offset >= limits[key]
+    values, total = ch.constraint_table(passes)
+    for key, limit in limits.items():
+        assert limit <= values[key[0]][key[1]] < limit + ch.RESOLUTION
+    assert total == 14 + 8 * 8
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def test_ramp_runs_full_swing_in_slew_over_sixty_percent():
+    wave = ch.Wave(0.0).to(3.3, 1e-9, 0.3e-9)
+    assert wave.points[1:] == [(pytest.approx(0.75e-9), 0.0), (pytest.approx(1.25e-9), 3.3)]
+
+
+def test_overlapping_ramps_refused():
+    with pytest.raises(ch.CharacterisationError, match="overlaps"):
+        ch.Wave(0.0).to(3.3, 1e-9, 0.3e-9).to(0.0, 1.4e-9, 0.3e-9)
+
+
+def test_narrow_pulse_is_a_triangle_crossing_half_swing_at_its_width():
+    points = ch.Wave(0.0).pulse(3.0, 2e-9, 0.25e-9, 0.3e-9).points
+    (_, _), (start, low), (top, peak), (end, back) = points
+    slope = 3.0 / 0.5e-9
+    assert peak == pytest.approx(slope * (top - start))
+    assert start + 1.5 / slope == pytest.approx(2e-9)
+    assert top + (peak - 1.5) / slope == pytest.approx(2.25e-9)
+
+
+# ----------------------------------------------------------------------------
+# ngspice replies
+# ----------------------------------------------------------------------------
+
+def test_reply_values_and_failed_measures():
+    lines = ["Error: measure  d  when(WHEN) : out of interval",
+             " meas tran d when v(y)=1.65 fall=1 failed!",
+             "Error: &d: no such variable.",
+             "@@m d", "@@m e -1.25E-13"]
+    assert ngspice.parse_reply(lines, ["d", "e"], "case") == {"d": None, "e": -1.25e-13}
+
+
+@pytest.mark.parametrize("line", ["@@m e 1.2.3", "@@m e nan", "@@m e 1e-9 ps", "@@m f 1"])
+def test_garbled_reply_refused(line):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.parse_reply([line], ["e"], "case")
+
+
+def test_missing_reply_refused():
+    with pytest.raises(ngspice.SimulationError, match="no reply for e"):
+        ngspice.parse_reply(["@@m d 1"], ["d", "e"], "case")
+
+
+def test_simulator_trouble_refused():
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        ngspice.parse_reply(["doAnalyses: TRAN:  Timestep too small", "@@m d 1"], ["d"], "case")
+
+
+@pytest.mark.parametrize("mode", ["garbled", "missing", "silent"])
+def test_fake_simulator_faults_fail_the_run(tmp_path, mode):
+    command = tmp_path / "ngspice"
+    command.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} {mode}\n")
+    command.chmod(0o755)
+    session = ngspice.Session(tmp_path / "work", "* deck\n.end\n", PDK_ROOT, str(command))
+    with pytest.raises(ngspice.SimulationError):
+        session.transient({"v_a": [(0.0, 0.0), (1e-9, 3.3)]}, {}, 2e-9, 10e-12,
+                          {"d": "when v(y)=1.65 fall=1"})
+    session.close()
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def test_subcircuit_ports_read_across_continuations(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt pecan_hv_test_1 A B\n+ Y VDD VSS\nX0 Y A VSS VSS m\n.ends\n")
+    assert ch.subcircuit_ports(netlist, "pecan_hv_test_1") == ["A", "B", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other A Y VDD VSS\n.ends\n", "no .subckt"),
+    (".subckt pecan_hv_test_1 A Y VDD VSS\nX0 Y A VSS VSS m\n", "no .ends"),
+    ("garbage without a subcircuit\n", "no .subckt"),
+])
+def test_unusable_netlist_refused(tmp_path, text, message):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    with pytest.raises(ch.CharacterisationError, match=message):
+        ch.subcircuit_ports(netlist, "pecan_hv_test_1")
+
+
+def test_missing_netlist_refused(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="missing"):
+        ch.subcircuit_ports(tmp_path / "none.spice", "pecan_hv_test_1")
+
+
+def test_netlist_ngspice_cannot_read_fails(tmp_path):
+    corner = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
+    netlist = tmp_path / "pecan_hv_inv_1.spice"
+    netlist.write_text(".subckt pecan_hv_inv_1 A Y VDD VSS\nX0 Y A VDD\n.ends\n")
+    source = SimpleNamespace(name="pecan_hv_inv_1", function={"Y": "!A"}, flipflop={},
+                             ports=[SimpleNamespace(name=name, direction=direction)
+                                    for name, direction in (("A", "input"), ("Y", "output"),
+                                                            ("VDD", "inout"),
+                                                            ("VSS", "inout"))])
+    bench = ch.Bench(source, corner, netlist, PDK_ROOT)
+    with pytest.raises(ngspice.SimulationError):
+        with bench.session(tmp_path / "work") as session:
+            session.operating_point({"v_a": 0.0}, {"supply": "i(vvdd)"})
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def test_corners_come_from_the_limits_file():
+    found = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")
+    assert (found["tt"].label, found["ss"].label) == ("tt_3p30V_25C", "ss_3p00V_125C")
+    assert ".lib" in found["ss"].model_lines(PDK_ROOT)[1] and \
+        found["ss"].model_lines(PDK_ROOT)[1].endswith("cornerMOShv.lib mos_ss")
+
+
+def test_unknown_corner_refused(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="no corner nokit"):
+        ch.characterise(ROOT, ["nokit"], 1, tmp_path, ROOT / "lef" / "pecan_hv.lef",
+                        tmp_path / "work", PDK_ROOT)
