@@ -80,6 +80,7 @@ def clear_pin(output, clear, inputs):
 
 DELAY_ENTRY      = (1, 1)      # index_1, index_2 of the 5 x 5 delay tables
 CONSTRAINT_ENTRY = (1, 1)      # centre of the 3 x 3 constraint tables
+WIDTH_ENTRY      = 1           # centre of the 3-entry pulse width tables
 
 TABLES = {
     # kind         entry             shape   variable_1, variable_2
@@ -164,6 +165,27 @@ class Timing:
                                f"the table at {first[2]} has {first[:2]}")
         return values[row][column]
 
+    def width_entry(self, table):
+        where = f"{table.source}:{table.line}"
+        try:
+            index_1, index_2, values = liberty_reader.table(table)
+            template = liberty_reader.template(table)
+        except liberty_reader.LibertyError as error:
+            raise VerilogError(str(error)) from None
+        if index_2 is not None or len(index_1) != 3:
+            raise VerilogError(f"{where}: {table.describe()} is not a 3-entry table")
+        variable = template.attributes.get("variable_1")
+        if variable != "related_pin_transition":
+            raise VerilogError(f"{where}: template {template.name} has variable {variable}, "
+                               f"related_pin_transition expected")
+        transition = index_1[WIDTH_ENTRY]
+        first = self.points.setdefault("width", (transition, None, where))
+        if first[0] != transition:
+            raise VerilogError(f"{where}: {table.describe()} has {transition} at entry "
+                               f"{WIDTH_ENTRY}, the table at {first[2]} has {first[0]}")
+        self.widths = True
+        return values[WIDTH_ENTRY]
+
     def notes(self):
         name, lines = self.liberty.name, []
         if "delay" in self.points:
@@ -176,8 +198,10 @@ class Timing:
                          f"constrained pin transition {constrained:g} ns and related pin "
                          f"transition {related:g} ns of {name}.")
         if self.widths:
-            lines.append(f"// Pulse widths are min_pulse_width_high and min_pulse_width_low "
-                         f"of {name}.")
+            transition = self.points["width"][0]
+            lines.append(f"// Pulse widths are the rise_constraint (high pulse) and "
+                         f"fall_constraint (low pulse) of min_pulse_width at transition "
+                         f"{transition:g} ns of {name}.")
         return lines
 
 
@@ -222,13 +246,13 @@ class CellTiming:
                                f"has {len(found) or 'no'} {table}, one expected")
         return number(self.timing.entry(found[0], kind))
 
-    def width(self, pin, attribute):
-        try:
-            value = pin.number(attribute)
-        except liberty_reader.LibertyError as error:
-            raise VerilogError(str(error)) from None
-        self.timing.widths = True
-        return number(value)
+    def width(self, pin, table):
+        arc = self.arc(pin, pin.name, "min_pulse_width")
+        found = arc.find(table)
+        if len(found) != 1:
+            raise VerilogError(f"{self.where(arc)} pulse width of {pin.name} has "
+                               f"{len(found) or 'no'} {table}, one expected")
+        return number(self.timing.width_entry(found[0]))
 
     def check_all_used(self):
         for pin in self.group.find("pin"):
@@ -330,12 +354,11 @@ def sequential(cell, output, state, inputs):
 
     # Pulse widths
     clock_pin = cell.pin(clock)
-    checks.append(f"$width(posedge {clock}, {cell.width(clock_pin, 'min_pulse_width_high')});")
-    checks.append(f"$width(negedge {clock}, {cell.width(clock_pin, 'min_pulse_width_low')});")
+    checks.append(f"$width(posedge {clock}, {cell.width(clock_pin, 'rise_constraint')});")
+    checks.append(f"$width(negedge {clock}, {cell.width(clock_pin, 'fall_constraint')});")
     if clear:
-        level = "low" if inverted else "high"
-        checks.append(f"$width({asserted} {reset}, "
-                      f"{cell.width(reset_pin, f'min_pulse_width_{level}')});")
+        table = "fall_constraint" if inverted else "rise_constraint"
+        checks.append(f"$width({asserted} {reset}, {cell.width(reset_pin, table)});")
     return paths, checks
 
 

@@ -80,7 +80,8 @@ def test_header_names_the_entries(sources, case):
         "0.006 pF of pecan_hv_case.\n"
         "// Timing checks are rise_constraint and fall_constraint at constrained pin "
         "transition 0.3 ns and related pin transition 0.3 ns of pecan_hv_case.\n"
-        "// Pulse widths are min_pulse_width_high and min_pulse_width_low of pecan_hv_case.\n"
+        "// Pulse widths are the rise_constraint (high pulse) and fall_constraint (low pulse) "
+        "of min_pulse_width at transition 0.3 ns of pecan_hv_case.\n"
         "`timescale 1ns/1ps\n")
 
 
@@ -138,13 +139,19 @@ def test_recovery_and_removal(sources, case):
         in write(sources, case)
 
 
+def width(case, pin, table):
+    arc = arcs(case, "pecan_hv_dffr_1", pin, pin, "min_pulse_width")
+    _, _, values = liberty_reader.table(arc.one(table))
+    return f"{values[1]:.4f}"
+
+
 def test_pulse_widths(sources, case):
-    flipflop = case.one("cell", "pecan_hv_dffr_1")
-    clock, reset = flipflop.one("pin", "CLK"), flipflop.one("pin", "RESET_B")
     text = write(sources, case)
-    assert f"    $width(posedge CLK, {clock.number('min_pulse_width_high'):.4f});\n" in text
-    assert f"    $width(negedge CLK, {clock.number('min_pulse_width_low'):.4f});\n" in text
-    assert f"    $width(negedge RESET_B, {reset.number('min_pulse_width_low'):.4f});\n" in text
+    high, low = width(case, "CLK", "rise_constraint"), width(case, "CLK", "fall_constraint")
+    assert high != low
+    assert f"    $width(posedge CLK, {high});\n" in text
+    assert f"    $width(negedge CLK, {low});\n" in text
+    assert f"    $width(negedge RESET_B, {width(case, 'RESET_B', 'fall_constraint')});\n" in text
 
 
 def test_tap_has_no_specify_block(sources, case):
@@ -215,9 +222,9 @@ def test_missing_table_refused(sources, case):
 
 
 def test_missing_width_refused(sources, case):
-    del case.one("cell", "pecan_hv_dffr_1").one("pin", "CLK").attributes["min_pulse_width_low"]
-    with pytest.raises(verilog.VerilogError, match="pin CLK has no attribute "
-                                                   "min_pulse_width_low"):
+    arc = arcs(case, "pecan_hv_dffr_1", "CLK", "CLK", "min_pulse_width")
+    arc.groups.remove(arc.one("fall_constraint"))
+    with pytest.raises(verilog.VerilogError, match="pulse width of CLK has no fall_constraint"):
         write(sources, case)
 
 

@@ -53,6 +53,10 @@ library (pecan_hv_case) {
     index_1 ("0.05, 0.3, 1.2");
     index_2 ("0.05, 0.3, 1.2");
   }
+  lu_table_template (width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.05, 0.3, 1.2");
+  }
 
   cell (pecan_hv_inv_1) {
     area : 7.2576;
@@ -604,8 +608,18 @@ library (pecan_hv_case) {
       direction : "input";
       capacitance : 0.00388;
       clock : true;
-      min_pulse_width_high : 0.231456;
-      min_pulse_width_low : 0.287913;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ("0.05, 0.3, 1.2");
+          values ("0.201456, 0.231456, 0.311456");
+        }
+        fall_constraint (width_3) {
+          index_1 ("0.05, 0.3, 1.2");
+          values ("0.257913, 0.287913, 0.367913");
+        }
+      }
     }
     pin (D) {
       direction : "input";
@@ -658,7 +672,14 @@ library (pecan_hv_case) {
     pin (RESET_B) {
       direction : "input";
       capacitance : 0.00677;
-      min_pulse_width_low : 0.318264;
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ("0.05, 0.3, 1.2");
+          values ("0.288264, 0.318264, 0.398264");
+        }
+      }
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
