@@ -8,17 +8,20 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 SIGNOFF  := signoff/pecan.toml
 LIBERTY  := lib/pecan_hv_tt_3p30V_25C.lib
+CORNERS  := tt ss
+WORKERS  ?= $(shell nproc)
+CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells gds views unit area test signoff clean
+.PHONY: all rules cells gds extract lib views unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-all: rules cells
+all: rules cells lib
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -35,8 +38,24 @@ cells: $(VENV)/installed
 gds: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --gds-only
 
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+extract: cells
+	signoff extract $(SIGNOFF) $(CELLS)
+
+lib: extract
+	$(PYTHON) -m pecan.characterise $(addprefix --corner ,$(CORNERS)) \
+	    --workers $(WORKERS) --pdk-root $(PDK_ROOT)
+
 # Committed views are replaced by a fresh build only on request.
+# The Verilog takes its delays from the committed typical Liberty, so it is
+# drawn again once the fresh Liberty is in place.
 views: all
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	$(MAKE) cells
 	cp build/rules/sg13g2.tsv rules/
 	cp build/spice/*.spice spice/
 	cp build/lef/pecan_hv.lef lef/
@@ -58,7 +77,8 @@ signoff: all
 	@cat signoff/pending
 	signoff run $(SIGNOFF)
 
-test: unit all area signoff
+# The unit tests follow the build, as some simulate the extracted netlists.
+test: all unit area signoff
 
 clean:
 	rm -rf build

@@ -32,11 +32,11 @@ The row template fixes the row for every cell, so that any two cells abut in any
 
 ## 2 Folders
 
-The repository is arranged as in the table below. lib/, blocks/lag/ and benches/ come with later release steps.
+The repository is arranged as in the table below. blocks/lag/ and benches/ come with later release steps.
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader, characteriser and Liberty writer |
 | cells/ | one Hdl21 module and one stick diagram for each cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
@@ -55,8 +55,10 @@ The make targets are listed in the table below. `make` and `make test` each set 
 
 | Command | Action |
 |---|---|
-| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib |
-| `make test` | runs the unit tests, builds everything and ends with `signoff run signoff/pecan.toml` |
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells and characterises both corners into build/lib |
+| `make test` | builds everything, runs the unit tests and ends with `signoff run signoff/pecan.toml` |
+| `make extract` | extracts every cell with `signoff extract` into build/extracted |
+| `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | builds every view and copies the fresh views over the committed ones |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make clean` | removes build/ |
@@ -79,8 +81,9 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
 | lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
 | verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
+| lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
 
-The layouts, build/gds/CELL.gds, are drawn on every build and are not committed.
+The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
 Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, and all timing checks at one entry of theirs. The header of the file names both entries with their transition and load. The Liberty timing groups and attributes become the statements in the table below.
 
@@ -92,7 +95,7 @@ Every cell with an output has a specify block in verilog/pecan_hv.v, with values
 | clear arc of Q | `(negedge RESET_B => (Q +: 1'b0))` = cell_fall |
 | setup_rising and hold_rising of D | `$setuphold` on each edge of D, from rise_constraint and fall_constraint |
 | recovery_rising and removal_rising of RESET_B | `$recrem(posedge RESET_B, posedge CLK, ...)` from rise_constraint |
-| min_pulse_width_high and min_pulse_width_low | `$width` on both edges of CLK and the falling edge of RESET_B |
+| min_pulse_width of CLK and RESET_B, rise_constraint and fall_constraint | `$width` on both edges of CLK and the falling edge of RESET_B |
 
 A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes. pecan_hv_tap_1 has no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
 
