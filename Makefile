@@ -2,23 +2,24 @@
 # Makefile        pecan_hv library views, tests and sign-off
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
-KIT      := ihp-sg13g2
-VENV     := .venv
-PYTHON   := $(VENV)/bin/python
-SIGNOFF  := signoff/pecan.toml
-LIBERTY  := lib/pecan_hv_tt_3p30V_25C.lib
+PDK_ROOT    ?= /opt/pdk
+KIT         := ihp-sg13g2
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     := signoff/pecan.toml
+LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
+CELLS_TABLE := build/doc/cells_table.rst
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells gds views unit area test signoff clean
+.PHONY: all rules cells datasheet gds views unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-all: rules cells
+all: rules cells datasheet
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -31,6 +32,9 @@ rules: $(VENV)/installed
 cells: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --liberty $(LIBERTY)
 
+datasheet: $(VENV)/installed
+	$(PYTHON) -m pecan.datasheet --pdk-root $(PDK_ROOT) --out $(CELLS_TABLE)
+
 # Layouts alone, as a fault's build redraws them from a patched rule table.
 gds: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --gds-only
@@ -41,6 +45,7 @@ views: all
 	cp build/spice/*.spice spice/
 	cp build/lef/pecan_hv.lef lef/
 	cp build/verilog/pecan_hv.v verilog/
+	cp $(CELLS_TABLE) doc/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,278 @@
+# ============================================================================
+# datasheet.py        pecan_hv cells beside the kit's cells
+# ============================================================================
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from pecan import liberty_reader
+from pecan.liberty_reader import LibertyError
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pair:
+    cell:        str
+    kit_cell:    str
+    output:      str
+    related:     str
+    timing_type: str
+
+
+@dataclass(frozen=True)
+class Corner:
+    liberty:     str
+    kit_liberty: str
+    name:        str
+    kit_name:    str
+
+
+@dataclass(frozen=True)
+class Figures:
+    cell:        str
+    area:        float     # um2
+    capacitance: float     # fF
+    pin:         str
+    delay:       float     # ps
+    leakage:     float     # pW
+
+
+PAIRS = (
+    #    pecan_hv            kit               output  related  timing_type
+    Pair("pecan_hv_inv_1",   "sg13g2_inv_1",   "Y",    "A",     "combinational"),
+    Pair("pecan_hv_nand2_1", "sg13g2_nand2_1", "Y",    "A",     "combinational"),
+    Pair("pecan_hv_xor2_1",  "sg13g2_xor2_1",  "X",    "A",     "combinational"),
+    Pair("pecan_hv_dffr_1",  "sg13g2_dfrbp_1", "Q",    "CLK",   "rising_edge"),
+)
+
+CORNERS = (
+    Corner("pecan_hv_tt_3p30V_25C.lib",  "sg13g2_stdcell_typ_1p20V_25C.lib",
+           "typical corner at 3.3 V and 25 C", "typical library at 1.2 V and 25 C"),
+    Corner("pecan_hv_ss_3p00V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib",
+           "slow corner at 3.0 V and 125 C",   "slow library at 1.08 V and 125 C"),
+)
+
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+# Delays are read at one table point, given here in the units of the datasheet
+# so that the conversion to a library in ns and pF lands exactly on its grid.
+TRANSITION_PS   = 100
+LOAD_FF         = 6
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+PREFIX    = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0}
+UNIT      = re.compile(r"(1|10|100)([fpnum]?)(s|W)")
+LOAD_UNIT = {"ff": 1, "pf": 1000}
+NUMBER    = re.compile(r"\d+(?:\.\d*)?")
+
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
+def unit(library, attribute, symbol):
+    """Factor from the library's unit of time or power to ps or pW."""
+    text = library.attributes.get(attribute)
+    if text is None:
+        raise DatasheetError(f"{library.source}: {library.describe()} has no {attribute}")
+    match = UNIT.fullmatch(text)
+    if not match or match.group(3) != symbol:
+        raise DatasheetError(f"{library.source}: {attribute} is '{text}', not a unit "
+                             f"that the datasheet knows")
+    exponent = PREFIX[match.group(2)] + 12
+    if exponent >= 0:
+        return int(match.group(1)) * 10 ** exponent
+    return int(match.group(1)) / 10 ** -exponent
+
+
+def load_unit(library):
+    """Factor from the library's unit of capacitance to fF."""
+    found = library.complex.get("capacitive_load_unit")
+    if not found:
+        raise DatasheetError(f"{library.source}: {library.describe()} has no "
+                             f"capacitive_load_unit")
+    args = found[0] if len(found) == 1 and len(found[0]) == 2 else ["", ""]
+    value, name = args[0], args[1].lower()
+    if not NUMBER.fullmatch(value) or float(value) <= 0 or name not in LOAD_UNIT:
+        text = "; ".join(", ".join(args) for args in found)
+        raise DatasheetError(f"{library.source}: capacitive_load_unit is ({text}), not a "
+                             f"unit that the datasheet knows")
+    return float(value) * LOAD_UNIT[name]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+class Library:
+    def __init__(self, path):
+        try:
+            self.group = liberty_reader.read(path)
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
+        if self.group.kind != "library":
+            raise DatasheetError(f"{self.group.source}: begins with {self.group.kind}, "
+                                 f"not library")
+        self.time    = unit(self.group, "time_unit", "s")
+        self.load    = load_unit(self.group)
+        self.leakage = unit(self.group, "leakage_power_unit", "W")
+
+    def figures(self, name, output, related, timing_type):
+        try:
+            cell = self.group.one("cell", name)
+            capacitance, pin = self.input_capacitance(cell)
+            return Figures(cell        = name,
+                           area        = cell.number("area"),
+                           capacitance = capacitance,
+                           pin         = pin,
+                           delay       = self.delay(cell, self.arc(cell, output, related,
+                                                                   timing_type)),
+                           leakage     = cell.number("cell_leakage_power") * self.leakage)
+        except LibertyError as error:
+            raise DatasheetError(str(error)) from None
+
+    def input_capacitance(self, cell):
+        inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+        if not inputs:
+            raise DatasheetError(f"{cell.source}:{cell.line}: {cell.name} has no input pin")
+
+        # Equal values keep the pin listed first.
+        largest = max(inputs, key=lambda pin: pin.number("capacitance"))
+        return largest.number("capacitance") * self.load, largest.name
+
+    def arc(self, cell, output, related, timing_type):
+        pin = cell.one("pin", output)
+        found = [group for group in pin.find("timing")
+                 if related in group.attributes.get("related_pin", "").split()
+                 and group.attributes.get("timing_type", "combinational") == timing_type
+                 and "when" not in group.attributes]
+        if len(found) != 1:
+            count = str(len(found)) if found else "no"
+            raise DatasheetError(f"{pin.source}:{pin.line}: {cell.name} has {count} "
+                                 f"{timing_type} timing groups from {related} to {output} "
+                                 f"without when, one expected")
+        return found[0]
+
+    def delay(self, cell, arc):
+        return max(self.point(cell, arc.one("cell_rise")),
+                   self.point(cell, arc.one("cell_fall")))
+
+    def point(self, cell, table):
+        """A delay table at the datasheet's transition and load, in ps."""
+        where = f"{table.source}:{table.line}: {cell.name} {table.kind}"
+        template = liberty_reader.template(table)
+        variables = (template.attributes.get("variable_1"),
+                     template.attributes.get("variable_2"))
+        if variables != DELAY_VARIABLES:
+            raise DatasheetError(f"{where} has variables {variables}, {DELAY_VARIABLES} "
+                                 f"expected")
+        index_1, index_2, values = liberty_reader.table(table)
+        if index_2 is None:
+            raise DatasheetError(f"{where} is not a two-dimensional table")
+        try:
+            value = liberty_reader.lookup(index_1, index_2, values,
+                                          TRANSITION_PS / self.time, LOAD_FF / self.load)
+        except LibertyError as error:
+            raise DatasheetError(f"{where}: {error}") from None
+        return value * self.time
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+HEADINGS = ("Area (um2)", "Input capacitance (fF)", "Delay (ps)", "Leakage (pW)")
+
+
+def row(figures):
+    return [figures.cell,
+            f"{figures.area:.2f}",
+            f"{figures.capacitance:.2f} ({figures.pin})",
+            f"{figures.delay:.1f}",
+            f"{figures.leakage:.2f}"]
+
+
+def table(rows):
+    lines = [".. list-table::",
+             "   :header-rows: 1",
+             "   :widths: 16 8 11 7 8 16 8 11 7 8",
+             ""]
+    for cells in [["pecan_hv cell", *HEADINGS, "Kit cell", *HEADINGS]] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines
+
+
+def document(root, pdk_root):
+    root = Path(root)
+    if pdk_root is None:
+        raise DatasheetError("no --pdk-root given and PDK_ROOT is not set")
+    kit = Path(pdk_root) / KIT_LIBERTY
+    names = [f"lib/{corner.liberty}" for corner in CORNERS] \
+        + [f"$PDK_ROOT/{KIT_LIBERTY}/{corner.kit_liberty}" for corner in CORNERS]
+
+    lines = [f".. Generated by pecan/datasheet.py from {', '.join(names[:-1])} and "
+             f"{names[-1]}, do not edit.",
+             "",
+             "Each pecan_hv cell is set beside the kit's cell of the same function in the "
+             "two tables below. The kit cells are thin-oxide 1.2 V cells, so the comparison "
+             "is one of scale, not like for like. Area is the Liberty area, and input "
+             "capacitance is the largest capacitance of the cell's input pins, with that "
+             "pin named in brackets. Delay is the greater of cell_rise and cell_fall at an "
+             f"input transition of {TRANSITION_PS / 1000:g} ns and a load of "
+             f"{LOAD_FF / 1000:g} pF, from A to the output of a gate and from the rising "
+             "edge of CLK to Q of a flip-flop, in the timing group that has no when "
+             "condition. Leakage is cell_leakage_power.",
+             ""]
+
+    for corner in CORNERS:
+        library = Library(root / "lib" / corner.liberty)
+        kit_library = Library(kit / corner.kit_liberty)
+        rows = []
+        for pair in PAIRS:
+            arc = (pair.output, pair.related, pair.timing_type)
+            rows.append(row(library.figures(pair.cell, *arc))
+                        + row(kit_library.figures(pair.kit_cell, *arc)))
+
+        lines += [f"The table below sets the pecan_hv cells of the {corner.name} beside "
+                  f"the cells of the kit's {corner.kit_name}.",
+                  ""]
+        lines += table(rows)
+        lines += ["",
+                  f"The pecan_hv figures come from lib/{corner.liberty}, written by "
+                  f"``make lib`` (python -m pecan.characterise), the kit figures from "
+                  f"$PDK_ROOT/{KIT_LIBERTY}/{corner.kit_liberty}, and this table from "
+                  f"``make datasheet`` (python -m pecan.datasheet).",
+                  ""]
+    return "\n".join(lines[:-1]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pecan.datasheet")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"))
+    parser.add_argument("--out", required=True, type=Path)
+    args = parser.parse_args(argv)
+
+    # A failed run removes the last table, so that no stale figures stay behind.
+    try:
+        text = document(args.root, args.pdk_root)
+    except DatasheetError as error:
+        args.out.unlink(missing_ok=True)
+        print(f"pecan.datasheet: {error}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,7 +36,7 @@ The repository is arranged as in the table below. lib/, blocks/lag/ and benches/
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader, datasheet cell table |
 | cells/ | one Hdl21 module and one stick diagram for each cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
@@ -55,9 +55,10 @@ The make targets are listed in the table below. `make` and `make test` each set 
 
 | Command | Action |
 |---|---|
-| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib |
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, and the datasheet's cell table |
 | `make test` | runs the unit tests, builds everything and ends with `signoff run signoff/pecan.toml` |
 | `make views` | builds every view and copies the fresh views over the committed ones |
+| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make clean` | removes build/ |
 
@@ -79,6 +80,7 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
 | lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
 | verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
+| doc/cells_table.rst | build/doc/cells_table.rst | both Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib |
 
 The layouts, build/gds/CELL.gds, are drawn on every build and are not committed.
 
