@@ -2,26 +2,27 @@
 # Makefile        pecan_hv library views, tests and sign-off
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
-KIT      := ihp-sg13g2
-VENV     := .venv
-PYTHON   := $(VENV)/bin/python
-SIGNOFF  := signoff/pecan.toml
-LIBERTY  := lib/pecan_hv_tt_3p30V_25C.lib
-CORNERS  := tt ss
-WORKERS  ?= $(shell nproc)
-CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+PDK_ROOT    ?= /opt/pdk
+KIT         := ihp-sg13g2
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+SIGNOFF     := signoff/pecan.toml
+LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
+CELLS_TABLE := build/doc/cells_table.rst
+CORNERS     := tt ss
+WORKERS     ?= $(shell nproc)
+CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells gds extract lib views unit area test signoff clean
+.PHONY: all rules cells datasheet gds extract lib views unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
-all: rules cells lib
+all: rules cells lib datasheet
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -33,6 +34,9 @@ rules: $(VENV)/installed
 
 cells: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --liberty $(LIBERTY)
+
+datasheet: $(VENV)/installed
+	$(PYTHON) -m pecan.datasheet --pdk-root $(PDK_ROOT) --out $(CELLS_TABLE)
 
 # Layouts alone, as a fault's build redraws them from a patched rule table.
 gds: $(VENV)/installed
@@ -50,16 +54,17 @@ lib: extract
 	    --workers $(WORKERS) --pdk-root $(PDK_ROOT)
 
 # Committed views are replaced by a fresh build only on request.
-# The Verilog takes its delays from the committed typical Liberty, so it is
-# drawn again once the fresh Liberty is in place.
+# The Verilog and the datasheet table read the committed Liberty, so they are
+# made again once the fresh Liberty is in place.
 views: all
 	mkdir -p lib
 	cp build/lib/*.lib lib/
-	$(MAKE) cells
+	$(MAKE) cells datasheet
 	cp build/rules/sg13g2.tsv rules/
 	cp build/spice/*.spice spice/
 	cp build/lef/pecan_hv.lef lef/
 	cp build/verilog/pecan_hv.v verilog/
+	cp $(CELLS_TABLE) doc/
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

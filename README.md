@@ -36,7 +36,7 @@ The repository is arranged as in the table below. blocks/lag/ and benches/ come 
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader, characteriser and Liberty writer |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader, characteriser, Liberty writer and datasheet cell table |
 | cells/ | one Hdl21 module and one stick diagram for each cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
@@ -55,11 +55,12 @@ The make targets are listed in the table below. `make` and `make test` each set 
 
 | Command | Action |
 |---|---|
-| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells and characterises both corners into build/lib |
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
 | `make test` | builds everything, runs the unit tests and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | builds every view and copies the fresh views over the committed ones |
+| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make clean` | removes build/ |
 
@@ -82,6 +83,7 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
 | verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
 | lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
+| doc/cells_table.rst | build/doc/cells_table.rst | both Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib |
 
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
