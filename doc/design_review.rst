@@ -45,7 +45,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - With 5 x 5 constraint tables and 12-step bisections the flip-flop needs about 1,900 transients a corner, which takes CI past its 60 minutes on 2 cores.
      - high
      - Constraint tables are 3 x 3, and each bisection starts from its neighbour's result within a 64 ps bracket of six steps. The poly_space fault redraws only the GDS and never characterises. The 2-core time is measured once the flip-flop exists.
-     - None yet. The characteriser is not written, and ``pecan:liberty:run`` and ``pecan:arcs:run`` hold it.
+     - pecan/characterise.py builds the 3 x 3 tables so, and tests/test_characterise.py counts 14 runs for the first entry and 8 for each other. doc/datasheet.rst section 4 gives the time of both corners with eight and with two workers.
    * - 6
      - A gate at the side margin followed by a contact column puts PMOS Activ 0.11 um from the side, so pSD.c fails against an end cap whose PMOS band holds an n+ tie, and pSD.d fails likewise on the NMOS side.
      - medium
@@ -75,4 +75,4 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high
      - The characteriser simulates both ends of every starting bracket and widens the bracket until one end passes and the other fails. If no such bracket is found within the step limit, the build stops.
-     - None yet. The characteriser is not written, and ``pecan:liberty:run`` and ``pecan:arcs:run`` hold it.
+     - tests/test_characterise.py: a limit below the bracket and one above it are both found after the bracket widens, a bisection one run past its step limit stops, and a check that passes at the low end and fails at the high end stops.
