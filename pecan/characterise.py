@@ -717,6 +717,14 @@ def data_power(session, bench, reg):
     return {"rise_power": rise, "fall_power": fall, "capacitance": charges[2]}
 
 
+def steady(early, late, what):
+    """Supply current that has stopped moving by the end of a leakage run."""
+    if abs(early - late) > LEAKAGE_SETTLED * abs(late):
+        raise CharacterisationError(f"{what}: supply current {early:.4g} A at "
+                                    f"{LEAKAGE_STOP / 10:.3g} s and {late:.4g} A at "
+                                    f"{LEAKAGE_STOP:.3g} s")
+
+
 def register_leakage(session, bench, reg):
     """Supply power in each state of clock, data, clear and stored output."""
     vdd = bench.vdd
@@ -741,11 +749,7 @@ def register_leakage(session, bench, reg):
         values = seq.run(session, LOADS[0], LEAKAGE_STOP, LEAKAGE_STOP / 10)
         what = f"{bench.source.name} leakage state {clear}{clock}{data}{stored}"
         settled(values, "output", stored * vdd, bench, what)
-        early, late = need(values, "early", what), need(values, "supply", what)
-        if abs(early - late) > LEAKAGE_SETTLED * abs(late):
-            raise CharacterisationError(f"{what}: supply current {early:.4g} A at "
-                                        f"{LEAKAGE_STOP / 10:.3g} s and {late:.4g} A at "
-                                        f"{LEAKAGE_STOP:.3g} s")
+        steady(need(values, "early", what), need(values, "supply", what), what)
         state = {reg.clock: clock, reg.data: data, reg.clear: clear, reg.output: stored}
         states.append({"state": state, "power": -vdd * values["supply"]})
     return states

@@ -272,3 +272,66 @@ def test_unknown_corner_refused(tmp_path):
     with pytest.raises(ch.CharacterisationError, match="no corner nokit"):
         ch.characterise(ROOT, ["nokit"], 1, tmp_path, ROOT / "lef" / "pecan_hv.lef",
                         tmp_path / "work", PDK_ROOT)
+
+
+# ----------------------------------------------------------------------------
+# Pass and settle limits
+# ----------------------------------------------------------------------------
+
+BENCH = SimpleNamespace(vdd=3.0)
+REFERENCE = 400e-12
+
+
+def capture(delay, end=3.0, back=None):
+    return {"captured": 1e-9 + delay, "back": back, "end": end}
+
+
+def test_capture_just_inside_and_past_the_pushout():
+    inside = capture(ch.PUSHOUT * REFERENCE - 1e-13)
+    past = capture(ch.PUSHOUT * REFERENCE + 1e-13)
+    assert ch.captured(inside, BENCH, "rise", 1e-9, REFERENCE)
+    assert not ch.captured(past, BENCH, "rise", 1e-9, REFERENCE)
+
+
+def test_capture_just_inside_and_past_the_end_level():
+    low = 3.0 - ch.HELD_SHARE * 3.0
+    assert ch.captured(capture(300e-12, end=low + 1e-3), BENCH, "rise", 1e-9, REFERENCE)
+    assert not ch.captured(capture(300e-12, end=low - 1e-3), BENCH, "rise", 1e-9, REFERENCE)
+
+
+def test_capture_refused_when_output_turns_back_or_never_moves():
+    assert not ch.captured(capture(300e-12, back=2e-9), BENCH, "rise", 1e-9, REFERENCE)
+    assert not ch.captured({"captured": None, "back": None, "end": 3.0}, BENCH, "rise", 1e-9,
+                           REFERENCE)
+
+
+def test_capture_without_end_level_fails():
+    with pytest.raises(ch.CharacterisationError, match="found nothing"):
+        ch.captured({"captured": 1.3e-9, "back": None, "end": None}, BENCH, "rise", 1e-9,
+                    REFERENCE)
+
+
+def test_settled_just_inside_and_past():
+    margin = ch.SETTLED_SHARE * 3.0
+    ch.settled({"end": 3.0 - margin + 1e-4}, "end", 3.0, BENCH, "case")
+    with pytest.raises(ch.CharacterisationError, match="not within 2%"):
+        ch.settled({"end": 3.0 - margin - 1e-4}, "end", 3.0, BENCH, "case")
+
+
+def test_leakage_steady_just_inside_and_past():
+    late = -1.0e-12
+    ch.steady(late * (1 + ch.LEAKAGE_SETTLED - 1e-3), late, "case")
+    with pytest.raises(ch.CharacterisationError, match="supply current"):
+        ch.steady(late * (1 + ch.LEAKAGE_SETTLED + 1e-3), late, "case")
+
+
+@pytest.mark.parametrize("pairs, expected", [
+    ([(2e-15, 3e-15), (4e-15, 1e-15)], (4.0, 3.0)),
+    ([(4e-15, 1e-15), (2e-15, 3e-15)], (4.0, 3.0)),
+])
+def test_pin_capacitance_keeps_the_greater_in_either_order(pairs, expected):
+    pins = {"A": {}}
+    for pair in pairs:
+        ch.greater_capacitance(pins, "A", pair)
+    found = (pins["A"]["rise_capacitance"] * 1e3, pins["A"]["fall_capacitance"] * 1e3)
+    assert found == pytest.approx(expected)
