@@ -511,6 +511,13 @@ class Sequence:
         self.waves = {pin: Wave(0) for pin in bench.inputs}
         self.measures = {}
 
+    def released(self, data):
+        """Clear released at 0.5 ns and data set at 1 ns."""
+        self.move(self.reg.clear, 1, 0.5e-9)
+        if data:
+            self.move(self.reg.data, 1, 1.0e-9)
+        return self
+
     def move(self, pin, level, middle, slew=DEFAULT_SLEW):
         self.waves[pin].to(level * self.bench.vdd, middle, slew)
 
@@ -527,9 +534,7 @@ def clock_to_output_point(session, bench, reg, slew, load):
     vdd = bench.vdd
     full = ramp(slew)
     hold = settle(slew, load)
-    seq = Sequence(bench, reg)
-    seq.move(reg.clear, 1, 0.5e-9)
-    seq.move(reg.data, 1, 1.0e-9)
+    seq = Sequence(bench, reg).released(data=1)
     rise_at = 1.5e-9 + full / 2
     seq.move(reg.clock, 1, rise_at, slew)
     fall_clock = rise_at + hold
@@ -591,9 +596,7 @@ def clock_power(session, bench, reg):
     for slew in SLEWS:
         full = ramp(slew)
         hold = settle(slew, load)
-        seq = Sequence(bench, reg)
-        seq.move(reg.clear, 1, 0.5e-9)
-        seq.move(reg.data, 1, 1.0e-9)
+        seq = Sequence(bench, reg).released(data=1)
         times = {}
         seq.move(reg.clock, 1, 1.5e-9 + full / 2, slew)
         times["fall_held"] = 1.5e-9 + full / 2 + hold
@@ -631,9 +634,7 @@ def clear_point(session, bench, reg, slew, load, clock_level, data_level):
     vdd = bench.vdd
     full = ramp(slew)
     hold = settle(slew, load)
-    seq = Sequence(bench, reg)
-    seq.move(reg.clear, 1, 0.5e-9)
-    seq.move(reg.data, 1, 1.0e-9)
+    seq = Sequence(bench, reg).released(data=1)
     seq.move(reg.clock, 1, 1.5e-9)
     if not clock_level:
         seq.move(reg.clock, 0, 2.5e-9)

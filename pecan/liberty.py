@@ -195,25 +195,12 @@ def write_input(text, cell_result, pin, entry, slews, constraint):
     text.attribute("max_transition", number(slews[-1]))
 
     for found in cell_result["constraints"]:
-        if found["pin"] != pin:
-            continue
-        text.open("timing")
-        text.attribute("related_pin", found["related"], quoted=True)
-        text.attribute("timing_type", found["type"])
-        for key in CONSTRAINT_KEYS:
-            if key in found:
-                text.table(key, "constraint_3x3", found[key], constraint, constraint)
-        text.close()
+        if found["pin"] == pin:
+            write_check(text, found, found["related"], found["type"], "constraint_3x3",
+                        (constraint, constraint))
     for found in cell_result["pulses"]:
-        if found["pin"] != pin:
-            continue
-        text.open("timing")
-        text.attribute("related_pin", pin, quoted=True)
-        text.attribute("timing_type", "min_pulse_width")
-        for key in CONSTRAINT_KEYS:
-            if key in found:
-                text.table(key, "width_3", found[key], constraint)
-        text.close()
+        if found["pin"] == pin:
+            write_check(text, found, pin, "min_pulse_width", "width_3", (constraint,))
     for found in cell_result["power"]:
         if found["pin"] != pin or found["related"] is not None:
             continue
@@ -224,6 +211,16 @@ def write_input(text, cell_result, pin, entry, slews, constraint):
             if key in found["tables"]:
                 text.table(key, "energy_5", found["tables"][key], slews)
         text.close()
+
+
+def write_check(text, found, related, timing_type, template, index):
+    text.open("timing")
+    text.attribute("related_pin", related, quoted=True)
+    text.attribute("timing_type", timing_type)
+    for key in CONSTRAINT_KEYS:
+        if key in found:
+            text.table(key, template, found[key], *index)
+    text.close()
 
 
 def write_output(text, cell_result, pin, entry, slews, loads):

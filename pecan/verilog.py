@@ -114,6 +114,16 @@ def condition(when, inputs, where):
     return "".join(LOGICAL.get(token, token) for token in tokens)
 
 
+def read_table(table):
+    """Place, indices, values and template of one Liberty table."""
+    try:
+        index_1, index_2, values = liberty_reader.table(table)
+        template = liberty_reader.template(table)
+    except liberty_reader.LibertyError as error:
+        raise VerilogError(str(error)) from None
+    return f"{table.source}:{table.line}", index_1, index_2, values, template
+
+
 class Timing:
     """Table entries of one Liberty, and the index values they were read at."""
 
@@ -142,12 +152,7 @@ class Timing:
 
     def entry(self, table, kind):
         position, shape, variables = TABLES[kind]
-        where = f"{table.source}:{table.line}"
-        try:
-            index_1, index_2, values = liberty_reader.table(table)
-            template = liberty_reader.template(table)
-        except liberty_reader.LibertyError as error:
-            raise VerilogError(str(error)) from None
+        where, index_1, index_2, values, template = read_table(table)
         if index_2 is None or (len(index_1), len(index_2)) != shape:
             raise VerilogError(f"{where}: {table.describe()} is not a {shape[0]} x {shape[1]} "
                                f"table")
@@ -166,12 +171,7 @@ class Timing:
         return values[row][column]
 
     def width_entry(self, table):
-        where = f"{table.source}:{table.line}"
-        try:
-            index_1, index_2, values = liberty_reader.table(table)
-            template = liberty_reader.template(table)
-        except liberty_reader.LibertyError as error:
-            raise VerilogError(str(error)) from None
+        where, index_1, index_2, values, template = read_table(table)
         if index_2 is not None or len(index_1) != 3:
             raise VerilogError(f"{where}: {table.describe()} is not a 3-entry table")
         variable = template.attributes.get("variable_1")
