@@ -144,3 +144,72 @@ def test_register_leakage_state_matches_an_operating_point(tmp_path):
     assert state["output"] > 3.0
     assert -3.3 * state["supply"] * 1e12 == pytest.approx(
         leakage("pecan_hv_dffr_1", "!CLK&D&RESET_B&Q"), rel=0.05)
+
+
+# ----------------------------------------------------------------------------
+# Internal energy by edge
+# ----------------------------------------------------------------------------
+
+def energy_entry(cell_name, pin, related, table, position):
+    cell = liberty_reader.read(TYPICAL).one("cell", cell_name)
+    found = [group for group in cell.one("pin", pin).find("internal_power")
+             if group.attributes.get("related_pin") == related]
+    assert len(found) == 1
+    _, _, values = liberty_reader.table(found[0].one(table))
+    return values[position[0]][position[1]] if position[1] is not None \
+        else values[position[0]]
+
+
+def test_inverter_rise_energy_matches_a_second_simulation(tmp_path):
+    """signoff judges rise plus fall, so a swap of the two would pass it."""
+    full = 0.1e-9 / 0.6
+    start, end = 3e-9 - full / 2, 6e-9
+    values = batch(tmp_path, [
+        "* inverter rise energy, second simulation",
+        *corner().model_lines(PDK_ROOT),
+        f".include {netlist('pecan_hv_inv_1')}",
+        "xdut a y vdd 0 pecan_hv_inv_1",
+        "vdd vdd 0 3.3",
+        f"va a 0 pwl(0 3.3 {start:.6g} 3.3 {start + full:.6g} 0)",
+        "cload y 0 6f",
+        ".tran 1p 6n 0 10p",
+        f".meas tran charge integ i(vdd) from={start:.6g} to={end:.6g}",
+        f".meas tran static find i(vdd) at={end:.6g}",
+        ".end",
+    ])
+    supplied = -3.3 * values["charge"] + 3.3 * values["static"] * (end - start)
+    internal = (supplied - 6e-15 * 3.3 ** 2) * 1e12
+    assert internal == pytest.approx(
+        energy_entry("pecan_hv_inv_1", "Y", "A", "rise_power", (1, 1)), rel=0.05)
+
+
+def test_reset_release_energy_matches_a_second_simulation(tmp_path):
+    """signoff finds no input sequence that shows this figure."""
+    full = 0.1e-9 / 0.6
+    release, end = 7e-9, 10e-9
+    energies = []
+    for clock, data in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        clock_wave = "0 0 1.5n 0 1.6n 3.3" + (" 2.5n 3.3 2.6n 0" if not clock else "")
+        data_wave = "0 0 1n 0 1.1n 3.3" + (" 3n 3.3 3.1n 0" if not data else "")
+        values = batch(tmp_path, [
+            "* reset release energy, second simulation",
+            *corner().model_lines(PDK_ROOT),
+            f".include {netlist('pecan_hv_dffr_1')}",
+            "xdut clk d rb q vdd 0 pecan_hv_dffr_1",
+            "vdd vdd 0 3.3",
+            f"vclk clk 0 pwl({clock_wave})",
+            f"vd d 0 pwl({data_wave})",
+            f"vrb rb 0 pwl(0 0 0.45n 0 0.55n 3.3 4n 3.3 4.1n 0 "
+            f"{release - full / 2:.6g} 0 {release + full / 2:.6g} 3.3)",
+            "cload q 0 2f",
+            ".tran 1p 10n 0 10p",
+            f".meas tran charge integ i(vdd) from={release - full / 2:.6g} to={end:.6g}",
+            f".meas tran static find i(vdd) at={end:.6g}",
+            f".meas tran output find v(q) at={end:.6g}",
+            ".end",
+        ])
+        assert values["output"] < 0.1
+        supplied = -3.3 * values["charge"] + 3.3 * values["static"] * (end - release + full / 2)
+        energies.append(supplied * 1e12)
+    assert sum(energies) / 4 == pytest.approx(
+        energy_entry("pecan_hv_dffr_1", "RESET_B", None, "rise_power", (1, None)), rel=0.05)
