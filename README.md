@@ -87,7 +87,7 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
-Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, and all timing checks at one entry of theirs. The header of the file names both entries with their transition and load. The Liberty timing groups and attributes become the statements in the table below.
+Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each entry with its transition and load. The Liberty timing groups and attributes become the statements in the table below.
 
 | Liberty | Verilog |
 |---|---|
