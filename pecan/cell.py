@@ -4,6 +4,7 @@
 
 import importlib.util
 import io
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +17,7 @@ class CellError(Exception):
 
 MICRONS = 1e6
 STATE_KEYS = {"clocked_on", "next_state", "clear"}
+EXPRESSION = re.compile(r"^[A-Za-z0-9_ !&|^()]+$")     # characters of a FUNCTION
 
 
 @dataclass(frozen=True)

@@ -69,12 +69,9 @@ def drive(name):
 # Logic of a cell
 # ----------------------------------------------------------------------------
 
-EXPRESSION = re.compile(r"^[A-Za-z0-9_ !&|^()]+$")
-
-
 def evaluate(function, values):
     """Value 0 or 1 of a Liberty-style function for input values."""
-    if not EXPRESSION.match(function):
+    if not cell.EXPRESSION.match(function):
         raise CharacterisationError(f"function '{function}' is not ! & | ^ ( ) of pins")
     names = set(re.findall(r"[A-Za-z_]\w*", function))
     if names - set(values):

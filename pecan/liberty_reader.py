@@ -231,6 +231,11 @@ def template(group, library=None):
     return found[0]
 
 
+def variables(template):
+    """Variables of a table template, variable_1 first."""
+    return (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+
+
 def index(group, name, library):
     lists = group.complex.get(name)
     if lists is None:

@@ -5,13 +5,13 @@
 import re
 
 from pecan import liberty_reader
+from pecan.cell import EXPRESSION
 
 
 class VerilogError(Exception):
     pass
 
 
-EXPRESSION = re.compile(r"^[A-Za-z0-9_ !&|^()]+$")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -130,7 +130,6 @@ class Timing:
     def __init__(self, liberty):
         self.liberty = liberty
         self.points  = {}          # kind -> (index_1, index_2, table read first)
-        self.widths  = False
         if liberty.kind != "library":
             raise VerilogError(f"{liberty.source}: begins with {liberty.kind}, not library")
         time_unit = liberty.attributes.get("time_unit")
@@ -156,7 +155,7 @@ class Timing:
         if index_2 is None or (len(index_1), len(index_2)) != shape:
             raise VerilogError(f"{where}: {table.describe()} is not a {shape[0]} x {shape[1]} "
                                f"table")
-        named = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        named = liberty_reader.variables(template)
         if named != variables:
             raise VerilogError(f"{where}: template {template.name} has variables {named}, "
                                f"{variables} expected")
@@ -174,7 +173,7 @@ class Timing:
         where, index_1, index_2, values, template = read_table(table)
         if index_2 is not None or len(index_1) != 3:
             raise VerilogError(f"{where}: {table.describe()} is not a 3-entry table")
-        variable = template.attributes.get("variable_1")
+        variable = liberty_reader.variables(template)[0]
         if variable != "related_pin_transition":
             raise VerilogError(f"{where}: template {template.name} has variable {variable}, "
                                f"related_pin_transition expected")
@@ -183,7 +182,6 @@ class Timing:
         if first[0] != transition:
             raise VerilogError(f"{where}: {table.describe()} has {transition} at entry "
                                f"{WIDTH_ENTRY}, the table at {first[2]} has {first[0]}")
-        self.widths = True
         return values[WIDTH_ENTRY]
 
     def notes(self):
@@ -197,7 +195,7 @@ class Timing:
             lines.append(f"// Timing checks are rise_constraint and fall_constraint at "
                          f"constrained pin transition {constrained:g} ns and related pin "
                          f"transition {related:g} ns of {name}.")
-        if self.widths:
+        if "width" in self.points:
             transition = self.points["width"][0]
             lines.append(f"// Pulse widths are the rise_constraint (high pulse) and "
                          f"fall_constraint (low pulse) of min_pulse_width at transition "

@@ -10,7 +10,7 @@ import pytest
 
 from pecan import datasheet, liberty_reader
 from pecan.datasheet import DatasheetError
-from conftest import CASES
+from conftest import CASES, ROOT
 
 PECAN = CASES / "datasheet" / "pecan_hv_small.lib"
 KIT_SMALL = CASES / "datasheet" / "sg13g2_small.lib"
@@ -245,8 +245,10 @@ def tree(tmp_path):
     root, pdk = tmp_path / "root", tmp_path / "pdk"
     (root / "lib").mkdir(parents=True)
     (pdk / datasheet.KIT_LIBERTY).mkdir(parents=True)
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "pecan.limits.toml", root / "signoff")
     for corner in datasheet.CORNERS:
-        shutil.copy(PECAN, root / "lib" / corner.liberty)
+        shutil.copy(PECAN, root / "lib" / datasheet.pecan_corner(root, corner)[1])
         shutil.copy(KIT_SMALL, pdk / datasheet.KIT_LIBERTY / corner.kit_liberty)
     return root, pdk
 
@@ -283,3 +285,12 @@ def test_command_fails_without_kit(tree, tmp_path, capsys):
     root, _ = tree
     assert run(root, tmp_path / "none", tmp_path / "cells_table.rst") == 1
     assert "sg13g2_stdcell_typ_1p20V_25C.lib: Liberty file missing" in capsys.readouterr().err
+
+
+def test_corner_missing_from_the_limits_file_fails(tree, tmp_path):
+    root, pdk = tree
+    limits = root / "signoff" / "pecan.limits.toml"
+    limits.write_text(limits.read_text().replace('name    = "ss"', 'name    = "nokit"'))
+    out = tmp_path / "cells_table.rst"
+    assert run(root, pdk, out) == 1
+    assert not out.exists()

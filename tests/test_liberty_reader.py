@@ -184,7 +184,7 @@ def test_table_with_own_indices(case):
 
 def test_table_indices_from_template():
     small = liberty_reader.parse(SMALL)
-    rise = small.one("cell", "small_1").one("pin", "Y").find("timing")[1].one("cell_rise")
+    rise = second_rise(small)
     assert liberty_reader.table(rise) == ([0.1, 0.5], [0.01, 0.02, 0.04],
                                           [[1, 2, 3], [4, 5, 6]])
 
@@ -197,10 +197,14 @@ def test_one_dimensional_table(case):
     assert values == [0.001108, 0.00114, 0.00122, 0.00142, 0.0019]
 
 
+def second_rise(small):
+    """cell_rise of the second timing group of small_1."""
+    return small.one("cell", "small_1").one("pin", "Y").find("timing")[1].one("cell_rise")
+
+
 def test_table_without_template_refused():
     text = SMALL.replace("lu_table_template (delay_2x3)", "lu_table_template (delay_3x3)")
-    rise = liberty_reader.parse(text, source="small.lib").one("cell", "small_1") \
-        .one("pin", "Y").find("timing")[1].one("cell_rise")
+    rise = second_rise(liberty_reader.parse(text, source="small.lib"))
     with pytest.raises(LibertyError, match="holds no template delay_2x3 for cell_rise"):
         liberty_reader.table(rise)
 
@@ -213,16 +217,14 @@ def test_table_without_template_refused():
 def test_garbled_table_refused(values, message):
     text = SMALL.replace('values ("1, 2, 3", \\\n                  "4, 5, 6");',
                          f"values ({values});")
-    rise = liberty_reader.parse(text, source="small.lib").one("cell", "small_1") \
-        .one("pin", "Y").find("timing")[1].one("cell_rise")
+    rise = second_rise(liberty_reader.parse(text, source="small.lib"))
     with pytest.raises(LibertyError, match=message):
         liberty_reader.table(rise)
 
 
 def test_falling_index_refused():
     text = SMALL.replace('index_1 ("0.1, 0.5");', 'index_1 ("0.5, 0.1");')
-    rise = liberty_reader.parse(text, source="small.lib").one("cell", "small_1") \
-        .one("pin", "Y").find("timing")[1].one("cell_rise")
+    rise = second_rise(liberty_reader.parse(text, source="small.lib"))
     with pytest.raises(LibertyError, match="index_1 of cell_rise delay_2x3 does not rise"):
         liberty_reader.table(rise)
 
