@@ -49,7 +49,7 @@ class Drawn:
     crossings: dict = field(default_factory=dict)     # net -> (x, y)
     columns:   list = field(default_factory=list)     # column centres
     metal2:    list = field(default_factory=list)     # jumper boxes
-    tap:       bool = False
+    kind:      str = "core"                           # core, tap or fill
 
 
 # ----------------------------------------------------------------------------
@@ -255,11 +255,14 @@ def place(stick, matched, template, rules):
     crossing = channel_columns(stick, template)
     strip = strip_half(rules)
 
+    if not columns:
+        return [], round(stick.sites * template.site_width, 6)
+
     if any(column.kind == "tie" for column in columns):
         if len(columns) != 1:
             raise LayoutError(f"{stick.name}: a tie column stands alone in its cell")
         half = tie_width(rules, grid) / 2 + rules["pSD.d1"] + rules["pSD.a"]
-        width = snap_up(2 * half, template.site_width)
+        width = cell_width(stick, 2 * half, template)
         return [round(width / 2, 6)], width
 
     lengths = {column.index: gate_length(stick, matched, column)
@@ -306,9 +309,20 @@ def place(stick, matched, template, rules):
         if column.kind == "gate":
             needed = max(needed, x + lengths[column.index] / 2 + template.gate_margin)
 
-    width = snap_up(needed, template.site_width)
+    width = cell_width(stick, needed, template)
     shift = snap_down((width - needed) / 2, grid)
     return [round(x + shift, 6) for x in centres], round(width, 6)
+
+
+def cell_width(stick, needed, template):
+    """Whole sites around the drawing, or the diagram's fixed count."""
+    sites = math.ceil(round(needed / template.site_width, 6))
+    if stick.sites is not None:
+        if sites > stick.sites:
+            raise LayoutError(f"{stick.name}: its columns need {sites} sites, "
+                              f"the diagram gives {stick.sites}")
+        sites = stick.sites
+    return round(sites * template.site_width, 6)
 
 
 # ----------------------------------------------------------------------------
@@ -902,15 +916,23 @@ def draw_pins(canvas, stick, width, template, rules, metal2=()):
 # Cell
 # ----------------------------------------------------------------------------
 
+def cell_kind(stick):
+    if not stick.columns:
+        return "fill"
+    if any(column.kind == "tie" for column in stick.columns):
+        return "tap"
+    return "core"
+
+
 def draw(stick, source, template, rules):
     matched = match(stick, source, template, rules)
     centres, width = place(stick, matched, template, rules)
 
     canvas = Canvas(stick.name)
     metal2 = []
-    is_tap = any(column.kind == "tie" for column in stick.columns)
-    draw_template(canvas, width, template, rules, full_psd=not is_tap)
-    if is_tap:
+    kind = cell_kind(stick)
+    draw_template(canvas, width, template, rules, full_psd=kind != "tap")
+    if kind == "tap":
         draw_ties(canvas, stick, centres, width, template, rules)
     else:
         draw_devices(canvas, stick, matched, centres, template, rules)
@@ -927,4 +949,4 @@ def draw(stick, source, template, rules):
 
     sites = int(round(width / template.site_width))
     return Drawn(stick.name, width, sites, canvas.layout, dict(canvas.metal), crossings,
-                 centres, metal2, is_tap)
+                 centres, metal2, kind)

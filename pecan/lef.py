@@ -11,7 +11,26 @@ class LefError(Exception):
     pass
 
 
-USE = {"VDD": "POWER", "VSS": "GROUND"}
+USE     = {"VDD": "POWER", "VSS": "GROUND"}
+DRAWN   = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+TIES    = {"1": "CORE TIEHIGH", "0": "CORE TIELOW"}
+
+
+def macro_class(source, kind):
+    """Tap and fill by their drawing, tie cells by a constant function."""
+    if kind in DRAWN:
+        return DRAWN[kind]
+    values = [function.strip() for function in source.function.values()]
+    tied = [value for value in values if value in TIES]
+    if not tied:
+        return "CORE"
+    classes = {TIES[value] for value in tied}
+    if len(classes) > 1 or len(tied) < len(values) or source.flipflop:
+        functions = ", ".join(f"{output} = {function}"
+                              for output, function in source.function.items())
+        raise LefError(f"{source.name}: outputs {functions} fit neither a tie class "
+                       "nor CORE")
+    return classes.pop()
 
 
 def layer(layout, name):
@@ -32,7 +51,7 @@ def rect_line(box):
     return "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*box)
 
 
-def macro(gds_path, source, site, is_tap):
+def macro(gds_path, source, site, kind):
     layout = kdb.Layout()
     layout.read(str(gds_path))
     cell = layout.cell(source.name)
@@ -71,7 +90,7 @@ def macro(gds_path, source, site, is_tap):
 
     lines = [
         f"MACRO {source.name}",
-        "  CLASS CORE WELLTAP ;" if is_tap else "  CLASS CORE ;",
+        f"  CLASS {macro_class(source, kind)} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {source.name} 0 0 ;",
         f"  SIZE {width:.3f} BY {height:.3f} ;",

@@ -81,6 +81,7 @@ class Stick:
     wires:   list = field(default_factory=list)
     pins:    list = field(default_factory=list)
     jumpers: list = field(default_factory=list)
+    sites:   int = None    # fixed width in sites
 
     def jumped(self, net, index):
         return any(jumper.net == net and jumper.column == index for jumper in self.jumpers)
@@ -143,6 +144,18 @@ def line_net(words, where):
     return words[1]
 
 
+def parse_sites(words, where):
+    if len(words) != 2:
+        raise StickError(f"{where}: a sites line is 'sites N'")
+    try:
+        sites = int(words[1])
+    except ValueError:
+        raise StickError(f"{where}: sites '{words[1]}' is not a whole number")
+    if sites < 1:
+        raise StickError(f"{where}: sites {sites} is not a positive count")
+    return sites
+
+
 def parse_column(token, where):
     try:
         return int(token)
@@ -155,6 +168,7 @@ def parse(text, template, name="stick", source="<stick>"):
     wires = []
     pins = []
     jumpers = []
+    sites = None
 
     for number, raw in enumerate(text.splitlines(), start=1):
         line = raw.split("#", 1)[0].strip()
@@ -189,6 +203,11 @@ def parse(text, template, name="stick", source="<stick>"):
             net = line_net(words, where)
             pins.append(Pin(net, parse_track(words[2], template, where), number))
 
+        elif keyword == "sites":
+            if sites is not None:
+                raise StickError(f"{where}: second sites line")
+            sites = parse_sites(words, where)
+
         else:
             raise StickError(f"{where}: unknown line '{keyword}'")
 
@@ -198,12 +217,13 @@ def parse(text, template, name="stick", source="<stick>"):
     if len(rows["pmos"]) != len(rows["nmos"]):
         raise StickError(f"{source}: pmos row has {len(rows['pmos'])} columns, "
                          f"nmos row {len(rows['nmos'])}")
-    if not rows["pmos"]:
-        raise StickError(f"{source}: no columns")
+    if not rows["pmos"] and sites is None:
+        raise StickError(f"{source}: no columns; a cell with no device gives its width "
+                         "as 'sites N'")
 
     columns = [Column(index, pmos, nmos)
                for index, (pmos, nmos) in enumerate(zip(rows["pmos"], rows["nmos"]), start=1)]
-    stick = Stick(name, columns, wires, pins, jumpers)
+    stick = Stick(name, columns, wires, pins, jumpers, sites)
     validate(stick, source)
     return stick
 

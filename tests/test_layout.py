@@ -9,7 +9,7 @@ import time
 import klayout.db as kdb
 import pytest
 
-from pecan import build, cell, layout, rules, stick
+from pecan import build, cell, layout, lef, rules, stick
 from conftest import CASES, ROOT
 
 
@@ -45,6 +45,73 @@ def test_tap_fits_two_sites(row, table):
     left, right = [box for box in shapes(drawn, "pSD") if box[1] == pytest.approx(2.06)]
     assert left[2] - left[0] == pytest.approx(table["pSD.a"])
     assert right[2] - right[0] == pytest.approx(table["pSD.a"])
+
+
+def count(drawn, name):
+    return len(shapes(drawn, name))
+
+
+@pytest.mark.parametrize("name, sites", [("pecan_hv_fill_1", 1), ("pecan_hv_fill_2", 2)])
+def test_fill_draws_the_template_alone(row, table, name, sites):
+    drawn = draw(row, table, name=name)
+    width = sites * row.site_width
+    assert drawn.sites == sites and drawn.kind == "fill"
+    assert shapes(drawn, "prBoundary") == [pytest.approx((0, 0, width, row.height))]
+    assert count(drawn, "GatPoly") == 0 and count(drawn, "Metal2") == 0
+    assert count(drawn, "Activ") == 2
+    centres = sorted({round((box[0] + box[2]) / 2, 3) for box in shapes(drawn, "Cont")})
+    assert centres == pytest.approx([row.column_x(site) for site in range(sites)])
+    assert count(drawn, "Cont") == 2 * sites
+    for marker in ("NWell", "pSD", "ThickGateOx", "DigiBnd"):
+        assert count(drawn, marker) >= 1, marker
+
+
+def test_no_device_diagram_draws_its_sites(row, table):
+    drawn = draw(row, table, name="pecan_hv_fill_1", text="pmos\nnmos\nsites 5\n")
+    assert drawn.sites == 5 and drawn.width == pytest.approx(2.40)
+    assert count(drawn, "Cont") == 10
+
+
+def inverter_in(row, table, sites):
+    text = (ROOT / "cells" / "pecan_hv_inv_1.stick").read_text() + f"sites {sites}\n"
+    return draw(row, table, text=text)
+
+
+def test_device_diagram_at_its_own_width(row, table):
+    plain = draw(row, table)
+    fixed = inverter_in(row, table, 3)
+    assert fixed.sites == plain.sites == 3
+    assert shapes(fixed, "Activ") == shapes(plain, "Activ")
+
+
+def test_device_diagram_widened_and_centred(row, table):
+    drawn = inverter_in(row, table, 4)
+    assert drawn.sites == 4
+    assert drawn.columns[1] == pytest.approx(drawn.width / 2)
+
+
+def test_device_diagram_short_of_sites_refused(row, table):
+    with pytest.raises(layout.LayoutError, match="pecan_hv_inv_1: its columns need 3 sites, "
+                                                 "the diagram gives 2"):
+        inverter_in(row, table, 2)
+
+
+def test_tap_short_of_sites_refused(row, table):
+    text = (ROOT / "cells" / "pecan_hv_tap_1.stick").read_text() + "sites 1\n"
+    with pytest.raises(layout.LayoutError, match="its columns need 2 sites, the diagram gives 1"):
+        draw(row, table, name="pecan_hv_tap_1", text=text)
+
+
+def test_build_stops_on_a_diagram_short_of_sites(tmp_path, capsys):
+    for folder in ("rules", "template"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "cells" / "pecan_hv_inv_1.py", tmp_path / "cells")
+    text = (ROOT / "cells" / "pecan_hv_inv_1.stick").read_text() + "sites 2\n"
+    (tmp_path / "cells" / "pecan_hv_inv_1.stick").write_text(text)
+    status = build.main(["--root", str(tmp_path), "--out", str(tmp_path / "build"), "--gds-only"])
+    assert status == 1
+    assert "its columns need 3 sites, the diagram gives 2" in capsys.readouterr().err
 
 
 def test_whole_library_draws_fast(tmp_path):
@@ -419,6 +486,52 @@ def test_landing_on_long_wire_kept_as_drawn(table):
     wire = kdb.DBox(0.0, 2.86, 3.0, 3.02)
     landing = kdb.DBox(0.855, 2.835, 1.145, 3.045)
     assert list(layout.joins(landing, wire, 1.0, [wire], table, 0.005)) == [[landing]]
+
+
+# ----------------------------------------------------------------------------
+# LEF classes
+# ----------------------------------------------------------------------------
+
+def macro_lines(row, table, tmp_path, name):
+    drawn = draw(row, table, name=name)
+    path = tmp_path / f"{name}.gds"
+    drawn.layout.write(str(path))
+    source = cell.load(ROOT / "cells", name)
+    return lef.macro(path, source, row.site_name, drawn.kind).splitlines()
+
+
+@pytest.mark.parametrize("name, kind", [("pecan_hv_tap_1", "CORE WELLTAP"),
+                                        ("pecan_hv_fill_1", "CORE SPACER"),
+                                        ("pecan_hv_fill_2", "CORE SPACER"),
+                                        ("pecan_hv_inv_1", "CORE")])
+def test_macro_class_of_a_drawn_cell(row, table, tmp_path, name, kind):
+    assert f"  CLASS {kind} ;" in macro_lines(row, table, tmp_path, name)
+
+
+@pytest.mark.parametrize("name, kind", [("case_high", "CORE TIEHIGH"),
+                                        ("case_low", "CORE TIELOW")])
+def test_tie_class_from_a_constant_function(name, kind):
+    source = cell.load(CASES / "tie", name)
+    assert lef.macro_class(source, "core") == kind
+
+
+def test_outputs_of_both_constants_refused():
+    source = cell.load(CASES / "tie", "case_both")
+    with pytest.raises(lef.LefError, match="HI = 1, LO = 0 fit neither a tie class nor CORE"):
+        lef.macro_class(source, "core")
+
+
+def test_constant_beside_logic_refused():
+    source = cell.load(CASES / "tie", "case_high")
+    source.function = {"Z": "1", "Y": "!A"}
+    with pytest.raises(lef.LefError, match="fit neither a tie class nor CORE"):
+        lef.macro_class(source, "core")
+
+
+def test_tie_name_alone_gives_no_tie_class():
+    source = cell.load(ROOT / "cells", "pecan_hv_inv_1")
+    source.name = "pecan_hv_tiehi"
+    assert lef.macro_class(source, "core") == "CORE"
 
 
 # ----------------------------------------------------------------------------

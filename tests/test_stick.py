@@ -44,6 +44,22 @@ def test_split_gate(row):
     assert not parse(INVERTER, row).columns[1].split
 
 
+def test_cell_with_no_device(row):
+    diagram = parse("pmos\nnmos\nsites 2\n", row)
+    assert diagram.columns == [] and diagram.sites == 2
+
+
+@pytest.mark.parametrize("name, sites", [("pecan_hv_fill_1", 1), ("pecan_hv_fill_2", 2)])
+def test_fill_cells(row, name, sites):
+    diagram = stick.read(ROOT / "cells" / f"{name}.stick", row)
+    assert diagram.columns == [] and diagram.sites == sites
+
+
+def test_sites_on_a_device_diagram(row):
+    assert parse(INVERTER + "sites 4\n", row).sites == 4
+    assert parse(INVERTER, row).sites is None
+
+
 @pytest.mark.parametrize("track", [2, 10])
 def test_wire_on_outermost_usable_track(row, track):
     text = "pmos Y [A] Y\nnmos VSS [A] Y\n" + f"wire Y {track} 1 3\n"
@@ -148,6 +164,30 @@ def test_unequal_rows_refused(row):
 def test_missing_row_refused(row):
     with pytest.raises(stick.StickError, match="no nmos row"):
         parse("pmos VDD [A] Y\n", row)
+
+
+def test_no_columns_without_sites_refused(row):
+    with pytest.raises(stick.StickError, match="no columns; a cell with no device gives "
+                                               "its width as 'sites N'"):
+        parse("pmos\nnmos\n", row)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("sites",        "a sites line is 'sites N'"),
+    ("sites 2 3",    "a sites line is 'sites N'"),
+    ("sites 0",      "sites 0 is not a positive count"),
+    ("sites -2",     "sites -2 is not a positive count"),
+    ("sites two",    "sites 'two' is not a whole number"),
+    ("sites 1.5",    "sites '1.5' is not a whole number"),
+])
+def test_bad_sites_refused(row, line, message):
+    with pytest.raises(stick.StickError, match=message):
+        parse(f"pmos\nnmos\n{line}\n", row)
+
+
+def test_second_sites_line_refused(row):
+    with pytest.raises(stick.StickError, match="second sites line"):
+        parse("pmos\nnmos\nsites 1\nsites 2\n", row)
 
 
 def test_garbled_entry_refused(row):

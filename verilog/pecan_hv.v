@@ -28,6 +28,16 @@ endmodule
 `endcelldefine
 
 `celldefine
+module pecan_hv_fill_1;
+endmodule
+`endcelldefine
+
+`celldefine
+module pecan_hv_fill_2;
+endmodule
+`endcelldefine
+
+`celldefine
 module pecan_hv_inv_1 (A, Y);
   input  A;
   output Y;

@@ -1,0 +1,20 @@
+# ============================================================================
+# case_high.py        constant-one output, named apart from a tie
+# ============================================================================
+
+import hdl21 as h
+from hdl21.prefix import µ
+
+FUNCTION = {"Z": "1"}
+
+
+@h.module
+class case_high:
+    Z        = h.Output()
+    VDD, VSS = h.Ports(2)
+    low      = h.Signal()
+
+    mp = h.Mos(tp=h.MosType.PMOS, family=h.MosFamily.IO, w=1.00 * µ, l=0.45 * µ)(
+        d=Z, g=low, s=VDD, b=VDD)
+    mn = h.Mos(tp=h.MosType.NMOS, family=h.MosFamily.IO, w=0.54 * µ, l=0.45 * µ)(
+        d=low, g=low, s=VSS, b=VSS)

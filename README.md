@@ -23,6 +23,9 @@ A stick diagram holds the lines in the table below. Each device row has one entr
 | wire | `wire NET TRACK FIRST LAST` | Metal1 on a horizontal track from one column to a later one, with a stub from each end column's own metal (contact strip, gate contact or split-gate head) |
 | jumper | `jumper NET COLUMN TRACK TRACK [TRACK ...]` | Metal2 on the vertical track nearest the column, joining the net's Metal1 on two or more horizontal tracks, listed from the lowest up |
 | pin | `pin NET TRACK` | the net's pin, with a Via1 landing on a crossing of a vertical and a horizontal track whose Metal2 above is free of jumpers |
+| sites | `sites N` | the cell's width, a whole number of sites of at least 1, given at most once |
+
+Without a sites line the cell is as many sites wide as its columns need, and the columns are centred in it. A sites line fixes the width at N sites, the columns are centred in that width, and a diagram whose columns need more sites stops the build. A cell with no device has empty pmos and nmos rows and a sites line, and its layout holds the row template alone, N sites wide. A diagram with no columns and no sites line stops the build.
 
 A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
 
@@ -85,6 +88,16 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
 | doc/cells_table.rst | build/doc/cells_table.rst | both Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib |
 
+The LEF writer gives each macro the class in the table below. A cell whose outputs mix the two constants, or a constant with logic, stops the build.
+
+| Class | Cells | Decided by |
+|---|---|---|
+| CORE WELLTAP | pecan_hv_tap_1 | a tie column in the stick diagram |
+| CORE SPACER | pecan_hv_fill_1, pecan_hv_fill_2 | a stick diagram with no columns |
+| CORE TIEHIGH | pecan_hv_tiehi | every output's FUNCTION is the constant 1 |
+| CORE TIELOW | pecan_hv_tielo | every output's FUNCTION is the constant 0 |
+| CORE | every other cell | none of the above |
+
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
 Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each entry with its transition and load. The Liberty timing groups and attributes become the statements in the table below.
@@ -99,7 +112,7 @@ Every cell with an output has a specify block in verilog/pecan_hv.v, with values
 | recovery_rising and removal_rising of RESET_B | `$recrem(posedge RESET_B, posedge CLK, ...)` from rise_constraint |
 | min_pulse_width of CLK and RESET_B, rise_constraint and fall_constraint | `$width` on both edges of CLK and the falling edge of RESET_B |
 
-A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes. pecan_hv_tap_1 has no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
+A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes. pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 have no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
 
 ## 6 Tools
 
@@ -128,9 +141,13 @@ The cells of this release step are listed in the table below. Further cells are 
 | pecan_hv_xor2_1 | X = A ^ B | A, B, X, VDD, VSS | 12 | 29.0304 um2 |
 | pecan_hv_dffr_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low | CLK, D, RESET_B, Q, VDD, VSS | 32 | 77.4144 um2 |
 | pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 | 4.8384 um2 |
+| pecan_hv_fill_1 | fill, no signal | VDD, VSS | 1 | 2.4192 um2 |
+| pecan_hv_fill_2 | fill, no signal | VDD, VSS | 2 | 4.8384 um2 |
 
 pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
 pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
+
+pecan_hv_fill_1 and pecan_hv_fill_2 hold no device. Each carries the row template alone, with the rails, the contacted tie stripes, the wells, the implants, ThickGateOx and DigiBnd, so that these stay continuous wherever the placer leaves a gap of one or two sites.
