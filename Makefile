@@ -16,7 +16,7 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells datasheet gds extract lib views unit area test signoff clean
+.PHONY: all rules cells datasheet gds extract lib views sizing unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -52,6 +52,11 @@ extract: cells
 lib: extract
 	$(PYTHON) -m pecan.characterise $(addprefix --corner ,$(CORNERS)) \
 	    --workers $(WORKERS) --pdk-root $(PDK_ROOT)
+
+# Output stage candidates of the buffer, schematic devices at ss
+sizing: $(VENV)/installed
+	$(PYTHON) -m pecan.sizing benches/sizing/pecan_hv_buf_1.sp --pdk-root $(PDK_ROOT) \
+	    --out build/sizing
 
 # Committed views are replaced by a fresh build only on request.
 # The Verilog and the datasheet table read the committed Liberty, so they are

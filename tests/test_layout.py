@@ -9,7 +9,7 @@ import time
 import klayout.db as kdb
 import pytest
 
-from pecan import build, cell, layout, rules, stick
+from pecan import build, cell, layout, lef, rules, stick
 from conftest import CASES, ROOT
 
 
@@ -47,16 +47,78 @@ def test_tap_fits_two_sites(row, table):
     assert right[2] - right[0] == pytest.approx(table["pSD.a"])
 
 
-def test_whole_library_draws_fast(tmp_path):
+def test_whole_library_draws_fast(row, tmp_path):
     start = time.perf_counter()
-    build.build(ROOT, tmp_path, liberty=CASES / "liberty" / "pecan_hv_case.lib")
+    drawn = build.build(ROOT, tmp_path, gds_only=True)
+    macros = [lef.macro(tmp_path / "gds" / f"{result.name}.gds",
+                        cell.load(ROOT / "cells", result.name), row.site_name, result.tap)
+              for result in drawn]
     assert time.perf_counter() - start < 10
+    assert len(macros) == len(build.cell_names(ROOT / "cells"))
 
 
 def test_patched_table_moves_contacts(row, patched_table):
     plain = draw(row, patched_table())
     wider = draw(row, patched_table(Cnt_f=0.13))
     assert shapes(plain, "Cont") != shapes(wider, "Cont")
+
+
+# ----------------------------------------------------------------------------
+# Buffer and tie cells
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, booked", [("pecan_hv_buf_1", 5), ("pecan_hv_tiehi", 3),
+                                          ("pecan_hv_tielo", 3)])
+def test_cell_draws_within_its_booked_sites(row, table, name, booked):
+    drawn = draw(row, table, name=name)
+    assert drawn.sites <= booked
+    assert drawn.width == pytest.approx(drawn.sites * row.site_width)
+
+
+@pytest.mark.parametrize("name", ["pecan_hv_buf_1", "pecan_hv_tiehi", "pecan_hv_tielo"])
+def test_pins_cover_a_track_crossing(row, table, name):
+    drawn = draw(row, table, name=name)
+    source = cell.load(ROOT / "cells", name)
+    signals = [port.name for port in source.ports if port.name not in layout.SUPPLY.values()]
+    for net in signals:
+        x, y = drawn.crossings[net]
+        site = (x - row.column_x(0)) / row.site_width
+        track = y / row.track_pitch
+        assert site == pytest.approx(round(site)) and track == pytest.approx(round(track)), net
+        assert any(box.left <= x <= box.right and box.bottom <= y <= box.top
+                   for box in drawn.metal[net]), net
+
+
+def tie_faults(source):
+    """Ways in which a tie cell's output is not a drain held by a gate off the rails."""
+    faults = []
+    outputs = [port.name for port in source.ports if port.direction == "output"]
+    for output in outputs:
+        if not any(device.drain == output for device in source.devices):
+            faults.append(f"{output} is no device drain")
+    for device in source.devices:
+        if device.gate in layout.SUPPLY.values():
+            faults.append(f"gate of {device.name} on {device.gate}")
+    return faults
+
+
+@pytest.mark.parametrize("name, output, driver", [("pecan_hv_tiehi", "L_HI", "pmos"),
+                                                  ("pecan_hv_tielo", "L_LO", "nmos")])
+def test_tie_output_is_a_drain_with_its_gate_off_the_rails(name, output, driver):
+    source = cell.load(ROOT / "cells", name)
+    assert tie_faults(source) == []
+    device = next(device for device in source.devices if device.drain == output)
+    assert device.kind == driver
+
+    # Gate held by a diode-connected device of the other type
+    diode = [other for other in source.devices
+             if other.kind != driver and other.gate == other.drain == device.gate]
+    assert len(diode) == 1
+
+
+def test_tie_gate_on_a_rail_is_found():
+    source = cell.load(CASES / "tie_rail", "pecan_hv_tiehi")
+    assert tie_faults(source) == ["gate of mp on VSS"]
 
 
 # ----------------------------------------------------------------------------

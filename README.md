@@ -32,7 +32,7 @@ The row template fixes the row for every cell, so that any two cells abut in any
 
 ## 2 Folders
 
-The repository is arranged as in the table below. blocks/lag/ and benches/ come with later release steps.
+The repository is arranged as in the table below. blocks/lag/ and the speed benches come with later release steps.
 
 | Folder | Contents |
 |---|---|
@@ -43,7 +43,7 @@ The repository is arranged as in the table below. blocks/lag/ and benches/ come 
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the two corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
-| benches/ | ngspice decks of the specification's speed rows |
+| benches/ | ngspice decks of the specification's speed rows, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
@@ -62,6 +62,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make views` | builds every view and copies the fresh views over the committed ones |
 | `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
+| `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make clean` | removes build/ |
 
 Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
@@ -127,10 +128,17 @@ The cells of this release step are listed in the table below. Further cells are 
 | pecan_hv_nand2_1 | Y = !(A & B) | A, B, Y, VDD, VSS | 5 | 12.0960 um2 |
 | pecan_hv_xor2_1 | X = A ^ B | A, B, X, VDD, VSS | 12 | 29.0304 um2 |
 | pecan_hv_dffr_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low | CLK, D, RESET_B, Q, VDD, VSS | 32 | 77.4144 um2 |
+| pecan_hv_buf_1 | X = A | A, X, VDD, VSS | 5 | 12.0960 um2 |
+| pecan_hv_tiehi | L_HI = 1 | L_HI, VDD, VSS | 3 | 7.2576 um2 |
+| pecan_hv_tielo | L_LO = 0 | L_LO, VDD, VSS | 3 | 7.2576 um2 |
 | pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 | 4.8384 um2 |
 
 pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
 pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
+
+pecan_hv_buf_1 is the block flow's only buffer. It is two inverters, and its Ab wire runs on Metal1 track 8 over the VDD column between them, which keeps its supply contacts above the wire. The output stage has the widest finger of each band, 2.00 um and 1.08 um, over an input stage of 1.00 um and 0.54 um. At ss, benches/sizing/pecan_hv_buf_1.sp finds this stage the fastest of the three candidates into 16 buffer inputs and as fast as a 1.50 um and 0.81 um stage into 4, with no change in input capacitance.
+
+pecan_hv_tiehi and pecan_hv_tielo take their outputs from a device drain. The gate of that device is held by a diode-connected device of the other type, whose drain joins the gate pad on the channel track, so no gate of either cell meets a rail.
 
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
