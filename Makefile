@@ -9,6 +9,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     := signoff/pecan.toml
 LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
+LAG         := blocks/lag
 CORNERS     := tt ss
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
@@ -16,7 +17,8 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells datasheet gds extract lib views unit area test signoff clean
+.PHONY: all rules cells datasheet gds extract lib views lag-states lag-synth unit area test \
+        signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -67,6 +69,19 @@ views: all
 	cp $(CELLS_TABLE) doc/
 
 # ----------------------------------------------------------------------------
+# Lag block
+# ----------------------------------------------------------------------------
+
+# Standard library only, so a fault's copy of the project needs no .venv.
+lag-states:
+	python3 $(LAG)/states.py
+
+lag-synth:
+	mkdir -p build/lag
+	yosys -q -l build/lag/synth.log -s $(LAG)/synth.ys
+	python3 $(LAG)/spares.py build/lag/lag_top.v
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -83,7 +98,7 @@ signoff: all
 	signoff run $(SIGNOFF)
 
 # The unit tests follow the build, as some simulate the extracted netlists.
-test: all unit area signoff
+test: all unit area lag-states signoff
 
 clean:
 	rm -rf build
