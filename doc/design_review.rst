@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture, numbered as there, and one case of the second review. It gives the state at the release step that holds pecan_hv_inv_1, pecan_hv_nand2_1, pecan_hv_xor2_1, pecan_hv_dffr_1 and pecan_hv_tap_1.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that adds pecan_hv_buf_1, pecan_hv_tiehi, pecan_hv_tielo, pecan_hv_fill_1 and pecan_hv_fill_2 to the central cells, together with the lag block's RTL and its state-table test. The block is not yet placed and routed.
 
 2 Findings
 ==========
@@ -25,7 +25,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Spare cells with tied inputs and open outputs are removed by Yosys and by the floorplan's eliminate_dead_logic, so the routed block lacks row cells.
      - high
      - Each spare output drives a block port of its own. A test requires an instance of every row cell in the synthesised and in the final netlist.
-     - None yet. The routed block is not built, and ``pecan:routed:run`` holds it.
+     - blocks/lag/lag_top.v gives each of the seven row cells with signal pins one spare, whose output drives a port of its own and whose inputs are tied by a separate pecan_hv_tielo. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell in the netlist, and a crafted netlist that lacks any one spare fails. The final netlist is not built yet, and ``pecan:routed:run`` holds that half.
    * - 2
      - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
      - high
@@ -55,7 +55,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.
      - medium
      - A valid flag, cleared by rst_n and set by the first clock edge, gates all nine counter enables. The testbench starts a stream with no zero sample straight after reset.
-     - None yet. The lag block and its state-table test are not written, and ``plan:faults:lag_state`` and ``pecan:routed:run`` hold them.
+     - blocks/lag/lag.v holds the valid flag. The state-table test (``make lag-states``, blocks/lag/states.py with the testbench blocks/lag/lag_tb.v) compares all nine counters with a model of tests/cases/lag_states.csv, and its stream starts with no zero sample straight after every reset. tests/test_lag_states.py works the first edges after a reset out by hand against the model. The lag_state fault, which swaps two counter enables, is caught by the same test.
    * - 8
      - The reset flip-flop's 16 gate columns and two diffusion breaks give a floor of 31 sites before routing, above the 30 sites first booked.
      - medium
@@ -71,6 +71,26 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - low
      - The builder reads an explicit list of the rules it uses and stops only on those, naming the rule.
      - tests/test_rules.py, which runs the builder on the kit's real JSON and shows that a missing deck, a missing listed rule and a garbled value each stop the build with the rule's name.
+   * - 11
+     - With rst_n released asynchronously, registers at different depths of the reset buffer tree leave reset on different clock edges, so the valid flag can leave reset before a sample register and count_00 takes a false count that a zero-delay RTL testbench cannot show.
+     - high
+     - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc makes rst_n a false path only into the two synchroniser registers, so the recovery and removal of every other register are timed.
+     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The timing of recovery and removal in the routed block comes with the lag bench, and ``pecan:spec:lag_fmax_ss`` holds it.
+   * - 12
+     - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
+     - medium
+     - Spares exist only for cells with signal pins, and the test finds the tap and fill cells in 6_final.odb.
+     - Half so far. blocks/lag/lag_top.v holds spares only of the seven cells with signal pins. The search of 6_final.odb comes with the routed block, and ``pecan:routed:run`` holds it.
+   * - 13
+     - A lag bench that adds the slack instead of subtracting it, or slips MHz against GHz, still passes a 10 % comparison of one path's delay, and with port delays given as shares of the period 1 / (period - slack) is not the right formula.
+     - medium
+     - Port delays are given in ns, and the block is timed again at the period 1 / lag.fmax_mhz, where the worst slack must lie within 1 % of that period of zero.
+     - Half so far. blocks/lag/lag.sdc gives every port delay in ns. The lag bench is not written, and ``pecan:spec:lag_fmax_ss`` holds it.
+   * - 14
+     - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
+     - low
+     - A step script marks the spares dont_touch before global placement, and the test looks for each spare by its instance name.
+     - The spares of blocks/lag/lag_top.v have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py finds each by name and cell, never by cell alone, in the synthesised netlist. The dont_touch step script and the search of the final netlist come with the routed block, and ``pecan:routed:run`` holds them.
    * - Second review, 1
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high
