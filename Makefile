@@ -17,7 +17,7 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells datasheet gds extract lib views sizing lag-states lag-synth unit area \
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth unit area \
         test signoff clean
 
 # ----------------------------------------------------------------------------
@@ -37,6 +37,10 @@ rules: $(VENV)/installed
 cells: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --liberty $(LIBERTY)
 
+# Every view but the Verilog, which needs the cells in the committed Liberty.
+layouts: $(VENV)/installed
+	$(PYTHON) -m pecan.build --out build --no-verilog
+
 datasheet: $(VENV)/installed
 	$(PYTHON) -m pecan.datasheet --pdk-root $(PDK_ROOT) --out $(CELLS_TABLE)
 
@@ -48,7 +52,7 @@ gds: $(VENV)/installed
 # Characterisation
 # ----------------------------------------------------------------------------
 
-extract: cells
+extract: layouts
 	signoff extract $(SIGNOFF) $(CELLS)
 
 lib: extract
@@ -62,8 +66,9 @@ sizing: $(VENV)/installed
 
 # Committed views are replaced by a fresh build only on request.
 # The Verilog and the datasheet table read the committed Liberty, so they are
-# made again once the fresh Liberty is in place.
-views: all
+# made once the fresh Liberty is in place. A new cell is then characterised
+# before the committed Liberty holds it.
+views: rules lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(MAKE) cells datasheet

@@ -114,14 +114,13 @@ def test_build_stops_on_a_diagram_short_of_sites(tmp_path, capsys):
     assert "its columns need 3 sites, the diagram gives 2" in capsys.readouterr().err
 
 
-def test_whole_library_draws_fast(row, tmp_path):
+def test_whole_library_draws_fast(tmp_path):
     start = time.perf_counter()
-    drawn = build.build(ROOT, tmp_path, gds_only=True)
-    macros = [lef.macro(tmp_path / "gds" / f"{result.name}.gds",
-                        cell.load(ROOT / "cells", result.name), row.site_name, result.kind)
-              for result in drawn]
+    drawn = build.build(ROOT, tmp_path, with_verilog=False)
     assert time.perf_counter() - start < 10
-    assert len(macros) == len(build.cell_names(ROOT / "cells"))
+    assert len(drawn) == len(build.cell_names(ROOT / "cells"))
+    assert (tmp_path / "lef" / "pecan_hv.lef").exists()
+    assert not (tmp_path / "verilog" / "pecan_hv.v").exists()
 
 
 def test_patched_table_moves_contacts(row, patched_table):

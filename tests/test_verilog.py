@@ -314,6 +314,13 @@ def test_build_needs_liberty_unless_gds_only(tmp_path):
                        "pecan_hv_inv_1"]) == 0
 
 
+def test_build_without_verilog_needs_no_liberty(tmp_path):
+    assert build.main(["--root", str(ROOT), "--out", str(tmp_path), "--no-verilog",
+                       "pecan_hv_inv_1"]) == 0
+    assert (tmp_path / "lef" / "pecan_hv.lef").exists()
+    assert not (tmp_path / "verilog" / "pecan_hv.v").exists()
+
+
 def test_build_header_names_generator_and_liberty(tmp_path):
     build.build(ROOT, tmp_path, ["pecan_hv_inv_1"], liberty=CASE)
     first = (tmp_path / "verilog" / "pecan_hv.v").read_text().splitlines()[0]

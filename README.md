@@ -62,8 +62,9 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make test` | builds everything, runs the unit tests and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
-| `make views` | builds every view and copies the fresh views over the committed ones |
+| `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
 | `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
+| `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make clean` | removes build/ |
