@@ -5,35 +5,67 @@ pecan_hv cell library
 1 Design
 ========
 
-pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a thick-oxide device, sg13_hv_nmos or sg13_hv_pmos, with a 0.45 um gate. Cells sit on the pecan_hv_site, 0.48 um wide and 5.04 um high, and abut in any flip. The cells of this release step are listed in the table below.
+pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a thick-oxide device, sg13_hv_nmos or sg13_hv_pmos, with a 0.45 um gate. Cells sit on the pecan_hv_site, 0.48 um wide and 5.04 um high, and abut in any flip. The cells of this release step are listed in the table below, with the widths of their devices.
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 24 8 10 40
 
    * - Cell
      - Function
      - Sites
      - Area (um2)
+     - Devices
    * - pecan_hv_inv_1
      - Y = !A
      - 3
      - 7.2576
+     - PMOS 2.00 um, NMOS 1.08 um
    * - pecan_hv_nand2_1
      - Y = !(A & B)
      - 5
      - 12.0960
+     - PMOS 2.00 um, NMOS 1.08 um, each device
    * - pecan_hv_xor2_1
      - X = A ^ B
      - 12
      - 29.0304
+     - PMOS 2.00 um, NMOS 1.08 um, each device
    * - pecan_hv_dffr_1
      - Q = D at the rising edge of CLK, Q = 0 while RESET_B is low
      - 32
      - 77.4144
+     - PMOS 2.00 um, NMOS 1.08 um, with the keepers but one at half width and the master's reset PMOS at two fingers of 2.00 um
+   * - pecan_hv_buf_1
+     - X = A
+     - 5
+     - 12.0960
+     - Input stage PMOS 1.00 um and NMOS 0.54 um. Output stage PMOS 2.00 um and NMOS 1.08 um, chosen at ss by benches/sizing/pecan_hv_buf_1.sp (``make sizing``) from three candidates. The mean of rise and fall delay into 4 and 16 buffer inputs is 272 and 688 ps for a 1.00 and 0.54 um stage, 250 and 526 ps for 1.50 and 0.81 um, and 249 and 458 ps for 2.00 and 1.08 um, with an input capacitance of 3.47 to 3.48 fF in each case.
+   * - pecan_hv_tiehi
+     - L_HI = 1
+     - 3
+     - 7.2576
+     - PMOS 1.00 um driving L_HI, gate held low by a diode-connected NMOS of 0.54 um
+   * - pecan_hv_tielo
+     - L_LO = 0
+     - 3
+     - 7.2576
+     - NMOS 0.54 um driving L_LO, gate held high by a diode-connected PMOS of 1.00 um
    * - pecan_hv_tap_1
      - end cap and well tap, no signal
      - 2
      - 4.8384
+     - no device
+   * - pecan_hv_fill_1
+     - fill, no signal
+     - 1
+     - 2.4192
+     - no device
+   * - pecan_hv_fill_2
+     - fill, no signal
+     - 2
+     - 4.8384
+     - no device
 
 2 Characterisation
 ==================
