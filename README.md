@@ -35,7 +35,7 @@ The row template fixes the row for every cell, so that any two cells abut in any
 
 ## 2 Folders
 
-The repository is arranged as in the table below. blocks/lag/ and the speed benches come with later release steps.
+The repository is arranged as in the table below. The flow configuration of blocks/lag/ and the speed benches come with later release steps.
 
 | Folder | Contents |
 |---|---|
@@ -59,7 +59,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, runs the unit tests and ends with `signoff run signoff/pecan.toml` |
+| `make test` | builds everything, runs the unit tests and the lag's state-table test and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
@@ -67,6 +67,8 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
+| `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
+| `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make clean` | removes build/ |
 
 Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
@@ -160,3 +162,38 @@ pecan_hv_tiehi and pecan_hv_tielo take their outputs from a device drain. The ga
 pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to the NMOS band with a p+ tie and the VDD stripe to the PMOS band with an n+ tie, and its implants let the edge devices of a neighbouring cell meet pSD.c and pSD.d. Together with the tie stripes under the rails, the end caps meet the kit's latch-up rule LU.a by construction, so no tap is needed inside a row.
 
 pecan_hv_fill_1 and pecan_hv_fill_2 hold no device. Each carries the row template alone, with the rails, the contacted tie stripes, the wells, the implants, ThickGateOx and DigiBnd, so that these stay continuous wherever the placer leaves a gap of one or two sites.
+
+## 8 Lag block
+
+blocks/lag/ holds the demonstration block, one lag of a three-level correlator. Each input sample is +1, 0 or -1, carried as a sign bit and a magnitude bit, and a zero sample has magnitude 0 with either sign. The lag registers both samples and their sign-and-magnitude product, decodes the registered pair into one of nine states and advances that state's 8-bit counter, which wraps. The ports are listed in the table below.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | in | 1 | sample clock |
+| rst_n | in | 1 | reset, asserted asynchronously while low |
+| clear | in | 1 | synchronous clear of all counters |
+| x_sign, x_mag, y_sign, y_mag | in | 1 each | the two samples |
+| p_sign, p_mag | out | 1 each | registered product |
+| count_pp, count_p0, count_pm, count_0p, count_00, count_0m, count_mp, count_m0, count_mm | out | 8 each | one counter for each state (i, j) of x and y, p for +1 and m for -1 |
+
+rst_n clears a two-flop synchroniser, rst_meta_n and rst_sync_n, and rst_sync_n is the only reset of every other register, so that all of them leave reset on the same clock edge. A valid flag, cleared by that reset and set by the first edge after its release, gates the nine counter enables, because the sample registers leave reset holding the code of state (0, 0). Every register maps to pecan_hv_dffr_1.
+
+The files of the block are listed in the table below.
+
+| File | Contents |
+|---|---|
+| blocks/lag/lag.v | module lag |
+| blocks/lag/lag_top.v | module lag_top, the lag with one spare of each row cell that has signal pins |
+| blocks/lag/lag.sdc | clock of 4.0 ns, port delays in ns, driving cell and load, and rst_n a false path only into the synchroniser |
+| blocks/lag/lag_tb.v | Icarus testbench driven by a stimulus file, printing the counters at each checkpoint |
+| blocks/lag/states.py | stimulus stream, model of the state table and comparison of the counters |
+| blocks/lag/synth.ys, blocks/lag/spares.py | Yosys synthesis of lag_top and the search for its spares |
+| tests/cases/lag_states.csv | the state of each of the 16 sample codes, written from equations 2.2 and 2.4 of *Components for wide bandwidth signal processing in radio astronomy*, Chapter 2.1.1 |
+
+In lag_top each spare drives an output port of its own and has its inputs held low by a separate pecan_hv_tielo, spare_input_tielo. The spares are named spare_inv_1, spare_nand2_1, spare_xor2_1, spare_dffr_1, spare_buf_1, spare_tiehi and spare_tielo, and tests/test_lag_spares.py finds each by name and cell in the synthesised netlist.
+
+The state-table test, `make lag-states`, draws a stream from a fixed seed, runs it through the testbench and compares each counter and the product at every checkpoint with the model. The stream starts every release of reset with non-zero samples, releases rst_n at five offsets from the clock edge, asserts rst_n and clear mid-stream, counts every one of the 16 codes and takes one state past a counter wrap. A mismatch prints a line beginning `lag states: FAIL` and the test exits non-zero. On the RTL it prints the line below.
+
+    lag states: PASS 3704 samples, 88 checkpoints, 792 counter comparisons, 124 product comparisons, seed 2101
+
+The lag_state fault, tests/faults/lag_state.patch, swaps the enables of count_p0 and count_0p, and signoff's faults check requires the state-table test to fail on it with `lag states: FAIL count_p0`.
