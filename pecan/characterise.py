@@ -13,7 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pecan import cell, ngspice
+from pecan import area, cell, liberty, ngspice
+from pecan.grid import CONSTRAINT_SLEWS, LOADS, NS, PF, PJ, PW, SLEWS, drive
 
 
 class CharacterisationError(Exception):
@@ -21,12 +22,9 @@ class CharacterisationError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Grids and thresholds
+# Grid points and thresholds
 # ----------------------------------------------------------------------------
 
-SLEWS            = (0.03e-9, 0.1e-9, 0.3e-9, 0.8e-9, 2.0e-9)      # 20 % to 80 %
-LOADS            = (2e-15, 6e-15, 15e-15, 35e-15, 80e-15)          # at drive 1
-CONSTRAINT_SLEWS = (0.03e-9, 0.3e-9, 2.0e-9)
 DEFAULT_SLEW     = SLEWS[1]
 CONSTRAINT_LOAD  = LOADS[1]
 
@@ -58,11 +56,6 @@ def ramp(slew):
 def settle(slew, load):
     """Time after an edge by which the cell has settled."""
     return 1.0e-9 + 1.2 * ramp(slew) + load * 4.0e4
-
-
-def drive(name):
-    found = re.search(r"_(\d+)$", name)
-    return int(found.group(1)) if found else 1
 
 
 # ----------------------------------------------------------------------------
@@ -1013,11 +1006,8 @@ def second_jobs(bench, results):
 
 
 # ----------------------------------------------------------------------------
-# Results in Liberty units: ns, pF, pJ, pW
+# Results in Liberty units
 # ----------------------------------------------------------------------------
-
-NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
-
 
 def scaled(table, factor):
     if isinstance(table[0], list):
@@ -1040,12 +1030,12 @@ def greater_capacitance(pins, pin, pair):
     entry["fall_capacitance"] = max(entry.get("fall_capacitance", 0.0), fall * PF)
 
 
-def assemble(bench, jobs, area):
+def assemble(bench, jobs, footprint):
     source = bench.source
     results = {job.name: job.result for job in jobs}
     cell_result = {
         "cell":    source.name,
-        "area":    area,
+        "area":    footprint,
         "pins":    {},
         "timing":  [],
         "power":   [],
@@ -1198,14 +1188,12 @@ def assemble_register(bench, results, cell_result):
 # ----------------------------------------------------------------------------
 
 def characterise(root, corner_names, workers, extracted, lef, work, pdk_root):
-    from pecan import area as area_module
-
     root = Path(root)
     all_corners = ngspice.corners(root / "signoff" / "pecan.limits.toml")
     unknown = [name for name in corner_names if name not in all_corners]
     if unknown:
         raise CharacterisationError(f"no corner {', '.join(unknown)} in the limits file")
-    sizes = area_module.lef_sizes(area_module.read(lef, "LEF"), str(lef))
+    sizes = area.lef_sizes(area.read(lef, "LEF"), str(lef))
     names = sorted(path.stem for path in (root / "cells").glob("*.stick"))
     sources = [cell.load(root / "cells", name) for name in names]
     for source in sources:
@@ -1238,13 +1226,14 @@ def characterise(root, corner_names, workers, extracted, lef, work, pdk_root):
         cells = []
         for source in sources:
             width, height = sizes[source.name]
-            area = round(width * height, 6)
+            footprint = round(width * height, 6)
             bench = next((b for b in benches if b.source is source and b.corner is corner), None)
             if bench is None:
-                cells.append({"cell": source.name, "area": area, "pins": {}, "physical": True})
+                cells.append({"cell": source.name, "area": footprint, "pins": {},
+                              "physical": True})
                 continue
             jobs = first[id(bench)] + second[id(bench)]
-            cells.append(assemble(bench, jobs, area))
+            cells.append(assemble(bench, jobs, footprint))
         libraries[corner_name] = {"corner": corner, "cells": cells}
     every = [job for jobs in list(first.values()) + list(second.values()) for job in jobs]
     for job in sorted(every, key=lambda job: -job.time)[:8]:
@@ -1255,8 +1244,6 @@ def characterise(root, corner_names, workers, extracted, lef, work, pdk_root):
 
 
 def main(argv=None):
-    from pecan import liberty
-
     parser = argparse.ArgumentParser(prog="python -m pecan.characterise")
     parser.add_argument("--root", default=".")
     parser.add_argument("--corner", action="append", required=True)
@@ -1279,7 +1266,8 @@ def main(argv=None):
             (Path(args.work) / f"{name}.json").write_text(
                 json.dumps(library["cells"], indent=1))
             print(f"wrote {path}")
-    except (CharacterisationError, ngspice.SimulationError, cell.CellError) as error:
+    except (CharacterisationError, ngspice.SimulationError, cell.CellError,
+            area.AreaError) as error:
         print(f"pecan.characterise: {error}", file=sys.stderr)
         return 1
     print(f"characterised {', '.join(args.corner)} with {args.workers} workers: "

@@ -2,7 +2,7 @@
 # liberty.py        Liberty text of a characterised corner
 # ============================================================================
 
-from pecan import characterise
+from pecan import grid
 
 LIBRARY = "pecan_hv"
 
@@ -80,9 +80,9 @@ class Text:
 
 def indices(drive=1):
     """Transition, load and constraint indices in ns and pF."""
-    slews = [slew * characterise.NS for slew in characterise.SLEWS]
-    loads = [load * characterise.PF * drive for load in characterise.LOADS]
-    constraint = [slew * characterise.NS for slew in characterise.CONSTRAINT_SLEWS]
+    slews = [slew * grid.NS for slew in grid.SLEWS]
+    loads = [load * grid.PF * drive for load in grid.LOADS]
+    constraint = [slew * grid.NS for slew in grid.CONSTRAINT_SLEWS]
     return slews, loads, constraint
 
 
@@ -147,7 +147,7 @@ def header(text, corner):
 # ----------------------------------------------------------------------------
 
 def write_cell(text, cell_result):
-    slews, loads, constraint = indices(characterise.drive(cell_result["cell"]))
+    slews, loads, constraint = indices(grid.drive(cell_result["cell"]))
     text.open("cell", cell_result["cell"])
     text.attribute("area", number(cell_result["area"]))
     if cell_result.get("physical"):

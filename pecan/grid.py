@@ -1,0 +1,17 @@
+# ============================================================================
+# grid.py        table indices and Liberty units
+# ============================================================================
+
+import re
+
+SLEWS            = (0.03e-9, 0.1e-9, 0.3e-9, 0.8e-9, 2.0e-9)      # 20 % to 80 %
+LOADS            = (2e-15, 6e-15, 15e-15, 35e-15, 80e-15)          # at drive 1
+CONSTRAINT_SLEWS = (0.03e-9, 0.3e-9, 2.0e-9)
+
+# Liberty units: ns, pF, pJ, pW
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+
+
+def drive(name):
+    found = re.search(r"_(\d+)$", name)
+    return int(found.group(1)) if found else 1
