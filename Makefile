@@ -9,6 +9,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     := signoff/pecan.toml
 LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
+LAG         := blocks/lag
 CORNERS     := tt ss
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
@@ -16,7 +17,8 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells datasheet gds extract lib views unit area test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth unit area \
+        test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -35,6 +37,10 @@ rules: $(VENV)/installed
 cells: $(VENV)/installed
 	$(PYTHON) -m pecan.build --out build --liberty $(LIBERTY)
 
+# Every view but the Verilog, which needs the cells in the committed Liberty.
+layouts: $(VENV)/installed
+	$(PYTHON) -m pecan.build --out build --no-verilog
+
 datasheet: $(VENV)/installed
 	$(PYTHON) -m pecan.datasheet --pdk-root $(PDK_ROOT) --out $(CELLS_TABLE)
 
@@ -46,17 +52,23 @@ gds: $(VENV)/installed
 # Characterisation
 # ----------------------------------------------------------------------------
 
-extract: cells
+extract: layouts
 	signoff extract $(SIGNOFF) $(CELLS)
 
 lib: extract
 	$(PYTHON) -m pecan.characterise $(addprefix --corner ,$(CORNERS)) \
 	    --workers $(WORKERS) --pdk-root $(PDK_ROOT)
 
+# Output stage candidates of the buffer, schematic devices at ss
+sizing: $(VENV)/installed
+	$(PYTHON) -m pecan.sizing benches/sizing/pecan_hv_buf_1.sp --pdk-root $(PDK_ROOT) \
+	    --out build/sizing
+
 # Committed views are replaced by a fresh build only on request.
 # The Verilog and the datasheet table read the committed Liberty, so they are
-# made again once the fresh Liberty is in place.
-views: all
+# made once the fresh Liberty is in place. A new cell is then characterised
+# before the committed Liberty holds it.
+views: rules lib
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	$(MAKE) cells datasheet
@@ -65,6 +77,19 @@ views: all
 	cp build/lef/pecan_hv.lef lef/
 	cp build/verilog/pecan_hv.v verilog/
 	cp $(CELLS_TABLE) doc/
+
+# ----------------------------------------------------------------------------
+# Lag block
+# ----------------------------------------------------------------------------
+
+# Standard library only, so a fault's copy of the project needs no .venv.
+lag-states:
+	python3 $(LAG)/states.py
+
+lag-synth:
+	mkdir -p build/lag
+	yosys -q -l build/lag/synth.log -s $(LAG)/synth.ys
+	python3 $(LAG)/spares.py build/lag/lag_top.v
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -83,7 +108,7 @@ signoff: all
 	signoff run $(SIGNOFF)
 
 # The unit tests follow the build, as some simulate the extracted netlists.
-test: all unit area signoff
+test: all unit area lag-states signoff
 
 clean:
 	rm -rf build
