@@ -30,8 +30,28 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
      - Q = D at the rising edge of CLK, Q = 0 while RESET_B is low
      - 32
      - 77.4144
+   * - pecan_hv_buf_1
+     - X = A
+     - 5
+     - 12.0960
+   * - pecan_hv_tiehi
+     - L_HI = 1
+     - 3
+     - 7.2576
+   * - pecan_hv_tielo
+     - L_LO = 0
+     - 3
+     - 7.2576
    * - pecan_hv_tap_1
      - end cap and well tap, no signal
+     - 2
+     - 4.8384
+   * - pecan_hv_fill_1
+     - fill, no signal
+     - 1
+     - 2.4192
+   * - pecan_hv_fill_2
+     - fill, no signal
      - 2
      - 4.8384
 
@@ -115,7 +135,16 @@ pecan_hv_dffr_1 has the timing arcs and checks in the table below. Each check is
 
 Each check is found by bisection to 1 ps. The first entry of a table starts from a bracket of 4 ns, and every other entry from a 64 ps bracket around its neighbour's result. Both ends of every starting bracket are simulated. If both pass, the bracket moves down, and if both fail, it moves up, doubling its width each time, until one end passes and the other fails. A bisection that needs more than 24 runs stops the characterisation.
 
-Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes between two off devices charge through leakage for about a millisecond, so each state is held for 10 ms and the supply current at its end is taken. A state whose current still moves by more than 5 % over the last nine tenths of that time stops the characterisation. Leakage of the combinational cells is an operating point in each input state.
+Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes between two off devices charge through leakage for about a millisecond, so each state is held for 10 ms and the supply current at its end is taken. A state whose current still moves by more than 5 % over the last nine tenths of that time stops the characterisation. Leakage of the combinational cells is an operating point in each input state, and a state in which an output has not settled to its rail, by the limit of section 2.2, stops the characterisation.
+
+2.5 Tie and fill cells
+----------------------
+
+pecan_hv_tiehi and pecan_hv_tielo have no input and an output of constant function. They therefore have no arc, no internal energy and no input pin. The Liberty cell of each gives the area, the output pin with its function and maximum capacitance, and one leakage_power group without a when condition. The leakage is an operating point at the corner, and an output that has not settled to its rail there stops the characterisation.
+
+Neither tie cell has a device that is off between the rails. The gate node of the output device is held at its rail by the diode-connected device alone, and the supply current at the operating point is of order 1e-17 A, of a sign that follows the solver's tolerances. The characteriser writes any leakage state whose supply current lies below 1e-16 A as 0 pW, and a current of more than 1e-16 A that flows back into VDD stops the characterisation. The rule holds for every cell, and every leakage state of the other cells draws far more than this limit. A unit test ramps VDD up on each extracted tie cell at tt and finds, after 1 s, the held node at its rail and the supply current within the same limit.
+
+pecan_hv_fill_1 and pecan_hv_fill_2 are treated as pecan_hv_tap_1 is. They have no signal pin and are not simulated, and their Liberty cells give the area with dont_use and dont_touch.
 
 3 Timing and power beside the kit
 =================================

@@ -47,6 +47,11 @@ STEP_LIMIT       = 24          # simulations a bisection may take
 LEAKAGE_STOP     = 10e-3
 LEAKAGE_SETTLED  = 0.05        # change allowed over the last nine tenths
 
+# A tie cell has no off device between the rails, and its supply current at
+# the operating point is of order 1e-17 A either way round, as the solver's
+# tolerances leave it. A current below this figure is written as no leakage.
+LEAKAGE_RESOLUTION = 1e-16     # A
+
 
 def ramp(slew):
     """Full 0 % to 100 % time of a straight ramp with this 20 % to 80 % slew."""
@@ -395,16 +400,33 @@ def quiet_table(session, bench, pin, state):
             "capacitance": charges[2]}
 
 
+def leakage_power(current, bench, what):
+    """Supply power of a static state from the current of the VDD source."""
+    if current > LEAKAGE_RESOLUTION:
+        raise CharacterisationError(f"{what}: supply current {current:.4g} A flows back "
+                                    f"into VDD")
+    if -current < LEAKAGE_RESOLUTION:
+        return 0.0
+    return -bench.vdd * current
+
+
 def combinational_leakage(session, bench):
+    """Supply power in each input state, with every output at its rail."""
+    probes = {"supply": "i(vvdd)"}
+    probes.update({f"level_{bench.node(output)}": f"v({bench.node(output)})"
+                   for output in bench.outputs})
     states = []
     for levels in itertools.product((0, 1), repeat=len(bench.inputs)):
         state = dict(zip(bench.inputs, levels))
         sources = {bench.supply(pin): level * bench.vdd for pin, level in state.items()}
-        values = session.operating_point(sources, {"supply": "i(vvdd)"})
+        values = session.operating_point(sources, probes)
         outputs = {output: evaluate(bench.source.function[output], state)
                    for output in bench.outputs}
+        what = f"{bench.source.name} leakage state {condition({**state, **outputs})}"
+        for output, level in outputs.items():
+            settled(values, f"level_{bench.node(output)}", level * bench.vdd, bench, what)
         states.append({"state": {**state, **outputs},
-                       "power": -bench.vdd * values["supply"]})
+                       "power": leakage_power(need(values, "supply", what), bench, what)})
     return states
 
 
@@ -742,7 +764,7 @@ def register_leakage(session, bench, reg):
         settled(values, "output", stored * vdd, bench, what)
         steady(need(values, "early", what), need(values, "supply", what), what)
         state = {reg.clock: clock, reg.data: data, reg.clear: clear, reg.output: stored}
-        states.append({"state": state, "power": -vdd * values["supply"]})
+        states.append({"state": state, "power": leakage_power(values["supply"], bench, what)})
     return states
 
 
@@ -1058,9 +1080,10 @@ def assemble(bench, jobs, footprint):
     else:
         assemble_logic(bench, results, cell_result)
 
+    # A cell without inputs has one state, which needs no when.
     leakage = results["leakage"]
-    cell_result["leakage"] = [{"when": condition(entry["state"]), "value": entry["power"] * PW}
-                              for entry in leakage]
+    cell_result["leakage"] = [{"when": condition(entry["state"]) if bench.inputs else None,
+                               "value": entry["power"] * PW} for entry in leakage]
     for pin in bench.inputs:
         if "rise_capacitance" not in pins[pin]:
             raise CharacterisationError(f"{source.name}: no capacitance for {pin}")

@@ -22,7 +22,7 @@ class Pair:
     cell:        str
     kit_cell:    str
     output:      str
-    related:     str
+    related:     str       # None for a tie cell
     timing_type: str
 
 
@@ -37,9 +37,9 @@ class Corner:
 class Figures:
     cell:        str
     area:        float     # um2
-    capacitance: float     # fF
+    capacitance: float     # fF, None without an input
     pin:         str
-    delay:       float     # ps
+    delay:       float     # ps, None without an arc
     leakage:     float     # pW
 
 
@@ -49,6 +49,9 @@ PAIRS = (
     Pair("pecan_hv_nand2_1", "sg13g2_nand2_1", "Y",    "A",     "combinational"),
     Pair("pecan_hv_xor2_1",  "sg13g2_xor2_1",  "X",    "A",     "combinational"),
     Pair("pecan_hv_dffr_1",  "sg13g2_dfrbp_1", "Q",    "CLK",   "rising_edge"),
+    Pair("pecan_hv_buf_1",   "sg13g2_buf_1",   "X",    "A",     "combinational"),
+    Pair("pecan_hv_tiehi",   "sg13g2_tiehi",   "L_HI", None,    None),
+    Pair("pecan_hv_tielo",   "sg13g2_tielo",   "L_LO", None,    None),
 )
 
 CORNERS = (
@@ -124,19 +127,40 @@ class Library:
     def figures(self, name, output, related, timing_type):
         try:
             cell = self.group.one("cell", name)
-            capacitance, pin = self.input_capacitance(cell)
+            if related is None:
+                self.tie(cell, output)
+                capacitance, pin, delay = None, None, None
+            else:
+                capacitance, pin = self.input_capacitance(cell)
+                delay = self.delay(cell, self.arc(cell, output, related, timing_type))
             return Figures(cell        = name,
                            area        = cell.number("area"),
                            capacitance = capacitance,
                            pin         = pin,
-                           delay       = self.delay(cell, self.arc(cell, output, related,
-                                                                   timing_type)),
+                           delay       = delay,
                            leakage     = cell.number("cell_leakage_power") * self.leakage)
         except LibertyError as error:
             raise DatasheetError(str(error)) from None
 
+    def inputs(self, cell):
+        return [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+
+    def tie(self, cell, output):
+        """A tie cell: no input, and an output of constant function without arcs."""
+        where = f"{cell.source}:{cell.line}: {cell.name}"
+        inputs = self.inputs(cell)
+        if inputs:
+            raise DatasheetError(f"{where} has input pin {inputs[0].name}, a tie cell has none")
+        pin = cell.one("pin", output)
+        function = pin.attribute("function")
+        if function not in ("0", "1"):
+            raise DatasheetError(f"{where} drives {output} with function '{function}', "
+                                 f"not 0 or 1")
+        if pin.find("timing"):
+            raise DatasheetError(f"{where} has timing groups on {output}, a tie cell has none")
+
     def input_capacitance(self, cell):
-        inputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
+        inputs = self.inputs(cell)
         if not inputs:
             raise DatasheetError(f"{cell.source}:{cell.line}: {cell.name} has no input pin")
 
@@ -196,13 +220,17 @@ def pecan_corner(root, corner):
 
 
 HEADINGS = ("Area (um2)", "Input capacitance (fF)", "Delay (ps)", "Leakage (pW)")
+ABSENT   = "n/a"
 
 
 def row(figures):
+    capacitance = ABSENT if figures.capacitance is None else \
+        f"{figures.capacitance:.2f} ({figures.pin})"
+    delay = ABSENT if figures.delay is None else f"{figures.delay:.1f}"
     return [figures.cell,
             f"{figures.area:.2f}",
-            f"{figures.capacitance:.2f} ({figures.pin})",
-            f"{figures.delay:.1f}",
+            capacitance,
+            delay,
             f"{figures.leakage:.2f}"]
 
 
@@ -237,7 +265,8 @@ def document(root, pdk_root):
              f"input transition of {TRANSITION_PS / 1000:g} ns and a load of "
              f"{LOAD_FF / 1000:g} pF, from A to the output of a gate and from the rising "
              "edge of CLK to Q of a flip-flop, in the timing group that has no when "
-             "condition. Leakage is cell_leakage_power.",
+             f"condition. A tie cell has no input and no timing arc, so both figures read "
+             f"{ABSENT} in both columns. Leakage is cell_leakage_power.",
              ""]
 
     for corner, (found, name) in zip(CORNERS, pecan):

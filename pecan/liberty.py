@@ -162,7 +162,8 @@ def write_cell(text, cell_result):
     for entry in leakage:
         text.open("leakage_power")
         text.attribute("value", number(entry["value"]))
-        text.attribute("when", entry["when"], quoted=True)
+        if entry["when"]:
+            text.attribute("when", entry["when"], quoted=True)
         text.close()
 
     for output, state in cell_result["ff"].items():

@@ -12,7 +12,8 @@ class VerilogError(Exception):
     pass
 
 
-NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NAME     = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+CONSTANT = re.compile(r"(?<![A-Za-z0-9_])[0-9]+(?![A-Za-z0-9_])")
 
 
 def expression(text, inputs):
@@ -21,7 +22,10 @@ def expression(text, inputs):
     for name in NAME.findall(text):
         if name not in inputs:
             raise VerilogError(f"function '{text}' reads {name}, which is no input")
-    return text.replace("!", "~")
+    for constant in CONSTANT.findall(text):
+        if constant not in ("0", "1"):
+            raise VerilogError(f"function '{text}' holds the number {constant}, not 0 or 1")
+    return CONSTANT.sub(lambda found: f"1'b{found.group()}", text).replace("!", "~")
 
 
 # ----------------------------------------------------------------------------
@@ -263,6 +267,7 @@ class CellTiming:
 
 
 def specify(source, timing):
+    """Specify block of a cell with an input and an output; a tie cell has none."""
     inputs = [port.name for port in source.ports if port.direction == "input"]
     cell = timing.cell(source.name)
     paths, checks = [], []
@@ -273,6 +278,11 @@ def specify(source, timing):
         paths += more_paths
         checks += more_checks
     cell.check_all_used()
+    if not inputs:
+        return []
+    if not paths:
+        raise VerilogError(f"{cell.where()} has inputs {', '.join(inputs)} and no path "
+                           f"to an output")
     return ["  specify"] + [f"    {line}" for line in paths + checks] + ["  endspecify"]
 
 

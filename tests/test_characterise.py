@@ -8,8 +8,8 @@ from types import SimpleNamespace
 
 import pytest
 
+from pecan import cell, liberty, liberty_reader, ngspice
 from pecan import characterise as ch
-from pecan import ngspice
 from conftest import CASES, ROOT
 
 PDK_ROOT = "/opt/pdk"
@@ -213,6 +213,116 @@ def test_fake_simulator_faults_fail_the_run(tmp_path, mode):
         session.transient({"v_a": [(0.0, 0.0), (1e-9, 3.3)]}, {}, 2e-9, 10e-12,
                           {"d": "when v(y)=1.65 fall=1"})
     session.close()
+
+
+# ----------------------------------------------------------------------------
+# Tie cells
+# ----------------------------------------------------------------------------
+
+TIES = {"pecan_hv_tiehi": ("L_HI", "1"), "pecan_hv_tielo": ("L_LO", "0")}
+
+
+def tie_bench(tmp_path, name):
+    output = TIES[name][0]
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(f".subckt {name} {output} VDD VSS\n.ends\n")
+    corner = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
+    return ch.Bench(cell.load(ROOT / "cells", name), corner, netlist, PDK_ROOT)
+
+
+def fake_jobs(tmp_path, bench, mode, **answers):
+    """First jobs of a bench, answered by the fake simulator."""
+    command = tmp_path / "ngspice"
+    words = " ".join(f"{name}={value}" for name, value in answers.items())
+    command.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} {mode} {words}\n")
+    command.chmod(0o755)
+    jobs = ch.first_jobs(bench)
+    with ngspice.Session(tmp_path / "work", bench.deck(), PDK_ROOT, str(command)) as session:
+        for job in jobs:
+            job.result = job.work(session)
+    return jobs
+
+
+def test_constant_function_has_no_arcs():
+    assert ch.combinational_arcs([], "1", "L_HI") == ([], [])
+    assert ch.evaluate("1", {}) == 1 and ch.evaluate("0", {}) == 0
+
+
+@pytest.mark.parametrize("name", TIES)
+def test_tie_cell_liberty_has_pin_and_leakage_and_no_arcs(tmp_path, name):
+    output, function = TIES[name]
+    bench = tie_bench(tmp_path, name)
+    level = 3.3 if function == "1" else 0.0
+    jobs = fake_jobs(tmp_path, bench, "answer", supply="-1.5e-13",
+                     **{f"level_{output.lower()}": level})
+    assert [job.name for job in jobs] == ["leakage"]
+
+    # 3.3 V x 1.5e-13 A = 0.495 pW
+    text = liberty.library(bench.corner, [ch.assemble(bench, jobs, 7.2576)])
+    found = liberty_reader.parse(text, "written").one("cell", name)
+    assert [pin.name for pin in found.find("pin")] == [output]
+    pin = found.one("pin", output)
+    assert (pin.attributes["direction"], pin.attributes["function"]) == ("output", function)
+    assert pin.find("timing") == [] and pin.find("internal_power") == []
+    assert found.attributes["cell_leakage_power"] == "0.495"
+    leakage = found.one("leakage_power")
+    assert leakage.attributes == {"value": "0.495"}
+
+
+def test_tie_current_below_the_resolution_is_no_leakage(tmp_path):
+    bench = tie_bench(tmp_path, "pecan_hv_tielo")
+    jobs = fake_jobs(tmp_path, bench, "answer", supply="1.3e-17", level_l_lo="0")
+    text = liberty.library(bench.corner, [ch.assemble(bench, jobs, 7.2576)])
+    found = liberty_reader.parse(text, "written").one("cell", "pecan_hv_tielo")
+    assert found.attributes["cell_leakage_power"] == "0"
+    assert found.one("leakage_power").attributes == {"value": "0"}
+
+
+@pytest.mark.parametrize("current, power", [
+    (-ch.LEAKAGE_RESOLUTION * 1.001, 3.3 * ch.LEAKAGE_RESOLUTION * 1.001),
+    (-ch.LEAKAGE_RESOLUTION * 0.999, 0.0),
+    (ch.LEAKAGE_RESOLUTION * 0.999,  0.0),
+])
+def test_leakage_just_past_and_inside_the_resolution(current, power):
+    assert ch.leakage_power(current, SimpleNamespace(vdd=3.3), "case") == pytest.approx(power)
+
+
+def test_current_back_into_the_supply_past_the_resolution_fails():
+    with pytest.raises(ch.CharacterisationError, match="flows back into VDD"):
+        ch.leakage_power(ch.LEAKAGE_RESOLUTION * 1.001, SimpleNamespace(vdd=3.3), "case")
+
+
+@pytest.mark.parametrize("name, level, passes", [
+    ("pecan_hv_tiehi", 3.3 - 0.066 + 1e-3, True),
+    ("pecan_hv_tiehi", 3.3 - 0.066 - 1e-3, False),
+    ("pecan_hv_tielo", 0.066 - 1e-3,       True),
+    ("pecan_hv_tielo", 0.066 + 1e-3,       False),
+])
+def test_tie_output_just_inside_and_past_the_settle_share(tmp_path, name, level, passes):
+    output = TIES[name][0]
+    bench = tie_bench(tmp_path, name)
+    answers = {"supply": "-1e-13", f"level_{output.lower()}": f"{level:.6g}"}
+    if passes:
+        fake_jobs(tmp_path, bench, "answer", **answers)
+        return
+    with pytest.raises(ch.CharacterisationError,
+                       match=f"{name} leakage state !?{output}: level_{output.lower()} .* "
+                             f"not within 2%"):
+        fake_jobs(tmp_path, bench, "answer", **answers)
+
+
+@pytest.mark.parametrize("mode, answers, error, message", [
+    ("garbled", {}, ngspice.SimulationError, "garbled measurement line"),
+    ("answer", {"level_l_hi": "3.3"}, ngspice.SimulationError, "no reply for supply"),
+    ("answer", {"supply": "-1e-13"}, ngspice.SimulationError, "no reply for level_l_hi"),
+    ("answer", {"supply": "", "level_l_hi": "3.3"}, ch.CharacterisationError,
+     "measurement supply found nothing"),
+    ("answer", {"supply": "-1e-13", "level_l_hi": ""}, ch.CharacterisationError,
+     "measurement level_l_hi found nothing"),
+])
+def test_bad_tie_leakage_reply_fails(tmp_path, mode, answers, error, message):
+    with pytest.raises(error, match=message):
+        fake_jobs(tmp_path, tie_bench(tmp_path, "pecan_hv_tiehi"), mode, **answers)
 
 
 # ----------------------------------------------------------------------------

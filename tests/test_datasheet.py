@@ -164,6 +164,28 @@ def test_kit_delay_by_hand():
     assert kit.point(cell, rise) == pytest.approx(60.0332445, rel=1e-6)
 
 
+def test_buffer_delay_and_capacitance():
+    # pecan_hv: rise 0.14 ns, fall 0.15 ns at the first entry.
+    # kit: rise 0.075 + (0.105 - 0.075) / 3 = 0.085 ns, fall 0.065 + 0.03 / 3 = 0.075 ns.
+    found, kit = figures(PECAN, "pecan_hv_buf_1"), figures(KIT_SMALL, "sg13g2_buf_1")
+    assert (found.delay, found.capacitance, found.pin) == (pytest.approx(150.0, rel=1e-9),
+                                                           pytest.approx(4.9, rel=1e-9), "A")
+    assert kit.delay == pytest.approx(85.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("path, cell, area, leakage", [
+    (PECAN,     "pecan_hv_tiehi", 7.2576, 0.004),
+    (PECAN,     "pecan_hv_tielo", 7.2576, 0.006),
+    (KIT_SMALL, "sg13g2_tiehi",   7.2576, 58.0),       # 0.058 nW
+    (KIT_SMALL, "sg13g2_tielo",   7.2576, 60.5),
+])
+def test_tie_cell_has_area_and_leakage_and_nothing_else(path, cell, area, leakage):
+    found = figures(path, cell)
+    assert (found.area, found.leakage) == (pytest.approx(area), pytest.approx(leakage))
+    assert (found.capacitance, found.pin, found.delay) == (None, None, None)
+    assert datasheet.row(found)[2:4] == ["n/a", "n/a"]
+
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
@@ -195,6 +217,22 @@ def test_missing_kit_cell_refused(tmp_path):
 def test_missing_arc_refused(tmp_path, cell, old, new, message):
     with pytest.raises(DatasheetError, match=message):
         figures(edited(tmp_path, PECAN, old, new), cell)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "1";',
+     'function : "1";\n    }\n    pin (A) {\n      direction : input;',
+     "pecan_hv_tiehi has input pin A, a tie cell has none"),
+    ('function : "1";', 'function : "A";',
+     "pecan_hv_tiehi drives L_HI with function 'A', not 0 or 1"),
+    ('function : "1";', 'function : "1";\n      timing () {\n        related_pin : "L_HI";\n      }',
+     "pecan_hv_tiehi has timing groups on L_HI, a tie cell has none"),
+    ('    pin (L_HI) {\n      direction : output;\n      function : "1";\n    }\n', "",
+     "cell pecan_hv_tiehi holds no pin L_HI, one expected"),
+])
+def test_tie_cell_that_is_no_tie_refused(tmp_path, old, new, message):
+    with pytest.raises(DatasheetError, match=message):
+        figures(edited(tmp_path, PECAN, old, new), "pecan_hv_tiehi")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -268,6 +306,9 @@ def test_command_writes_both_tables(tree, tmp_path):
     assert "\n".join(["   * - pecan_hv_inv_1", "     - 7.26", "     - 5.80 (A)",
                       "     - 75.0", "     - 0.50", "     - sg13g2_inv_1", "     - 5.44",
                       "     - 2.90 (A)", "     - 63.3", "     - 63.00"]) in text
+    assert "\n".join(["   * - pecan_hv_tielo", "     - 7.26", "     - n/a", "     - n/a",
+                      "     - 0.01", "     - sg13g2_tielo", "     - 7.26", "     - n/a",
+                      "     - n/a", "     - 60.50"]) in text
 
 
 def test_command_fails_on_garbled_kit_and_leaves_no_table(tree, tmp_path, capsys):

@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from pecan import liberty_reader, ngspice
+from pecan import characterise, liberty_reader, ngspice
 from conftest import ROOT
 
 PDK_ROOT  = "/opt/pdk"
@@ -97,6 +97,38 @@ def test_nand_leakage_state_matches_a_settled_transient(tmp_path):
     ])
     assert -3.3 * values["supply"] * 1e12 == pytest.approx(
         leakage("pecan_hv_nand2_1", "!A&B&Y"), rel=0.02)
+
+
+@pytest.mark.parametrize("name, output, node, level", [
+    ("pecan_hv_tiehi", "l_hi", "low",  0.0),
+    ("pecan_hv_tielo", "l_lo", "high", 3.3),
+])
+def test_tie_leakage_matches_a_settled_power_up(tmp_path, name, output, node, level):
+    """Liberty's figure is an operating point; this ramps VDD up and waits 1 s.
+
+    Trapezoidal integration leaves a standing supply current of some pA after
+    the ramp, so this deck integrates by Gear's method.
+    """
+    values = batch(tmp_path, [
+        f"* {name} leakage, second simulation",
+        *corner().model_lines(PDK_ROOT),
+        f".include {netlist(name)}",
+        f"xdut {output} vdd 0 {name}",
+        "vdd vdd 0 pwl(0 0 1u 0 2u 3.3)",
+        f"cload {output} 0 1f",
+        ".option method=gear",
+        ".tran 1u 1 0 1m",
+        ".meas tran supply find i(vdd) at=1",
+        f".meas tran held find v(xdut.{node}) at=1",
+        ".end",
+    ])
+
+    # The diode-connected device brings its node to the rail only after some 100 ms.
+    assert values["held"] == pytest.approx(level, abs=1e-3)
+    power = characterise.leakage_power(values["supply"], corner(), name) * 1e12
+    cell = liberty_reader.read(TYPICAL).one("cell", name)
+    assert float(cell.one("leakage_power").attributes["value"]) == pytest.approx(power,
+                                                                                 rel=0.05)
 
 
 REGISTER_NETS = ("a", "b", "c1", "c2", "ck", "ckb", "d1", "d2", "e", "f", "k",

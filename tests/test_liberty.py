@@ -51,3 +51,18 @@ def test_table_of_wrong_shape_refused():
     cell["timing"][0]["tables"]["cell_rise"] = [[1.0] * 5] * 4
     with pytest.raises(liberty.LibertyError, match="does not match"):
         liberty.library(CORNER, [cell])
+
+
+def test_tie_cell_leakage_without_when():
+    tie = {"cell": "pecan_hv_tiehi", "area": 7.2576,
+           "pins": {"L_HI": {"direction": "output", "function": "1"}},
+           "timing": [], "power": [], "constraints": [], "pulses": [], "ff": {},
+           "leakage": [{"when": None, "value": 0.25}]}
+    root = liberty_reader.parse(liberty.library(CORNER, [inverter(), tie]), "written")
+    cell = root.one("cell", "pecan_hv_tiehi")
+    assert cell.attributes["cell_leakage_power"] == "0.25"
+    assert cell.one("leakage_power").attributes == {"value": "0.25"}
+    assert cell.one("pin", "L_HI").attributes == {"direction": "output", "function": "1",
+                                                  "max_capacitance": "0.08"}
+    assert [group.attributes["when"] for group in
+            root.one("cell", "pecan_hv_inv_1").find("leakage_power")] == ["!A&Y", "A&!Y"]

@@ -5,6 +5,7 @@
 import re
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
@@ -283,6 +284,108 @@ def test_table_of_other_shape_refused(sources, case):
     rise.complex["values"] = [[", ".join(["0.1"] * 4)] * 5]
     with pytest.raises(verilog.VerilogError, match="cell_rise delay_5x5 is not a 5 x 5 table"):
         write(sources, case)
+
+
+# ----------------------------------------------------------------------------
+# Buffer, tie and fill cells
+# ----------------------------------------------------------------------------
+
+TIE_CASE  = CASES / "liberty" / "pecan_hv_tie_case.lib"
+TIE_CELLS = ["pecan_hv_buf_1", "pecan_hv_fill_1", "pecan_hv_tiehi", "pecan_hv_tielo"]
+
+
+@pytest.fixture(scope="module")
+def tie_sources():
+    return [cell.load(ROOT / "cells", name) for name in TIE_CELLS]
+
+
+@pytest.fixture
+def tie_case():
+    return liberty_reader.read(TIE_CASE)
+
+
+def module_text(text, name):
+    return re.search(rf"module {name}\b.*?endmodule\n", text, re.S).group()
+
+
+@pytest.mark.parametrize("name, line", [("pecan_hv_tiehi", "  assign L_HI = 1'b1;\n"),
+                                        ("pecan_hv_tielo", "  assign L_LO = 1'b0;\n")])
+def test_tie_cell_assigns_a_constant_without_specify(tie_sources, tie_case, name, line):
+    text = module_text(write(tie_sources, tie_case), name)
+    assert line in text
+    assert "specify" not in text
+
+
+def test_buffer_path_and_fill_module(tie_sources, tie_case):
+    text = write(tie_sources, tie_case)
+    assert "    (A +=> X) = (0.1234, 0.1087);\n" in module_text(text, "pecan_hv_buf_1")
+    assert "module pecan_hv_fill_1;\nendmodule\n" in text
+
+
+def test_tie_cell_missing_from_the_liberty_refused(tie_sources, tie_case):
+    tie_case.groups.remove(tie_case.one("cell", "pecan_hv_tielo"))
+    with pytest.raises(verilog.VerilogError, match="holds no cell pecan_hv_tielo"):
+        write(tie_sources, tie_case)
+
+
+def test_arc_on_a_tie_output_refused(tie_sources, tie_case):
+    pin = tie_case.one("cell", "pecan_hv_tiehi").one("pin", "L_HI")
+    extra = Group("timing", [], "pecan_hv_tie_case.lib", 1, pin)
+    extra.attributes.update(related_pin="L_HI", timing_type="combinational")
+    pin.groups.append(extra)
+    with pytest.raises(verilog.VerilogError, match="arc from L_HI to L_HI has no place"):
+        write(tie_sources, tie_case)
+
+
+def test_buffer_without_arc_still_refused(tie_sources, tie_case):
+    arc = arcs(tie_case, "pecan_hv_buf_1", "X", "A")
+    arc.parent.groups.remove(arc)
+    with pytest.raises(verilog.VerilogError, match="pecan_hv_buf_1 has no arc from A to X"):
+        write(tie_sources, tie_case)
+
+
+def test_input_with_a_constant_output_refused(tie_case):
+    ports = [cell.Port("A", "input"), cell.Port("X", "output"), cell.Port("VDD", "inout"),
+             cell.Port("VSS", "inout")]
+    source = SimpleNamespace(name="pecan_hv_buf_1", ports=ports, function={"X": "1"},
+                             flipflop={})
+    arc = arcs(tie_case, "pecan_hv_buf_1", "X", "A")
+    arc.parent.groups.remove(arc)
+    with pytest.raises(verilog.VerilogError, match="has inputs A and no path to an output"):
+        write([source], tie_case)
+
+
+@pytest.mark.parametrize("function, message", [("A & 2", "holds the number 2"),
+                                               ("10", "holds the number 10")])
+def test_number_other_than_0_or_1_refused(function, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.expression(function, {"A"})
+
+
+def test_constant_beside_an_input():
+    assert verilog.expression("A & !0", {"A"}) == "A & ~1'b0"
+
+
+@pytest.mark.parametrize("options", [["-g2005", "-gspecify"], ["-g2012"]])
+def test_tie_library_compiles_and_drives_its_levels(tmp_path, tie_sources, tie_case, options):
+    (tmp_path / "pecan_hv.v").write_text(write(tie_sources, tie_case))
+    (tmp_path / "testbench.v").write_text(TIE_TESTBENCH)
+    icarus(tmp_path, *options, "-o", "testbench.vvp", "pecan_hv.v", "testbench.v")
+    run = subprocess.run(["vvp", "-n", "testbench.vvp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert "levels 1 0" in run.stdout
+
+
+TIE_TESTBENCH = """
+`timescale 1ns/1ps
+module testbench;
+  wire high, low;
+  pecan_hv_tiehi tie_high (.L_HI(high));
+  pecan_hv_tielo tie_low (.L_LO(low));
+  initial #1 $display("levels %b %b", high, low);
+endmodule
+"""
 
 
 # ----------------------------------------------------------------------------

@@ -180,4 +180,52 @@ library (pecan_hv_small) {
       }
     }
   }
+
+  cell (pecan_hv_buf_1) {
+    area : 12.096;
+    cell_leakage_power : 0.61;
+    pin (A) {
+      direction : input;
+      capacitance : 0.0049;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ("0.14, 0.2", "0.22, 0.3");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.15, 0.21", "0.23, 0.31");
+        }
+      }
+    }
+  }
+
+  cell (pecan_hv_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 0.004;
+    leakage_power () {
+      value : 0.004;
+    }
+    pin (L_HI) {
+      direction : output;
+      function : "1";
+    }
+  }
+
+  cell (pecan_hv_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 0.006;
+    leakage_power () {
+      value : 0.006;
+    }
+    pin (L_LO) {
+      direction : output;
+      function : "0";
+    }
+  }
 }

@@ -171,4 +171,46 @@ library (sg13g2_small) {
       capacitance : 0.0051;
     }
   }
+
+  cell (sg13g2_buf_1) {
+    area : 7.2576;
+    cell_leakage_power : 0.11;
+    pin (X) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_2x2) {
+          values ("0.06, 0.09", "0.09, 0.12");
+        }
+        cell_fall (delay_2x2) {
+          values ("0.05, 0.08", "0.08, 0.11");
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0031;
+    }
+  }
+
+  cell (sg13g2_tiehi) {
+    area : 7.2576;
+    cell_leakage_power : 0.058;
+    pin (L_HI) {
+      direction : "output";
+      function : "1";
+    }
+  }
+
+  cell (sg13g2_tielo) {
+    area : 7.2576;
+    cell_leakage_power : 0.0605;
+    pin (L_LO) {
+      direction : "output";
+      function : "0";
+    }
+  }
 }

@@ -102,7 +102,7 @@ The LEF writer gives each macro the class in the table below. A cell whose outpu
 
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
-Every cell with an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each entry with its transition and load. The Liberty timing groups and attributes become the statements in the table below.
+Every cell with an input and an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each entry with its transition and load. The Liberty timing groups and attributes become the statements in the table below.
 
 | Liberty | Verilog |
 |---|---|
@@ -114,7 +114,7 @@ Every cell with an output has a specify block in verilog/pecan_hv.v, with values
 | recovery_rising and removal_rising of RESET_B | `$recrem(posedge RESET_B, posedge CLK, ...)` from rise_constraint |
 | min_pulse_width of CLK and RESET_B, rise_constraint and fall_constraint | `$width` on both edges of CLK and the falling edge of RESET_B |
 
-A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes. pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 have no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
+A missing Liberty file, cell, arc, table or width stops the build, and so does a timing group that none of these statements takes, or a cell with an input and an output but no path. pecan_hv_tiehi and pecan_hv_tielo have an output and no input, so they have no path and no specify block. Each drives its constant with `assign L_HI = 1'b1;` or `assign L_LO = 1'b0;`, and its Liberty cell must be present and hold no timing group. pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 have no signal pins and so no specify block. The view compiles with `iverilog -g2005 -gspecify` and with `iverilog -g2012`. Icarus applies the path delays and parses the timing checks without running them.
 
 ## 6 Tools
 
