@@ -154,22 +154,25 @@ pecan_hv_fill_1 and pecan_hv_fill_2 are treated as pecan_hv_tap_1 is. They have 
 4 Characterisation time
 =======================
 
-The time to characterise both corners on an 8-core machine is given in the table below. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints, from one run with eight workers (``make lib``) and one with two workers held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote the same Liberty files. The two-worker time lies within the 12 minutes planned for a 2-core machine.
+The time to characterise both corners on an 8-core machine is given in the table below. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints. The eight-worker run (``make lib``) was made before pecan_hv_buf_1, pecan_hv_tiehi and pecan_hv_tielo joined the library, and the two-worker run covers the present library. The two-worker run was held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine, and its time lies within the 12 minutes planned for such a machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Workers
      - Cores used
+     - Cells characterised
      - Simulations
      - Time
    * - 8
      - 8
+     - 4
      - 1955
      - 166 s
    * - 2
      - 2
-     - 1955
-     - 540 s
+     - 7
+     - 2013
+     - 409 s
 
-The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 38 to 65 s.
+The buffer adds 54 simulations over the two corners and each tie cell one operating point at each corner. The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 27 to 49 s.

@@ -146,7 +146,7 @@ class Library:
         return [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "input"]
 
     def tie(self, cell, output):
-        """A tie cell: no input, and an output of constant function without arcs."""
+        """Refuses a tie cell with an input, an output that is not constant, or an arc."""
         where = f"{cell.source}:{cell.line}: {cell.name}"
         inputs = self.inputs(cell)
         if inputs:
@@ -265,8 +265,9 @@ def document(root, pdk_root):
              f"input transition of {TRANSITION_PS / 1000:g} ns and a load of "
              f"{LOAD_FF / 1000:g} pF, from A to the output of a gate and from the rising "
              "edge of CLK to Q of a flip-flop, in the timing group that has no when "
-             f"condition. A tie cell has no input and no timing arc, so both figures read "
-             f"{ABSENT} in both columns. Leakage is cell_leakage_power.",
+             "condition. A tie cell has no input and no timing arc, so its input "
+             f"capacitance and delay read {ABSENT} in the kit's column as in the pecan_hv "
+             "one. Leakage is cell_leakage_power.",
              ""]
 
     for corner, (found, name) in zip(CORNERS, pecan):

@@ -267,7 +267,7 @@ class CellTiming:
 
 
 def specify(source, timing):
-    """Specify block of a cell with an input and an output; a tie cell has none."""
+    """Specify block of a cell with an input and an output, none for a tie cell."""
     inputs = [port.name for port in source.ports if port.direction == "input"]
     cell = timing.cell(source.name)
     paths, checks = [], []

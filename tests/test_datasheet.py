@@ -165,8 +165,9 @@ def test_kit_delay_by_hand():
 
 
 def test_buffer_delay_and_capacitance():
-    # pecan_hv: rise 0.14 ns, fall 0.15 ns at the first entry.
-    # kit: rise 0.075 + (0.105 - 0.075) / 3 = 0.085 ns, fall 0.065 + 0.03 / 3 = 0.075 ns.
+    # The pecan_hv table gives rise 0.14 ns and fall 0.15 ns at its first entry.
+    # The kit's gives rise 0.075 + (0.105 - 0.075) / 3 = 0.085 ns and fall
+    # 0.065 + (0.095 - 0.065) / 3 = 0.075 ns.
     found, kit = figures(PECAN, "pecan_hv_buf_1"), figures(KIT_SMALL, "sg13g2_buf_1")
     assert (found.delay, found.capacitance, found.pin) == (pytest.approx(150.0, rel=1e-9),
                                                            pytest.approx(4.9, rel=1e-9), "A")

@@ -104,7 +104,7 @@ def test_nand_leakage_state_matches_a_settled_transient(tmp_path):
     ("pecan_hv_tielo", "l_lo", "high", 3.3),
 ])
 def test_tie_leakage_matches_a_settled_power_up(tmp_path, name, output, node, level):
-    """Liberty's figure is an operating point; this ramps VDD up and waits 1 s.
+    """Liberty's figure is an operating point, and this ramps VDD up and waits 1 s.
 
     Trapezoidal integration leaves a standing supply current of some pA after
     the ramp, so this deck integrates by Gear's method.

@@ -107,9 +107,6 @@ def liberty_cells(path):
     return set(re.findall(r"^\s*cell\s*\(\s*(\w+)\s*\)", path.read_text(), re.MULTILINE))
 
 
-@pytest.mark.xfail(raises=MissingCell, strict=True,
-                   reason="the typical Liberty holds no pecan_hv_buf_1, pecan_hv_tiehi or "
-                          "pecan_hv_tielo yet")
 def test_synthesised_netlist_holds_spares(tmp_path):
     if shutil.which("yosys") is None:
         pytest.fail("yosys is not installed")

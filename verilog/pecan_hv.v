@@ -5,6 +5,17 @@
 `timescale 1ns/1ps
 
 `celldefine
+module pecan_hv_buf_1 (A, X);
+  input  A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (0.1363, 0.1505);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module pecan_hv_dffr_1 (CLK, D, RESET_B, Q);
   input  CLK;
   input  D;
@@ -63,6 +74,20 @@ endmodule
 
 `celldefine
 module pecan_hv_tap_1;
+endmodule
+`endcelldefine
+
+`celldefine
+module pecan_hv_tiehi (L_HI);
+  output L_HI;
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module pecan_hv_tielo (L_LO);
+  output L_LO;
+  assign L_LO = 1'b0;
 endmodule
 `endcelldefine
 
