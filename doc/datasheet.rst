@@ -147,7 +147,16 @@ pecan_hv_dffr_1 has the timing arcs and checks in the table below. Each check is
 
 Each check is found by bisection to 1 ps. The first entry of a table starts from a bracket of 4 ns, and every other entry from a 64 ps bracket around its neighbour's result. Both ends of every starting bracket are simulated. If both pass, the bracket moves down, and if both fail, it moves up, doubling its width each time, until one end passes and the other fails. A bisection that needs more than 24 runs stops the characterisation.
 
-Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes between two off devices charge through leakage for about a millisecond, so each state is held for 10 ms and the supply current at its end is taken. A state whose current still moves by more than 5 % over the last nine tenths of that time stops the characterisation. Leakage of the combinational cells is an operating point in each input state.
+Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes between two off devices charge through leakage for about a millisecond, so each state is held for 10 ms and the supply current at its end is taken. A state whose current still moves by more than 5 % over the last nine tenths of that time stops the characterisation. Leakage of the combinational cells is an operating point in each input state, and a state in which an output has not settled to its rail, by the limit of section 2.2, stops the characterisation.
+
+2.5 Tie and fill cells
+----------------------
+
+pecan_hv_tiehi and pecan_hv_tielo have no input and an output of constant function. They therefore have no arc, no internal energy and no input pin. The Liberty cell of each gives the area, the output pin with its function and maximum capacitance, and one leakage_power group without a when condition. The leakage is an operating point at the corner, and an output that has not settled to its rail there stops the characterisation.
+
+Neither tie cell has a device that is off between the rails. The gate node of the output device is held at its rail by the diode-connected device alone, and the supply current at the operating point is of order 1e-17 A, of a sign that follows the solver's tolerances. The characteriser writes any leakage state whose supply current lies below 1e-16 A as 0 pW, and a current of more than 1e-16 A that flows back into VDD stops the characterisation. The rule holds for every cell, and every leakage state of the other cells draws far more than this limit. A unit test ramps VDD up on each extracted tie cell at tt and finds, after 1 s, the held node at its rail and the supply current within the same limit.
+
+pecan_hv_fill_1 and pecan_hv_fill_2 are treated as pecan_hv_tap_1 is. They have no signal pin and are not simulated, and their Liberty cells give the area with dont_use and dont_touch.
 
 3 Timing and power beside the kit
 =================================
@@ -157,22 +166,25 @@ Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes betwee
 4 Characterisation time
 =======================
 
-The time to characterise both corners on an 8-core machine is given in the table below. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints, from one run with eight workers (``make lib``) and one with two workers held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote the same Liberty files. The two-worker time lies within the 12 minutes planned for a 2-core machine.
+The time to characterise both corners on an 8-core machine is given in the table below. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints. The eight-worker run (``make lib``) was made before pecan_hv_buf_1, pecan_hv_tiehi and pecan_hv_tielo joined the library, and the two-worker run covers the present library. The two-worker run was held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine, and its time lies within the 12 minutes planned for such a machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Workers
      - Cores used
+     - Cells characterised
      - Simulations
      - Time
    * - 8
      - 8
+     - 4
      - 1955
      - 166 s
    * - 2
      - 2
-     - 1955
-     - 540 s
+     - 7
+     - 2013
+     - 409 s
 
-The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 38 to 65 s.
+The buffer adds 54 simulations over the two corners and each tie cell one operating point at each corner. The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 27 to 49 s.
