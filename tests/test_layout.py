@@ -564,16 +564,11 @@ def macro_lines(row, table, tmp_path, name):
 @pytest.mark.parametrize("name, kind", [("pecan_hv_tap_1", "CORE WELLTAP"),
                                         ("pecan_hv_fill_1", "CORE SPACER"),
                                         ("pecan_hv_fill_2", "CORE SPACER"),
+                                        ("pecan_hv_tiehi", "CORE TIEHIGH"),
+                                        ("pecan_hv_tielo", "CORE TIELOW"),
                                         ("pecan_hv_inv_1", "CORE")])
 def test_macro_class_of_a_drawn_cell(row, table, tmp_path, name, kind):
     assert f"  CLASS {kind} ;" in macro_lines(row, table, tmp_path, name)
-
-
-@pytest.mark.parametrize("name, kind", [("case_high", "CORE TIEHIGH"),
-                                        ("case_low", "CORE TIELOW")])
-def test_tie_class_from_a_constant_function(name, kind):
-    source = cell.load(CASES / "tie", name)
-    assert lef.macro_class(source, "core") == kind
 
 
 def test_outputs_of_both_constants_refused():
@@ -583,7 +578,7 @@ def test_outputs_of_both_constants_refused():
 
 
 def test_constant_beside_logic_refused():
-    source = cell.load(CASES / "tie", "case_high")
+    source = cell.load(ROOT / "cells", "pecan_hv_tiehi")
     source.function = {"Z": "1", "Y": "!A"}
     with pytest.raises(lef.LefError, match="fit neither a tie class nor CORE"):
         lef.macro_class(source, "core")
