@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from pecan import cell, ngspice, sizing
+from pecan import cell, liberty_reader, ngspice, sizing
 from conftest import ROOT
 
 PDK_ROOT  = "/opt/pdk"
@@ -81,6 +81,15 @@ def test_four_load_delays_match_a_second_simulation(candidates, tmp_path):
     assert pick.rise_4 == pytest.approx(rise, rel=0.02)
     assert pick.fall_4 == pytest.approx(fall, rel=0.02)
     assert pick.mean_4 == pytest.approx((rise + fall) / 2, rel=0.02)
+
+
+def test_input_capacitance_matches_the_slow_liberty(candidates):
+    """Schematic deck against the characterised extracted cell, both at ss."""
+    pick = sizing.chosen(candidates, sizing.output_stage(buffer()))
+    library = liberty_reader.read(ROOT / "lib" / "pecan_hv_ss_3p00V_125C.lib")
+    pin = library.one("cell", "pecan_hv_buf_1").one("pin", "A")
+    characterised = pin.number("capacitance") * 1e3
+    assert pick.cin == pytest.approx(characterised, rel=0.2)
 
 
 # ----------------------------------------------------------------------------
