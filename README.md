@@ -190,6 +190,18 @@ The files of the block are listed in the table below.
 | blocks/lag/synth.ys, blocks/lag/spares.py | Yosys synthesis of lag_top and the search for its spares |
 | tests/cases/lag_states.csv | the state of each of the 16 sample codes, written from equations 2.2 and 2.4 of *Components for wide bandwidth signal processing in radio astronomy*, Chapter 2.1.1 |
 
+`make lag-synth` maps lag_top onto the typical Liberty with Yosys and writes its statistics to build/lag/synth_stat.txt. The run at this release step gave the cell counts in the table below, 659 cells and 12,125 um2 in all, of which the registers take 52 %. One pecan_hv_tiehi beside the spare gives the constant D of rst_meta_n and of valid.
+
+| Cell | Count |
+|---|---|
+| pecan_hv_dffr_1 | 82, of which 81 registers and one spare |
+| pecan_hv_inv_1 | 283 |
+| pecan_hv_nand2_1 | 278 |
+| pecan_hv_xor2_1 | 11 |
+| pecan_hv_buf_1 | 1 |
+| pecan_hv_tiehi | 2 |
+| pecan_hv_tielo | 2 |
+
 In lag_top each spare drives an output port of its own and has its inputs held low by a separate pecan_hv_tielo, spare_input_tielo. The spares are named spare_inv_1, spare_nand2_1, spare_xor2_1, spare_dffr_1, spare_buf_1, spare_tiehi and spare_tielo, and tests/test_lag_spares.py finds each by name and cell in the synthesised netlist.
 
 The state-table test, `make lag-states`, draws a stream from a fixed seed, runs it through the testbench and compares each counter and the product at every checkpoint with the model. The stream starts every release of reset with non-zero samples, releases rst_n at five offsets from the clock edge, asserts rst_n and clear mid-stream, counts every one of the 16 codes and takes one state past a counter wrap. A mismatch prints a line beginning `lag states: FAIL` and the test exits non-zero. On the RTL it prints the line below.
