@@ -166,24 +166,21 @@ pecan_hv_fill_1 and pecan_hv_fill_2 are treated as pecan_hv_tap_1 is. They have 
 4 Characterisation time
 =======================
 
-The time to characterise both corners on an 8-core machine is given in the table below. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints. The eight-worker run (``make lib``) was made before pecan_hv_buf_1, pecan_hv_tiehi and pecan_hv_tielo joined the library, and the two-worker run covers the present library. The two-worker run was held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine, and its time lies within the 12 minutes planned for such a machine.
+The time to characterise both corners on an 8-core machine is given in the table below for the seven cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints. The eight-worker run is the ``make lib`` step of ``.ci/run`` on a clean clone. The two-worker run is ``make views WORKERS=2`` held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine, and its time lies within the 12 minutes planned for such a machine. Both runs wrote the same Liberty files.
 
 .. list-table::
    :header-rows: 1
 
    * - Workers
      - Cores used
-     - Cells characterised
      - Simulations
      - Time
    * - 8
      - 8
-     - 4
-     - 1955
-     - 166 s
+     - 2013
+     - 134 s
    * - 2
      - 2
-     - 7
      - 2013
      - 409 s
 
