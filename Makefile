@@ -11,14 +11,16 @@ LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
 CORNERS     := tt ss
+FLOW_HOME   ?= /opt/orfs/flow
+BLOCK       := build/block
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth unit area \
-        test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block unit \
+        area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -91,6 +93,14 @@ lag-synth:
 	yosys -q -l build/lag/synth.log -s $(LAG)/synth.ys
 	python3 $(LAG)/spares.py build/lag/lag_top.v
 
+# Placed and routed on the committed LEF and typical Liberty and the fresh
+# GDS. The run starts from an empty folder, as the flow's own dependencies
+# do not follow the cell views.
+block: layouts
+	rm -rf $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/config.mk) \
+	    WORK_HOME=$(abspath $(BLOCK))
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -108,7 +118,7 @@ signoff: all
 	signoff run $(SIGNOFF)
 
 # The unit tests follow the build, as some simulate the extracted netlists.
-test: all unit area lag-states signoff
+test: all block unit area lag-states signoff
 
 clean:
 	rm -rf build

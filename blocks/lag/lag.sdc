@@ -2,7 +2,7 @@
 # lag.sdc        timing constraints of the lag block
 # ============================================================================
 
-set period        4.0
+set clk_period    4.0
 set input_max     1.0
 set input_min     0.1
 set output_max    1.0
@@ -14,7 +14,7 @@ set driver        pecan_hv_buf_1
 # Clock
 # ----------------------------------------------------------------------------
 
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 
 # ----------------------------------------------------------------------------
 # Ports

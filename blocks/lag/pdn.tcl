@@ -1,0 +1,33 @@
+# ============================================================================
+# pdn.tcl        power grid of the lag block
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Global connections
+# ----------------------------------------------------------------------------
+
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+# The follow-pins are as wide as the cells' 0.44 um rails. Their pitch is two
+# pecan rows, one VDD and one VSS rail in each.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+
+add_pdn_ring   -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+               -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1}    -width {0.44}  -pitch {10.08} -offset {0} \
+               -followpins -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6}  -offset {13.600} \
+               -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6}  -offset {13.600} \
+               -extend_to_core_ring
+
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
