@@ -11,7 +11,6 @@ LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
 CORNERS     := tt ss
-FLOW_HOME   ?= /opt/orfs/flow
 BLOCK       := build/block
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
@@ -98,8 +97,7 @@ lag-synth:
 # do not follow the cell views.
 block: layouts
 	rm -rf $(BLOCK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/config.mk) \
-	    WORK_HOME=$(abspath $(BLOCK))
+	$(MAKE) -C $(LAG) WORK_HOME=$(abspath $(BLOCK))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

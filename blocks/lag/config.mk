@@ -4,16 +4,17 @@
 
 LAG_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 ROOT_DIR := $(abspath $(LAG_DIR)/../..)
+CELLS    := $(sort $(basename $(notdir $(wildcard $(ROOT_DIR)/cells/*.stick))))
 
 # ----------------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------------
 
-export PLATFORM      = ihp-sg13g2
-export DESIGN_NAME   = lag_top
+export PLATFORM        = ihp-sg13g2
+export DESIGN_NAME     = lag_top
 export DESIGN_NICKNAME = lag
-export VERILOG_FILES = $(LAG_DIR)/lag.v $(LAG_DIR)/lag_top.v
-export SDC_FILE      = $(LAG_DIR)/lag.sdc
+export VERILOG_FILES   = $(LAG_DIR)/lag.v $(LAG_DIR)/lag_top.v
+export SDC_FILE        = $(LAG_DIR)/lag.sdc
 
 # ----------------------------------------------------------------------------
 # Library views
@@ -21,7 +22,7 @@ export SDC_FILE      = $(LAG_DIR)/lag.sdc
 
 export SC_LEF     = $(ROOT_DIR)/lef/pecan_hv.lef
 export LIB_FILES  = $(ROOT_DIR)/lib/pecan_hv_tt_3p30V_25C.lib
-export GDS_FILES  = $(sort $(wildcard $(ROOT_DIR)/build/gds/pecan_hv_*.gds))
+export GDS_FILES  = $(foreach cell,$(CELLS),$(ROOT_DIR)/build/gds/$(cell).gds)
 export FILL_CELLS = pecan_hv_fill_1 pecan_hv_fill_2
 
 # The platform adds kit cells to this list with "+=".
@@ -60,5 +61,5 @@ export PLACE_DENSITY = 0.60
 export OR_SEED       = 2101
 
 # The library has no antenna diode cell.
-export SKIP_ANTENNA_REPAIR           = 1
-export SKIP_ANTENNA_REPAIR_POST_DRT  = 1
+export SKIP_ANTENNA_REPAIR          = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1

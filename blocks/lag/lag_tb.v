@@ -23,7 +23,12 @@ module lag_tb;
     wire [7:0] count_0p, count_00, count_0m;
     wire [7:0] count_mp, count_m0, count_mm;
 
+    // The routed netlist's top level adds the spares' ports, left open here.
+`ifdef GATE_LEVEL
+    lag_top dut (
+`else
     lag dut (
+`endif
         .clk      (clk),
         .rst_n    (rst_n),
         .clear    (clear),

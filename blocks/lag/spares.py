@@ -23,6 +23,9 @@ SPARES = (
 )
 INPUT_TIE = ("spare_input_tielo", "pecan_hv_tielo", "L_LO")
 
+# The flow places these after synthesis and leaves them out of 6_final.v.
+PHYSICAL = ("pecan_hv_tap_1", "pecan_hv_fill_1", "pecan_hv_fill_2")
+
 KEYWORDS = {"input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|\S")
 COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", re.DOTALL)
@@ -115,6 +118,63 @@ def cell_counts(instances):
 
 
 # ----------------------------------------------------------------------------
+# Placed database
+# ----------------------------------------------------------------------------
+
+def read_def(text, source="<def>"):
+    """Master of each component of a DEF, by instance name."""
+    lines = iter(text.splitlines())
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["COMPONENTS"]:
+            if len(words) != 3 or not words[1].isdigit() or words[2] != ";":
+                raise SpareError(f"{source}: line '{line.strip()}' does not parse")
+            declared = int(words[1])
+            break
+    else:
+        raise SpareError(f"{source}: no COMPONENTS section")
+
+    components, statement = {}, []
+    for line in lines:
+        if line.split()[:2] == ["END", "COMPONENTS"]:
+            break
+        statement += line.split()
+        if not statement or statement[-1] != ";":
+            continue
+        if len(statement) < 4 or statement[0] != "-":
+            raise SpareError(f"{source}: component '{' '.join(statement[:3])}' does not parse")
+        instance = statement[1].replace("\\", "")
+        if instance in components:
+            raise SpareError(f"{source}: component {instance} appears twice")
+        components[instance] = statement[2]
+        statement = []
+    else:
+        raise SpareError(f"{source}: COMPONENTS section is not closed")
+
+    if statement:
+        raise SpareError(f"{source}: component '{' '.join(statement[:3])}' is not closed")
+    if len(components) != declared:
+        raise SpareError(f"{source}: {len(components)} components, {declared} declared")
+    return components
+
+
+def placed_problems(components):
+    """Each spare by name, and each physical-only cell, missing from the DEF."""
+    found = []
+    for instance, cell, *_ in SPARES + (INPUT_TIE,):
+        master = components.get(instance)
+        if master is None:
+            found.append(f"{instance} ({cell}) not placed")
+        elif master != cell:
+            found.append(f"{instance} is placed as a {master}, not {cell}")
+    masters = set(components.values())
+    for cell in PHYSICAL:
+        if cell not in masters:
+            found.append(f"no {cell} placed")
+    return found
+
+
+# ----------------------------------------------------------------------------
 # Spares
 # ----------------------------------------------------------------------------
 
@@ -148,32 +208,44 @@ def problems(instances, outputs):
     return found
 
 
+def source_text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise SpareError(f"{path}: {what} missing")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 blocks/lag/spares.py")
     parser.add_argument("netlist")
     parser.add_argument("--top", default=TOP)
+    parser.add_argument("--def", dest="placed", help="placed DEF of the same block")
     args = parser.parse_args(argv)
 
     try:
-        text = Path(args.netlist).read_text()
-    except FileNotFoundError:
-        print(f"lag spares: FAIL {args.netlist}: netlist missing")
-        return 1
-    try:
-        instances, outputs = read(text, args.top, args.netlist)
+        instances, outputs = read(source_text(args.netlist, "netlist"), args.top, args.netlist)
+        found = problems(instances, outputs)
+        if args.placed:
+            components = read_def(source_text(args.placed, "DEF"), args.placed)
+            found += placed_problems(components)
     except SpareError as error:
         print(f"lag spares: FAIL {error}")
         return 1
 
-    found = problems(instances, outputs)
     for problem in found:
         print(f"lag spares: FAIL {problem}")
     if found:
         return 1
 
-    for cell, count in sorted(cell_counts(instances).items()):
+    counts = cell_counts(instances)
+    if args.placed:
+        counts = Counter(components.values())
+    for cell, count in sorted(counts.items()):
         print(f"{cell:<20} {count:>5}")
     print(f"lag spares: PASS {len(SPARES) + 1} spare instances in {args.netlist}")
+    if args.placed:
+        physical = ", ".join(f"{counts[cell]} {cell}" for cell in PHYSICAL)
+        print(f"lag spares: PASS {physical} in {args.placed}")
     return 0
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parents[2]
 TABLE   = ROOT / "tests" / "cases" / "lag_states.csv"
 SOURCES = [ROOT / "blocks" / "lag" / "lag.v", ROOT / "blocks" / "lag" / "lag_tb.v"]
+MODELS  = ROOT / "verilog" / "pecan_hv.v"
 BUILD   = ROOT / "build" / "lag"
 
 SEED       = 2101
@@ -322,10 +323,21 @@ def run(command, what):
     return result.stdout
 
 
-def simulate(steps, build=BUILD):
+def sources(netlist=None):
+    """The RTL, or a gate-level netlist of lag_top with the cell models."""
+    if netlist is None:
+        return [], SOURCES
+    for path in (Path(netlist), MODELS):
+        if not path.is_file():
+            raise StateError(f"{path}: netlist missing")
+    return ["-DGATE_LEVEL"], [Path(netlist), MODELS, SOURCES[-1]]
+
+
+def simulate(steps, build=BUILD, netlist=None):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise StateError(f"{tool} is not installed")
+    defines, files = sources(netlist)
     build = Path(build)
     build.mkdir(parents=True, exist_ok=True)
     stimulus = build / "lag_stimulus.txt"
@@ -333,8 +345,8 @@ def simulate(steps, build=BUILD):
     log = build / "lag_tb.log"
 
     stimulus.write_text("".join(step.line() + "\n" for step in steps))
-    run(["iverilog", "-g2005", "-Wall", "-Wno-timescale", "-o", str(binary),
-         *map(str, SOURCES)], "iverilog")
+    run(["iverilog", "-g2005", "-Wall", "-Wno-timescale", *defines, "-o", str(binary),
+         *map(str, files)], "iverilog")
     text = run(["vvp", "-n", str(binary), f"+stimulus={stimulus}"], "vvp")
     log.write_text(text)
     return text
@@ -462,6 +474,7 @@ def main(argv=None):
     parser.add_argument("--build", default=str(BUILD), help="folder of the Icarus run")
     parser.add_argument("--log", help="judge this log instead of running Icarus")
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--netlist", help="simulate this gate-level lag_top instead of the RTL")
     args = parser.parse_args(argv)
 
     try:
@@ -477,7 +490,7 @@ def main(argv=None):
                 raise StateError(f"{args.log}: simulation log missing")
             source = args.log
         else:
-            text = simulate(steps, args.build)
+            text = simulate(steps, args.build, args.netlist)
             source = str(Path(args.build) / "lag_tb.log")
         verdict = judge(text, steps, table, source)
     except StateError as error:
@@ -491,9 +504,10 @@ def main(argv=None):
             print(f"lag states: FAIL {len(verdict.failures) - SHOWN} further mismatches")
         return 1
 
+    design = f", netlist {args.netlist}" if args.netlist else ""
     print(f"lag states: PASS {len(steps)} samples, {verdict.checkpoints} checkpoints, "
           f"{verdict.counters} counter comparisons, {verdict.products} product comparisons, "
-          f"seed {SEED}")
+          f"seed {SEED}{design}")
     return 0
 
 
