@@ -12,14 +12,15 @@ CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
 CORNERS     := tt ss
 BLOCK       := build/block
+RESULTS     := $(BLOCK)/results/ihp-sg13g2/lag/base
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block unit \
-        area test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-picture \
+        unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -99,6 +100,11 @@ block: layouts
 	rm -rf $(BLOCK)
 	$(MAKE) -C $(LAG) WORK_HOME=$(abspath $(BLOCK))
 
+# The datasheet's picture, drawn from the last make block
+lag-picture:
+	klayout -zz -r $(LAG)/picture.py -rd gds=$(RESULTS)/6_final.gds -rd png=doc/lag_block.png \
+	    -rd lyp=$(PDK_ROOT)/$(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -115,7 +121,8 @@ signoff: all
 	@cat signoff/pending
 	signoff run $(SIGNOFF)
 
-# The unit tests follow the build, as some simulate the extracted netlists.
+# The unit tests follow the build and the block, whose netlists some of them
+# simulate.
 test: all block unit area lag-states signoff
 
 clean:
