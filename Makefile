@@ -118,6 +118,9 @@ signoff: all
 	signoff run $(SIGNOFF)
 
 # The unit tests follow the build, as some simulate the extracted netlists.
+# LAG_BLOCK_REQUIRED makes the lag bench's test fail, not skip, without the
+# routed block.
+test: export LAG_BLOCK_REQUIRED = 1
 test: all block unit area lag-states signoff
 
 clean:
