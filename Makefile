@@ -19,8 +19,8 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-picture \
-        unit area test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-fmax \
+        lag-picture unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -100,6 +100,10 @@ block: layouts
 	rm -rf $(BLOCK)
 	$(MAKE) -C $(LAG) WORK_HOME=$(abspath $(BLOCK))
 
+# Stands in for signoff's lag rows, which it cannot run on a block.
+lag-fmax:
+	python3 benches/lag/judge.py signoff/pecan.limits.toml
+
 # The datasheet's picture, drawn from the last make block
 lag-picture:
 	klayout -zz -r $(LAG)/picture.py -rd gds=$(RESULTS)/6_final.gds -rd png=doc/lag_block.png \
@@ -123,7 +127,7 @@ signoff: all
 
 # The unit tests follow the build and the block, whose netlists some of them
 # simulate.
-test: all block unit area lag-states signoff
+test: all block unit area lag-states lag-fmax signoff
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that adds pecan_hv_buf_1, pecan_hv_tiehi, pecan_hv_tielo, pecan_hv_fill_1 and pecan_hv_fill_2 to the central cells, together with the lag block's RTL and its state-table test. The block is not yet placed and routed.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that places and routes the lag block with the library's cells and times it with the lag bench.
 
 2 Findings
 ==========
@@ -25,7 +25,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Spare cells with tied inputs and open outputs are removed by Yosys and by the floorplan's eliminate_dead_logic, so the routed block lacks row cells.
      - high
      - Each spare output drives a block port of its own. A test requires an instance of every row cell in the synthesised and in the final netlist.
-     - blocks/lag/lag_top.v gives each of the seven row cells with signal pins one spare, whose output drives a port of its own and whose inputs are tied by a separate pecan_hv_tielo. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell in the netlist, and a crafted netlist that lacks any one spare fails. The final netlist is not built yet, and ``pecan:routed:run`` holds that half.
+     - blocks/lag/lag_top.v gives each of the seven row cells with signal pins one spare, whose output drives a port of its own and whose inputs are tied by a separate pecan_hv_tielo. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell, and a crafted netlist that lacks any one spare fails. tests/test_lag_block.py finds every spare likewise in the flow's synthesised netlist, 1_2_yosys.v, and in its final netlist, 6_final.v, after ``make block``. signoff's routed item passes with an instance of every row cell.
    * - 2
      - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
      - high
@@ -40,7 +40,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The platform's config.mk, read after the block's, sets PLACE_SITE, the tie cells, MIN_BUF_CELL_AND_PORTS and ABC_DRIVER_CELL with a plain assignment and so replaces the block's values.
      - high
      - blocks/lag/config.mk writes these variables as ``override export``, and a test prints each with ``make print-VARIABLE``.
-     - None yet. The block's flow configuration is not written, and ``pecan:routed:run`` holds it.
+     - blocks/lag/config.mk writes the five variables as ``override export``. tests/test_lag_block.py runs ``make print-VARIABLE`` in blocks/lag (blocks/lag/settings.py) for these and every other variable the block replaces, and a copy of config.mk in which any one of the five is a plain ``export`` fails with the platform's value.
    * - 5
      - With 5 x 5 constraint tables and 12-step bisections the flip-flop needs about 1,900 transients a corner, which takes CI past its 60 minutes on 2 cores.
      - high
@@ -80,7 +80,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
      - medium
      - Spares exist only for cells with signal pins, and the test finds the tap and fill cells in 6_final.odb.
-     - Half so far. blocks/lag/lag_top.v holds spares only of the seven cells with signal pins. The search of 6_final.odb comes with the routed block, and ``pecan:routed:run`` holds it.
+     - blocks/lag/lag_top.v holds spares only of the seven cells with signal pins. tests/test_lag_block.py finds pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 in 6_final.def, which the flow writes from 6_final.odb, and shows that 6_final.v holds none of them. A crafted DEF that lacks any one of the three fails.
    * - 13
      - A lag bench that adds the slack instead of subtracting it, or slips MHz against GHz, still passes a 10 % comparison of one path's delay, and with port delays given as shares of the period 1 / (period - slack) is not the right formula.
      - medium
@@ -90,7 +90,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
      - low
      - A step script marks the spares dont_touch before global placement, and the test looks for each spare by its instance name.
-     - The spares of blocks/lag/lag_top.v have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py finds each by name and cell, never by cell alone, in the synthesised netlist. The dont_touch step script and the search of the final netlist come with the routed block, and ``pecan:routed:run`` holds them.
+     - blocks/lag/spares.tcl, the flow's PRE_FLOORPLAN_TCL, marks the eight spare instances dont_touch before the floorplan's tie repair and buffer removal and before global placement. The spares have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py and tests/test_lag_block.py find each by name and cell, never by cell alone, in the synthesised and the final netlist. spare_buf_1 is in 6_final.v, driving its own port.
    * - Second review, 1
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high
