@@ -35,7 +35,7 @@ The row template fixes the row for every cell, so that any two cells abut in any
 
 ## 2 Folders
 
-The repository is arranged as in the table below. The flow configuration of blocks/lag/ and the speed benches come with later release steps.
+The repository is arranged as in the table below. The ring and divider benches come with later release steps.
 
 | Folder | Contents |
 |---|---|
@@ -46,7 +46,7 @@ The repository is arranged as in the table below. The flow configuration of bloc
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the two corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
-| benches/ | ngspice decks of the specification's speed rows, and pre-layout sizing decks in benches/sizing/ |
+| benches/ | the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
@@ -59,7 +59,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, runs the unit tests and the lag's state-table test and ends with `signoff run signoff/pecan.toml` |
+| `make test` | builds everything, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
@@ -69,6 +69,9 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
+| `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
+| `make lag-fmax` | runs the lag bench at tt and ss on the routed block and judges lag.fmax_mhz against the specification's rows |
+| `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
 | `make clean` | removes build/ |
 
 Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
@@ -129,7 +132,8 @@ The project relies on the tools in the table below.
 | Hdl21, ihp-hdl21 | PyPI, in .venv | schematics and netlists |
 | pytest, numpy | PyPI, in .venv | tests and tables |
 | ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
-| OpenROAD-flow-scripts, Yosys | machine | synthesis, placement and routing |
+| OpenROAD-flow-scripts, Yosys | machine, the flow under $FLOW_HOME | synthesis, placement and routing |
+| OpenSTA (sta) | machine | timing of the routed block |
 | Icarus Verilog | machine | RTL testbench, and compiling the Verilog view in the unit tests |
 | Magic, netgen | machine | extraction and LVS within signoff |
 | signoff | machine | sign-off |
@@ -209,3 +213,29 @@ The state-table test, `make lag-states`, draws a stream from a fixed seed, runs 
     lag states: PASS 3704 samples, 88 checkpoints, 792 counter comparisons, 124 product comparisons, seed 2101
 
 The lag_state fault, tests/faults/lag_state.patch, swaps the enables of count_p0 and count_0p, and signoff's faults check requires the state-table test to fail on it with `lag states: FAIL count_p0`.
+
+## 9 Routed lag block
+
+`make block` places and routes lag_top with the installed OpenROAD-flow-scripts on its ihp-sg13g2 platform. blocks/lag/Makefile includes the flow's Makefile with blocks/lag/config.mk as the design configuration and build/block as WORK_HOME, so a run leaves nothing under $FLOW_HOME. The flow reads lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds, and every run starts from an empty build/block. No platform file is copied into the repository. The block's configuration replaces the platform's settings as in the table below.
+
+| Platform setting | Block's value | File |
+|---|---|---|
+| PLACE_SITE, TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT, MIN_BUF_CELL_AND_PORTS, ABC_DRIVER_CELL | pecan_hv_site and pecan_hv cells, as `override export`, since the platform assigns them with a plain "=" after the design's file | blocks/lag/config.mk |
+| SC_LEF, LIB_FILES, GDS_FILES, FILL_CELLS, DONT_USE_CELLS | the library's views, the two fill cells and no kit cell | blocks/lag/config.mk |
+| routing tracks | horizontal layers on the rows' 0.42 um tracks, vertical layers through the site centres, both counted from the core origin | blocks/lag/tracks.tcl |
+| power grid | Metal1 follow-pins 0.44 um wide at the 10.08 um pitch of two rows, with the kit's TopMetal1 and TopMetal2 ring and stripes | blocks/lag/pdn.tcl |
+| tap and end cells | pecan_hv_tap_1 at both ends of every row, no tap inside a row | blocks/lag/tapcell.tcl |
+| PWR_NETS_VOLTAGES | VDD 3.3 | blocks/lag/config.mk |
+
+The core is 154.56 um by 156.24 um, 31 rows, with its origin at 20.16 um on both axes, a multiple of the row track and of the site. blocks/lag/spares.tcl runs before the floorplan. It joins the spares to VDD and VSS and marks them dont_touch, so that neither the tie repair, the buffer removal nor the resizer replaces them. global_connect skips a dont_touch instance, which is why the spares join the supply nets there first. The library has no antenna diode cell, so antenna repair is off.
+
+The tests of the routed block, in tests/test_lag_block.py, are listed in the table below. They read build/block, and `make test` builds the block before the unit tests.
+
+| Test | Passes when |
+|---|---|
+| flow settings | `make print-VARIABLE` in blocks/lag (blocks/lag/settings.py) gives the library's value of every replaced variable, and a copy of config.mk with any one override made a plain export fails |
+| spares | blocks/lag/spares.py finds all eight spare instances by name and cell in the flow's 1_2_yosys.v and 6_final.v |
+| physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
+| gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
+
+The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. signoff cannot run it on a block (see signoff/pending), so `make lag-fmax` runs it at both corners and judges lag.fmax_mhz against the rows of signoff/pecan.limits.toml. The block's figures are given in doc/datasheet.rst, section 5.
