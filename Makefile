@@ -101,6 +101,13 @@ block: layouts
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/config.mk) \
 	    WORK_HOME=$(abspath $(BLOCK))
 
+# Worst register-to-register path of the routed block, OpenSTA against the
+# extracted cells in ngspice at tt. It reads the block and the extraction and
+# rebuilds neither.
+.PHONY: lag-path
+lag-path: $(VENV)/installed
+	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------

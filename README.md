@@ -69,6 +69,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
+| `make lag-path` | simulates the routed lag's worst register-to-register path in ngspice at tt, from the extracted cells and the SPEF's net capacitance, and compares its delay with OpenSTA's |
 | `make clean` | removes build/ |
 
 Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
