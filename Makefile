@@ -109,6 +109,13 @@ lag-picture:
 	klayout -zz -r $(LAG)/picture.py -rd gds=$(RESULTS)/6_final.gds -rd png=doc/lag_block.png \
 	    -rd lyp=$(PDK_ROOT)/$(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
+# Worst register-to-register path of the routed block, OpenSTA against the
+# extracted cells in ngspice at tt. It reads the block and the extraction and
+# rebuilds neither.
+.PHONY: lag-path
+lag-path: $(VENV)/installed
+	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
