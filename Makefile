@@ -20,7 +20,7 @@ export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 .PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-fmax \
-        lag-picture unit area test signoff clean
+        lag-path lag-picture unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -112,7 +112,6 @@ lag-picture:
 # Worst register-to-register path of the routed block, OpenSTA against the
 # extracted cells in ngspice at tt. It reads the block and the extraction and
 # rebuilds neither.
-.PHONY: lag-path
 lag-path: $(VENV)/installed
 	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
 
