@@ -75,7 +75,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - With rst_n released asynchronously, registers at different depths of the reset buffer tree leave reset on different clock edges, so the valid flag can leave reset before a sample register and count_00 takes a false count that a zero-delay RTL testbench cannot show.
      - high
      - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc makes rst_n a false path only into the two synchroniser registers, so the recovery and removal of every other register are timed.
-     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The timing of recovery and removal in the routed block comes with the lag bench, and ``pecan:spec:lag_fmax_ss`` holds it.
+     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The lag bench, benches/lag/fmax.py, times recovery and removal of the routed block with propagated clocks and fails on negative hold or removal slack, which tests/test_lag_fmax.py shows with crafted reports. In ``make lag-fmax`` the worst check at ss is the recovery of core.count_0p[3] from rst_sync_n, and the worst hold and removal slack is positive at both corners. The state-table test also passes on the final netlist, 6_final.v, in tests/test_lag_block.py.
    * - 12
      - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
      - medium
@@ -85,7 +85,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - A lag bench that adds the slack instead of subtracting it, or slips MHz against GHz, still passes a 10 % comparison of one path's delay, and with port delays given as shares of the period 1 / (period - slack) is not the right formula.
      - medium
      - Port delays are given in ns, and the block is timed again at the period 1 / lag.fmax_mhz, where the worst slack must lie within 1 % of that period of zero.
-     - Half so far. blocks/lag/lag.sdc gives every port delay in ns. The lag bench is not written, and ``pecan:spec:lag_fmax_ss`` holds it.
+     - blocks/lag/lag.sdc gives every port delay in ns. benches/lag/fmax.py times the block again at 1 / lag.fmax_mhz and fails unless the worst slack there lies within 1 % of that period of zero. tests/test_lag_fmax.py checks the formula at a worked point (4.0 ns and 1.5 ns of slack give 400 MHz) and a retimed slack just inside and just outside 1 %. benches/lag/path.py (``make lag-path``, run by tests/test_lag_path.py) simulates the worst register path in ngspice at tt from the extracted cells and the SPEF's wire capacitance, and requires its delay to agree with OpenSTA's within 10 %. signoff cannot run the lag bench on a block, so ``pecan:spec:lag_fmax_ss`` stays open with a 'tool:' reason and ``make lag-fmax`` stands in.
    * - 14
      - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
      - low
