@@ -13,13 +13,16 @@ LAG         := blocks/lag
 CORNERS     := tt ss
 FLOW_HOME   ?= /opt/orfs/flow
 BLOCK       := build/block
+KIT_BLOCK   := build/block_kit
+KIT_LIB     := $(FLOW_HOME)/platforms/$(KIT)/lib
+KIT_RESULTS := $(KIT_BLOCK)/results/$(KIT)/lag/base
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block unit \
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block block-kit unit \
         area test signoff clean
 
 # ----------------------------------------------------------------------------
@@ -100,6 +103,22 @@ block: layouts
 	rm -rf $(BLOCK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/config.mk) \
 	    WORK_HOME=$(abspath $(BLOCK))
+
+# Run by hand for the datasheet, and not part of make test. The same lag on
+# the kit's sg13g2_stdcell cells with the platform's defaults and the typical
+# Liberty, then timed at the kit's typical and slow corners.
+block-kit:
+	rm -rf $(KIT_BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/kit/config.mk) \
+	    WORK_HOME=$(abspath $(KIT_BLOCK))
+	python3 benches/lag/fmax.py --corner typ \
+	    --liberty $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
+	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/typ
+	python3 benches/lag/fmax.py --corner slow \
+	    --liberty $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
+	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

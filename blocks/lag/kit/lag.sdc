@@ -1,0 +1,39 @@
+# ============================================================================
+# lag.sdc        timing constraints of the lag on kit cells
+# ============================================================================
+
+set clk_period    4.0
+set input_max     1.0
+set input_min     0.1
+set output_max    1.0
+set output_min    0.0
+set output_load   0.010
+set driver        sg13g2_buf_1
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set_driving_cell -lib_cell $driver -pin X [all_inputs]
+set_load $output_load [all_outputs]
+
+set_input_delay  -clock clk -max $input_max  [all_inputs -no_clocks]
+set_input_delay  -clock clk -min $input_min  [all_inputs -no_clocks]
+set_output_delay -clock clk -max $output_max [all_outputs]
+set_output_delay -clock clk -min $output_min [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Reset
+# ----------------------------------------------------------------------------
+
+# rst_n is asynchronous and reaches only the two synchroniser registers, the
+# second of which resolves it. The flat netlist names them after their
+# registers, with no hierarchy prefix.
+set_false_path -from [get_ports rst_n] \
+    -to [get_pins {rst_meta_n*/RESET_B rst_sync_n*/RESET_B}]
