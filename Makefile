@@ -12,7 +12,11 @@ CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
 CORNERS     := tt ss
 BLOCK       := build/block
-RESULTS     := $(BLOCK)/results/ihp-sg13g2/lag/base
+RESULTS     := $(BLOCK)/results/$(KIT)/lag/base
+FLOW_HOME   ?= /opt/orfs/flow
+KIT_BLOCK   := build/block_kit
+KIT_LIB     := $(FLOW_HOME)/platforms/$(KIT)/lib
+KIT_RESULTS := $(KIT_BLOCK)/results/$(KIT)/lag/base
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 
@@ -20,7 +24,7 @@ export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 .PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-fmax \
-        lag-path lag-picture unit area test signoff clean
+        lag-path lag-picture block-kit unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -114,6 +118,22 @@ lag-picture:
 # rebuilds neither.
 lag-path: $(VENV)/installed
 	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
+
+# Run by hand for the datasheet, and not part of make test. The same lag on
+# the kit's sg13g2_stdcell cells with the platform's defaults and the typical
+# Liberty, then timed at the kit's typical and slow corners.
+block-kit:
+	rm -rf $(KIT_BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/kit/config.mk) \
+	    WORK_HOME=$(abspath $(KIT_BLOCK))
+	python3 benches/lag/fmax.py --corner typ \
+	    --liberty $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
+	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/typ
+	python3 benches/lag/fmax.py --corner slow \
+	    --liberty $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
+	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
