@@ -121,19 +121,22 @@ lag-path: $(VENV)/installed
 
 # Run by hand for the datasheet, and not part of make test. The same lag on
 # the kit's sg13g2_stdcell cells with the platform's defaults and the typical
-# Liberty, then timed at the kit's typical and slow corners.
+# Liberty, then timed at the kit's typical and slow corners. Its SDC is
+# lag.sdc with the kit's driving cell and the flat lag's register names.
 block-kit:
 	rm -rf $(KIT_BLOCK)
+	mkdir -p $(KIT_BLOCK)
+	sed -e 's/pecan_hv_buf_1/sg13g2_buf_1/' -e 's/core\.//g' $(LAG)/lag.sdc > $(KIT_BLOCK)/lag.sdc
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/kit/config.mk) \
 	    WORK_HOME=$(abspath $(KIT_BLOCK))
 	python3 benches/lag/fmax.py --corner typ \
 	    --liberty $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
 	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
-	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/typ
+	    --sdc $(KIT_BLOCK)/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/typ
 	python3 benches/lag/fmax.py --corner slow \
 	    --liberty $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
 	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
-	    --sdc $(LAG)/kit/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/slow
+	    --sdc $(KIT_BLOCK)/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

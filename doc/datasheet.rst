@@ -185,3 +185,169 @@ The time to characterise both corners on an 8-core machine is given in the table
      - 409 s
 
 The buffer adds 54 simulations over the two corners and each tie cell one operating point at each corner. The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 27 to 49 s.
+
+5 Lag block
+===========
+
+5.1 Design
+----------
+
+The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
+
+.. figure:: lag_block.png
+   :width: 100 %
+
+   The routed lag block, 194.88 um by 196.56 um.
+
+5.2 Cells
+---------
+
+The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 193 buffers are named by the flow step that inserted them. One is the spare, 15 belong to the clock tree, 80 buffer the input and output ports, 38 repair hold, and 59 were placed by the repair of slew, capacitance and setup.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+   * - pecan_hv_dffr_1
+     - 82
+   * - pecan_hv_inv_1
+     - 226
+   * - pecan_hv_nand2_1
+     - 217
+   * - pecan_hv_xor2_1
+     - 74
+   * - pecan_hv_buf_1
+     - 193
+   * - pecan_hv_tiehi
+     - 3
+   * - pecan_hv_tielo
+     - 2
+   * - pecan_hv_tap_1
+     - 62
+   * - pecan_hv_fill_1
+     - 243
+   * - pecan_hv_fill_2
+     - 1680
+
+5.3 Area, wiring and speed beside the kit
+-----------------------------------------
+
+The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell cells with ``make block-kit``, which is run by hand. That block is the lag alone, since the spares of lag_top are pecan_hv cells, on the platform's own tracks, power grid and tap script. Its SDC is blocks/lag/lag.sdc with the kit's driving cell, and its core is sized by CORE_UTILIZATION 54, the share of the pecan_hv core that the cells take at the floorplan. Both blocks use PLACE_DENSITY 0.60 and OR_SEED 2101. The figures of the two blocks are given in the table below, each with the report of its run. Paths of reports lie below build/block for pecan_hv and build/block_kit for the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 38
+
+   * - Figure
+     - pecan_hv
+     - sg13g2_stdcell
+     - Report
+   * - Supply, typical corner
+     - 3.3 V
+     - 1.2 V
+     - the Liberty files
+   * - Core
+     - 154.56 um x 156.24 um
+     - 113.28 um x 109.62 um
+     - logs/ihp-sg13g2/lag/base/2_1_floorplan.log
+   * - Core area
+     - 24,149 um2
+     - 12,418 um2
+     - logs/ihp-sg13g2/lag/base/6_report.json
+   * - Cell area and utilisation
+     - 15,432 um2, 64 %
+     - 8,201 um2, 66 %
+     - logs/ihp-sg13g2/lag/base/6_report.log, "Design area"
+   * - Registers, logic cells, buffers and inverters
+     - 82, 291, 419
+     - 81, 270, 168
+     - logs/ihp-sg13g2/lag/base/6_report.json
+   * - Total wire length
+     - 14,565 um
+     - 11,530 um
+     - logs/ihp-sg13g2/lag/base/5_2_route.log
+   * - fmax, typical corner
+     - 359.79 MHz (tt)
+     - 510.02 MHz (typ)
+     - build/lag_fmax/tt, build/block_kit/fmax/typ, fmax_report.txt
+   * - fmax, slow corner
+     - 261.80 MHz (ss)
+     - 396.83 MHz (slow)
+     - build/lag_fmax/ss, build/block_kit/fmax/slow, fmax_report.txt
+
+The pecan_hv counts include the eight spare instances and the tie cells that give the constant D of rst_meta_n and of valid. The flow counts the kit's two sg13g2_tiehi among its logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
+
+5.4 Speed
+---------
+
+lag.fmax_mhz is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs it at tt and ss and judges the figure against the specification's rows, as signoff cannot run a bench on a block. The kit's figures come from the same script in ``make block-kit``. The limiting check of each run is given in the table below. Every slack at the retimed period was 0.0000 ns, and no hold or removal slack was negative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 12 30 12 10
+
+   * - Block
+     - Corner
+     - Slack at 4.0 ns
+     - Check
+     - Limiting path
+     - Least hold or removal slack
+     - lag.fmax_mhz
+   * - pecan_hv
+     - tt
+     - 1.2206 ns
+     - output setup
+     - core.count_00[1] to the port count_00[1]
+     - 0.0690 ns
+     - 359.79
+   * - pecan_hv
+     - ss
+     - 0.1803 ns
+     - recovery
+     - core.rst_sync_n to core.count_0p[3], through five buffers of the reset net
+     - 0.0627 ns
+     - 261.80
+   * - sg13g2_stdcell
+     - typ
+     - 2.0393 ns
+     - setup
+     - the port clear to count_m0[6]
+     - 0.1589 ns
+     - 510.02
+   * - sg13g2_stdcell
+     - slow
+     - 1.4800 ns
+     - setup
+     - the port clear to count_m0[6]
+     - 0.2112 ns
+     - 396.83
+
+The specification asks for 250 MHz at ss, which the block meets with 4.7 % to spare, and sets a stretch goal of 500 MHz at tt, which it does not meet. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
+
+The path delay that OpenSTA reports is checked by a second simulation. ``make lag-path`` (benches/lag/path.py) takes the worst register-to-register path at tt, builds it in ngspice from the extracted cells with each net's wire capacitance from 6_final.spef and the Liberty capacitance of its other loads, and drives the launching register's clock with OpenSTA's slew. The two paths simulated in tests/test_lag_path.py are given in the table below. Wire resistance is left out of the ngspice deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 13 13 14
+
+   * - Path
+     - Cells
+     - OpenSTA
+     - ngspice
+     - Ratio
+   * - core.rst_sync_n to core.count_0p[3]/RESET_B, recovery
+     - pecan_hv_dffr_1 and five pecan_hv_buf_1
+     - 2362.6 ps
+     - 2374.5 ps
+     - 1.005
+   * - core.y_sign_q to core.count_0p[5]/D, setup
+     - pecan_hv_dffr_1 and 13 gates, one pecan_hv_xor2_1 among them
+     - 2046.5 ps
+     - 2011.4 ps
+     - 0.983
+
+5.5 Sign-off of the block
+-------------------------
+
+signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5368 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.

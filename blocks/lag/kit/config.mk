@@ -4,17 +4,19 @@
 
 KIT_DIR  := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 LAG_DIR  := $(abspath $(KIT_DIR)/..)
+ROOT_DIR := $(abspath $(LAG_DIR)/../..)
 
 # ----------------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------------
 
-# The lag alone, as the spares of lag_top are pecan_hv cells.
+# The lag alone, as the spares of lag_top are pecan_hv cells. make block-kit
+# writes the SDC from blocks/lag/lag.sdc.
 export PLATFORM        = ihp-sg13g2
 export DESIGN_NAME     = lag
 export DESIGN_NICKNAME = lag
 export VERILOG_FILES   = $(LAG_DIR)/lag.v
-export SDC_FILE        = $(KIT_DIR)/lag.sdc
+export SDC_FILE        = $(ROOT_DIR)/build/block_kit/lag.sdc
 
 # ----------------------------------------------------------------------------
 # Floorplan

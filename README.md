@@ -72,6 +72,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
 | `make lag-fmax` | runs the lag bench at tt and ss on the routed block and judges lag.fmax_mhz against the specification's rows |
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
+| `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
 | `make lag-path` | simulates the routed lag's worst register-to-register path in ngspice at tt, from the extracted cells and the SPEF's net capacitance, and compares its delay with OpenSTA's |
 | `make clean` | removes build/ |
 
