@@ -16,7 +16,7 @@ import states  # noqa: E402
 
 LAG = ROOT / "blocks" / "lag"
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "lag" / "base"
-PLACED = CASES / "lag" / "lag_top_placed.def"
+PLACED = CASES / "lag" / "lag_top_placed.txt"
 OVERRIDDEN = ["PLACE_SITE", "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT",
               "MIN_BUF_CELL_AND_PORTS", "ABC_DRIVER_CELL"]
 
