@@ -15,8 +15,8 @@ set spares {
     spare_tielo
 }
 
-# global_connect leaves a dont_touch instance unconnected, so the spares join
-# the supply nets before they are held.
+# The power grid's global_connect left the held spares' supply pins open, so
+# the spares join the supply nets before they are held.
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect

@@ -229,7 +229,7 @@ The lag_state fault, tests/faults/lag_state.patch, swaps the enables of count_p0
 | tap and end cells | pecan_hv_tap_1 at both ends of every row, no tap inside a row | blocks/lag/tapcell.tcl |
 | PWR_NETS_VOLTAGES | VDD 3.3 | blocks/lag/config.mk |
 
-The core is 154.56 um by 156.24 um, 31 rows, with its origin at 20.16 um on both axes, a multiple of the row track and of the site. blocks/lag/spares.tcl runs before the floorplan. It joins the spares to VDD and VSS and marks them dont_touch, so that neither the tie repair, the buffer removal nor the resizer replaces them. global_connect skips a dont_touch instance, which is why the spares join the supply nets there first. The library has no antenna diode cell, so antenna repair is off.
+The core is 154.56 um by 156.24 um, 31 rows, with its origin at 20.16 um on both axes, a multiple of the row track and of the site. blocks/lag/spares.tcl runs at the start of the floorplan step, as PRE_FLOORPLAN_TCL. It joins the spares to VDD and VSS and marks them dont_touch, so that neither the tie repair, the buffer removal nor the resizer replaces them. In a run that held the spares before the power grid's global_connect, their supply pins stayed unconnected and LVS failed, which is why the spares join the supply nets there first. The library has no antenna diode cell, so antenna repair is off.
 
 The tests of the routed block, in tests/test_lag_block.py, are listed in the table below. They read build/block, and `make test` builds the block before the unit tests.
 
