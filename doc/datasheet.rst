@@ -351,3 +351,27 @@ The path delay that OpenSTA reports is checked by a second simulation. ``make la
 -------------------------
 
 signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5368 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
+
+6 Test time
+===========
+
+The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs were made on the commit that adds the routed block, with HOME an empty folder. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag.fmax_mhz and the same sign-off verdict, and both lie within the 60 minutes that CI must end within.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - make test
+     - Characterisation
+     - Place and route
+     - Unit tests
+   * - 8
+     - 423 s
+     - 134 s
+     - 64 s
+     - 48 s
+   * - 2
+     - 811 s
+     - 438 s
+     - 88 s
+     - 42 s
