@@ -355,7 +355,7 @@ signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` ru
 6 Test time
 ===========
 
-The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs were made on the commit that adds the routed block, with HOME an empty folder. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag.fmax_mhz and the same sign-off verdict, and both lie within the 60 minutes that CI must end within.
+The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. The 8-core run was made on commit 7da17c4 and the 2-core run on b838058, which differ only in the file name of one test case, each with HOME an empty folder. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag.fmax_mhz and the same sign-off verdict, and both lie within the 60 minutes that CI must end within.
 
 .. list-table::
    :header-rows: 1
