@@ -65,13 +65,8 @@ def load(cells_dir, name):
     path = Path(cells_dir) / f"{name}.py"
     if not path.exists():
         raise CellError(f"{path}: Hdl21 module missing")
-    spec = importlib.util.spec_from_file_location(f"pecan_cells.{name}", path)
-    namespace = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(namespace)
-
-    module = getattr(namespace, name, None)
-    if not isinstance(module, h.Module):
-        raise CellError(f"{path}: defines no Hdl21 module named {name}")
+    namespace = import_file(path, name)
+    module = module_of(namespace, path, name)
     function = getattr(namespace, "FUNCTION", {})
     flipflop = getattr(namespace, "FLIPFLOP", {})
     if not isinstance(function, dict) or not isinstance(flipflop, dict):
@@ -89,6 +84,25 @@ def load(cells_dir, name):
             raise CellError(f"{path}: FLIPFLOP {output} needs clocked_on and next_state, "
                             f"and may add clear")
     return CellSource(name, module, devices(module, path), ports, function, path, flipflop)
+
+
+def import_file(path, name):
+    spec = importlib.util.spec_from_file_location(f"pecan_cells.{name}", path)
+    namespace = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(namespace)
+    return namespace
+
+
+def module_of(namespace, path, name):
+    module = getattr(namespace, name, None)
+    if not isinstance(module, h.Module):
+        raise CellError(f"{path}: defines no Hdl21 module named {name}")
+    return module
+
+
+def load_module(path, name):
+    """The Hdl21 module of a cell that holds library cells, not devices."""
+    return module_of(import_file(path, name), path, name)
 
 
 def direction_of(port):

@@ -73,6 +73,11 @@ RULE_LIST = """
     Mn.c                enclosure    json
     Mn.d                area         json
     M2.c1               enclosure    maximal
+    M3.c1               enclosure    maximal
+    Vn.a                width        json
+    Vn.b                space        json
+    Vn.c                enclosure    json
+    Vn.c1               enclosure    json
     pSD.a               width        json
     pSD.b               space        json
     pSD.c               enclosure    json

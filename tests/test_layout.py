@@ -118,7 +118,8 @@ def test_whole_library_draws_fast(tmp_path):
     start = time.perf_counter()
     drawn = build.build(ROOT, tmp_path, with_verilog=False)
     assert time.perf_counter() - start < 10
-    assert len(drawn) == len(build.cell_names(ROOT / "cells"))
+    cells = ROOT / "cells"
+    assert len(drawn) == len(build.cell_names(cells)) + len(build.bench_names(cells))
     assert (tmp_path / "lef" / "pecan_hv.lef").exists()
     assert not (tmp_path / "verilog" / "pecan_hv.v").exists()
 
