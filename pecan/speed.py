@@ -1,0 +1,545 @@
+# ============================================================================
+# speed.py        ring and divider speed estimated from Liberty
+# ============================================================================
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from pecan import grid, liberty, liberty_reader, ngspice
+from pecan.liberty_reader import LibertyError
+
+
+class SpeedError(Exception):
+    pass
+
+
+INVERTER   = "pecan_hv_inv_1"
+REGISTER   = "pecan_hv_dffr_1"
+BUFFER     = "pecan_hv_buf_1"
+RING       = "pecan_hv_ring11"
+DIVIDER    = "pecan_hv_div2"
+STAGES     = 11
+RING_NETS  = tuple(f"n{stage}" for stage in range(1, STAGES + 1))
+
+# The bench loads Q of the divider with one inverter input, beside the loop's own.
+Q_INPUTS   = 2
+
+SOURCE_SLEW = grid.SLEWS[1]    # s, the ideal clock edge into the buffer
+ITERATIONS  = 50               # fixed-point steps allowed
+SETTLED     = 1e-16            # s, change of both transitions at the fixed point
+
+PS, FF, MHZ = 1e-12, 1e-15, 1e6
+EDGES       = ("rise", "fall")
+OTHER       = {"rise": "fall", "fall": "rise"}
+CORNERS     = ("tt", "ss")
+FIGURES     = ("ring.stage_ps", "ring.freq_mhz", "div2.fmax_mhz")
+
+
+# ----------------------------------------------------------------------------
+# Liberty units
+# ----------------------------------------------------------------------------
+
+TIME_UNIT = re.compile(r"(1|10|100)(ps|ns|us)")
+TIME      = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
+LOAD      = {"ff": 1e-15, "pf": 1e-12}
+VARIABLES = {"input_net_transition":         "transition",
+             "total_output_net_capacitance": "load",
+             "constrained_pin_transition":   "constrained",
+             "related_pin_transition":       "related"}
+
+
+def time_unit(library):
+    text = library.attributes.get("time_unit")
+    match = TIME_UNIT.fullmatch(text or "")
+    if not match:
+        raise SpeedError(f"{library.source}: time_unit is '{text}', not 1, 10 or 100 "
+                         f"of ps, ns or us")
+    return int(match.group(1)) * TIME[match.group(2)]
+
+
+def load_unit(library):
+    found = library.complex.get("capacitive_load_unit")
+    if not found or len(found) != 1 or len(found[0]) != 2:
+        raise SpeedError(f"{library.source}: capacitive_load_unit missing or not "
+                         f"(number, unit)")
+    value, name = found[0]
+    try:
+        scale = float(value)
+    except ValueError:
+        scale = 0.0
+    if not scale > 0 or name.lower() not in LOAD:
+        raise SpeedError(f"{library.source}: capacitive_load_unit is ({value}, {name}), "
+                         f"not a positive number of ff or pf")
+    return scale * LOAD[name.lower()]
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+class Library:
+    """One corner's Liberty, with every figure in seconds and farads."""
+
+    def __init__(self, path, corner=None):
+        try:
+            self.group = liberty_reader.read(path)
+        except LibertyError as error:
+            raise SpeedError(str(error)) from None
+        if self.group.kind != "library":
+            raise SpeedError(f"{self.group.source}: begins with {self.group.kind}, "
+                             f"not library")
+        self.source = self.group.source
+        self.time = time_unit(self.group)
+        self.load = load_unit(self.group)
+        if corner is not None:
+            self.match(corner)
+
+    def match(self, corner):
+        """Refuses a library of another supply or temperature."""
+        try:
+            voltage = self.group.number("nom_voltage")
+            temperature = self.group.number("nom_temperature")
+        except LibertyError as error:
+            raise SpeedError(str(error)) from None
+        if not math.isclose(voltage, corner.vdd, abs_tol=1e-6) or \
+           not math.isclose(temperature, corner.temp, abs_tol=1e-6):
+            raise SpeedError(f"{self.source}: {voltage:g} V {temperature:g} C, corner "
+                             f"{corner.name} is {corner.vdd:g} V {corner.temp:g} C")
+
+    def pin(self, cell, name):
+        try:
+            return self.group.one("cell", cell).one("pin", name)
+        except LibertyError as error:
+            raise SpeedError(str(error)) from None
+
+    def capacitance(self, cell, name):
+        try:
+            return self.pin(cell, name).number("capacitance") * self.load
+        except LibertyError as error:
+            raise SpeedError(str(error)) from None
+
+    def arc(self, cell, pin, related, timing_type, sense=None):
+        group = self.pin(cell, pin)
+        found = [timing for timing in group.find("timing")
+                 if timing.attributes.get("related_pin", "").split() == [related]
+                 and timing.attributes.get("timing_type", "combinational") == timing_type
+                 and "when" not in timing.attributes]
+        if len(found) != 1:
+            count = len(found) or "no"
+            raise SpeedError(f"{group.source}:{group.line}: {cell} pin {pin} holds {count} "
+                             f"{timing_type} groups from {related} without when, one expected")
+        if sense is not None and found[0].attributes.get("timing_sense") != sense:
+            raise SpeedError(f"{found[0].source}:{found[0].line}: {cell} {related} to {pin} "
+                             f"is not {sense}")
+        return Arc(self, cell, found[0])
+
+
+class Arc:
+    """A timing group; value() takes the table's variables by role."""
+
+    def __init__(self, library, cell, group):
+        self.library = library
+        self.cell    = cell
+        self.group   = group
+
+    def value(self, kind, **given):
+        library = self.library
+        where = f"{self.group.source}:{self.group.line}: {self.cell} {kind}"
+        try:
+            table = self.group.one(kind)
+            index_1, index_2, values = liberty_reader.table(table, library.group)
+            if index_1 is None:
+                return values[0] * library.time
+            names = liberty_reader.variables(liberty_reader.template(table, library.group))
+            roles = [VARIABLES.get(name) for name in names[:2 if index_2 else 1]]
+            if None in roles or sorted(roles) != sorted(given):
+                raise SpeedError(f"{where} has variables {names}, read by "
+                                 f"{', '.join(sorted(given))}")
+            points = [given[role] / (library.load if role == "load" else library.time)
+                      for role in roles]
+            return liberty_reader.lookup(index_1, index_2, values, *points) * library.time
+        except LibertyError as error:
+            raise SpeedError(f"{where}: {error}") from None
+
+    def first_transition(self, kind):
+        """Least input transition of a delay table, in seconds."""
+        try:
+            table = self.group.one(kind)
+            index_1, index_2, _ = liberty_reader.table(table, self.library.group)
+            names = liberty_reader.variables(liberty_reader.template(table,
+                                                                     self.library.group))
+        except LibertyError as error:
+            raise SpeedError(str(error)) from None
+        axes = {names[0]: index_1, names[1]: index_2}
+        if not axes.get("input_net_transition"):
+            raise SpeedError(f"{table.source}:{table.line}: {self.cell} {kind} has no "
+                             f"input_net_transition axis")
+        return axes["input_net_transition"][0] * self.library.time
+
+
+# ----------------------------------------------------------------------------
+# Wire capacitance of extracted netlists
+# ----------------------------------------------------------------------------
+
+SPICE_VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
+                         re.IGNORECASE)
+SCALE       = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+               "meg": 1e6, "g": 1e9, "t": 1e12, None: 1.0}
+DEVICE      = re.compile(r"sg13_\w+", re.IGNORECASE)
+
+
+def spice_value(text, where):
+    match = SPICE_VALUE.fullmatch(text)
+    if not match:
+        raise SpeedError(f"{where}: '{text}' is not a SPICE number")
+    value = float(match.group(1)) * SCALE[(match.group(2) or "").lower() or None]
+    if not math.isfinite(value) or value < 0:
+        raise SpeedError(f"{where}: capacitance '{text}' is not a finite positive value")
+    return value
+
+
+def subcircuit(path, name):
+    """Element lines of one subcircuit, continuations joined, with line numbers."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpeedError(f"{path}: {error.strerror}") from None
+    lines, inside, found = [], False, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if inside and lines:
+                lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+            continue
+        words = stripped.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            if found:
+                raise SpeedError(f"{path}:{number}: {name} is defined twice")
+            inside = found = True
+            continue
+        if keyword == ".ends" and inside:
+            inside = False
+            continue
+        if inside:
+            if keyword == ".subckt":
+                raise SpeedError(f"{path}:{number}: a subcircuit inside {name}")
+            lines.append((number, stripped))
+    if not found:
+        raise SpeedError(f"{path}: no subcircuit {name}")
+    if inside:
+        raise SpeedError(f"{path}: {name} is never closed with .ends")
+    return lines
+
+
+def net_of(node, nets):
+    """The net that a node belongs to, with rc pieces NET__* taken as the net."""
+    base = node.split("__")[0]
+    return base if base in nets else None
+
+
+def wire_capacitance(path, name, nets):
+    """Capacitance at each net from the parasitic capacitors of one subcircuit."""
+    totals = {net: 0.0 for net in nets}
+    seen = set()
+    for number, line in subcircuit(path, name):
+        where = f"{path}:{number}"
+        words = line.split()
+        kind = words[0][0].lower()
+
+        # Devices at this level mean a flattened netlist, whose capacitors would
+        # hold the cells' own, already in the Liberty.
+        if kind == "m" or (kind == "x" and any(DEVICE.fullmatch(word) for word in words)):
+            raise SpeedError(f"{where}: {name} holds a device at its top level, so its "
+                             f"capacitors include the cells' own")
+        if kind == "c":
+            if len(words) < 4:
+                raise SpeedError(f"{where}: capacitor line '{line}' is incomplete")
+            value = spice_value(words[3], where)
+            ends = [net_of(node, nets) for node in words[1:3]]
+            if ends[0] == ends[1]:
+                seen.update(net for net in ends if net)
+                continue
+            for net in ends:
+                if net:
+                    totals[net] += value
+                    seen.add(net)
+            continue
+        seen.update(net for net in (net_of(node, nets) for node in words[1:]) if net)
+    missing = [net for net in nets if net not in seen]
+    if missing:
+        raise SpeedError(f"{path}: {name} has no net {', '.join(missing)}")
+    return totals
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Ring:
+    wire:            float     # F, mean over the stage nets
+    load:            float     # F, seen by one stage
+    rise_transition: float     # s
+    fall_transition: float     # s
+    rise_delay:      float     # s
+    fall_delay:      float     # s
+    steps:           int       # of the fixed point
+
+    @property
+    def stage(self):
+        return (self.rise_delay + self.fall_delay) / 2
+
+    @property
+    def frequency(self):
+        return 1 / (2 * STAGES * self.stage)
+
+
+def fixed_point(arc, load, limit=ITERATIONS):
+    """Output transitions of a chain of like inverters, and the steps taken.
+
+    A rising output follows a falling input, so each edge's transition is read
+    at the other edge's transition."""
+    rise = fall = arc.first_transition("rise_transition")
+    for step in range(1, limit + 1):
+        next_rise = arc.value("rise_transition", transition=fall, load=load)
+        next_fall = arc.value("fall_transition", transition=rise, load=load)
+        change = max(abs(next_rise - rise), abs(next_fall - fall))
+        rise, fall = next_rise, next_fall
+        if change <= SETTLED:
+            return rise, fall, step
+    raise SpeedError(f"{arc.cell} transitions still move by {change / PS:.3g} ps after "
+                     f"{limit} steps")
+
+
+def ring(library, wire=0.0, limit=ITERATIONS):
+    # Stage x11 drives n1, which also feeds the output inverter x12.
+    arc = library.arc(INVERTER, "Y", "A", "combinational", "negative_unate")
+    inputs = library.capacitance(INVERTER, "A") * (STAGES + 1) / STAGES
+    load = inputs + wire
+    rise, fall, steps = fixed_point(arc, load, limit)
+    return Ring(wire, load, rise, fall,
+                arc.value("cell_rise", transition=fall, load=load),
+                arc.value("cell_fall", transition=rise, load=load),
+                steps)
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Loop:
+    edge:          str         # of Q
+    clock_to_q:    float       # s
+    q_transition:  float       # s
+    inverter:      float       # s
+    d_transition:  float       # s
+    setup:         float       # s
+
+    @property
+    def delay(self):
+        return self.clock_to_q + self.inverter + self.setup
+
+
+@dataclass
+class Divider:
+    clock_transition: float    # s
+    q_load:           float    # F
+    d_load:           float    # F
+    clock_load:       float    # F
+    loops:            dict     # by the edge of Q
+
+    @property
+    def worst(self):
+        # Equal delays keep the rising edge of Q.
+        return max(self.loops.values(), key=lambda loop: loop.delay)
+
+    @property
+    def fmax(self):
+        return 1 / self.worst.delay
+
+
+def divider(library, wires=None, source=SOURCE_SLEW):
+    wires = wires or {"Q": 0.0, "D": 0.0, "CLK": 0.0}
+    inverter = library.arc(INVERTER, "Y", "A", "combinational", "negative_unate")
+    buffer = library.arc(BUFFER, "X", "A", "combinational", "positive_unate")
+    clock_to_q = library.arc(REGISTER, "Q", "CLK", "rising_edge")
+    setup = library.arc(REGISTER, "D", "CLK", "setup_rising")
+
+    # Loads and the clock edge
+    q_load = Q_INPUTS * library.capacitance(INVERTER, "A") + wires["Q"]
+    d_load = library.capacitance(REGISTER, "D") + wires["D"]
+    clock_load = library.capacitance(REGISTER, "CLK") + wires["CLK"]
+    clock = buffer.value("rise_transition", transition=source, load=clock_load)
+
+    # One clock period each way round: Q rises, D falls, and then the reverse
+    loops = {}
+    for edge in EDGES:
+        d_edge = OTHER[edge]
+        q_transition = clock_to_q.value(f"{edge}_transition", transition=clock, load=q_load)
+        d_transition = inverter.value(f"{d_edge}_transition", transition=q_transition,
+                                      load=d_load)
+        loops[edge] = Loop(
+            edge         = edge,
+            clock_to_q   = clock_to_q.value(f"cell_{edge}", transition=clock, load=q_load),
+            q_transition = q_transition,
+            inverter     = inverter.value(f"cell_{d_edge}", transition=q_transition,
+                                          load=d_load),
+            d_transition = d_transition,
+            setup        = setup.value(f"{d_edge}_constraint", constrained=d_transition,
+                                       related=clock))
+    return Divider(clock, q_load, d_load, clock_load, loops)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def ratio(measured, estimate):
+    return None if measured is None else measured / estimate
+
+
+def estimates(ring_figures, divider_figures):
+    return {"ring.stage_ps": ring_figures.stage / PS,
+            "ring.freq_mhz": ring_figures.frequency / MHZ,
+            "div2.fmax_mhz": divider_figures.fmax / MHZ}
+
+
+def rows(corner, found, measured):
+    """Figure, estimate, measured and measured over estimate."""
+    table = []
+    for figure, estimate in found.items():
+        value = measured.get((corner, figure))
+        table.append((corner, figure, estimate, value, ratio(value, estimate)))
+    return table
+
+
+def text(value, digits):
+    return "-" if value is None else f"{value:.{digits}f}"
+
+
+def report(corner, library, ring_figures, divider_figures):
+    lines = [f"{corner.name}: {library.source}"]
+    lines += [
+        f"  ring   stage load {ring_figures.load / FF:8.3f} fF, of which wire "
+        f"{ring_figures.wire / FF:.3f} fF",
+        f"  ring   transitions rise {ring_figures.rise_transition / PS:7.2f} ps, fall "
+        f"{ring_figures.fall_transition / PS:7.2f} ps after {ring_figures.steps} steps",
+        f"  ring   delays rise {ring_figures.rise_delay / PS:7.2f} ps, fall "
+        f"{ring_figures.fall_delay / PS:7.2f} ps",
+        f"  div2   loads Q {divider_figures.q_load / FF:.3f} fF, D "
+        f"{divider_figures.d_load / FF:.3f} fF, CLK {divider_figures.clock_load / FF:.3f} fF, "
+        f"clock transition {divider_figures.clock_transition / PS:.2f} ps"]
+    for loop in divider_figures.loops.values():
+        worst = "  worst" if loop is divider_figures.worst else ""
+        lines.append(f"  div2   Q {loop.edge:4}  clock to Q {loop.clock_to_q / PS:7.2f} ps, "
+                     f"inverter {loop.inverter / PS:7.2f} ps, setup {loop.setup / PS:7.2f} ps,"
+                     f" loop {loop.delay / PS:7.2f} ps{worst}")
+    lines.append("")
+    return lines
+
+
+def table_lines(table):
+    heading = ("Corner", "Figure", "Estimate", "Measured", "Ratio")
+    lines = [f"{heading[0]:<7}{heading[1]:<15}{heading[2]:>10}{heading[3]:>10}{heading[4]:>8}"]
+    for corner, figure, estimate, value, share in table:
+        lines.append(f"{corner:<7}{figure:<15}{estimate:>10.2f}{text(value, 2):>10}"
+                     f"{text(share, 3):>8}")
+    return lines
+
+
+def measured_figures(entries, corners):
+    found = {}
+    for corner, figure, value in entries or []:
+        if corner not in corners:
+            raise SpeedError(f"measured figure for corner {corner}, which is not run")
+        if figure not in FIGURES:
+            raise SpeedError(f"measured figure {figure} is not one of {', '.join(FIGURES)}")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number) or number <= 0:
+            raise SpeedError(f"measured {figure} at {corner} is '{value}', not a positive "
+                             f"number")
+        if (corner, figure) in found:
+            raise SpeedError(f"measured {figure} at {corner} is given twice")
+        found[(corner, figure)] = number
+    return found
+
+
+def run(args):
+    try:
+        limits = ngspice.corners(Path(args.root) / "signoff" / "pecan.limits.toml")
+    except OSError as error:
+        raise SpeedError(f"limits file: {error}") from None
+    names = args.corner or list(CORNERS)
+    unknown = [name for name in names if name not in limits]
+    if unknown:
+        raise SpeedError(f"the limits file has no corner {', '.join(unknown)}")
+    given = dict(args.liberty or [])
+    if set(given) - set(names):
+        raise SpeedError(f"Liberty given for corner {', '.join(set(given) - set(names))}, "
+                         f"which is not run")
+    measured = measured_figures(args.measured, names)
+    if not math.isfinite(args.source_slew_ps) or args.source_slew_ps <= 0:
+        raise SpeedError(f"--source-slew-ps {args.source_slew_ps:g} is not a positive time")
+    source = args.source_slew_ps * PS
+
+    # Wire capacitance, or none with a note
+    notes = []
+    if args.ring_netlist:
+        nets = wire_capacitance(args.ring_netlist, RING, RING_NETS)
+        ring_wire = sum(nets.values()) / STAGES
+    else:
+        ring_wire = 0.0
+        notes.append("no extracted ring netlist, stage wire capacitance taken as zero")
+    if args.div2_netlist:
+        divider_wires = wire_capacitance(args.div2_netlist, DIVIDER, ("Q", "D", "CLK"))
+    else:
+        divider_wires = None
+        notes.append("no extracted divider netlist, wire capacitance of Q, D and CLK "
+                     "taken as zero")
+    notes.append(f"clock edge into the buffer {source / PS:g} ps")
+
+    lines, table = [f"note: {note}" for note in notes] + [""], []
+    for name in names:
+        corner = limits[name]
+        path = given.get(name) or Path(args.root) / "lib" / liberty.file_name(corner)
+        library = Library(path, corner)
+        ring_figures = ring(library, ring_wire)
+        divider_figures = divider(library, divider_wires, source)
+        lines += report(corner, library, ring_figures, divider_figures)
+        table += rows(name, estimates(ring_figures, divider_figures), measured)
+    return lines + table_lines(table)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pecan.speed")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--liberty", nargs=2, action="append", metavar=("CORNER", "FILE"))
+    parser.add_argument("--ring-netlist", type=Path)
+    parser.add_argument("--div2-netlist", type=Path)
+    parser.add_argument("--source-slew-ps", type=float, default=SOURCE_SLEW / PS)
+    parser.add_argument("--measured", nargs=3, action="append",
+                        metavar=("CORNER", "FIGURE", "VALUE"))
+    args = parser.parse_args(argv)
+    try:
+        lines = run(args)
+    except (SpeedError, ngspice.SimulationError) as error:
+        print(f"pecan.speed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
