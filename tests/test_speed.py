@@ -14,7 +14,7 @@ from conftest import CASES, ROOT
 CASE   = CASES / "speed"
 LINEAR = CASE / "linear.lib"
 DECK   = ROOT / "benches" / "ring.sp"
-NS, PF = 1e-9, 1e-12
+NS, PF, FF = 1e-9, 1e-12, 1e-15
 
 
 def corner(name="tt"):
@@ -82,10 +82,10 @@ def hand_divider(q_wire=0.0, d_wire=0.0, clock_wire=0.0, source=0.1):
 def test_ring_stage_matches_the_hand_calculation():
     stage, rise, fall, swapped = hand_ring()
     found = speed.ring(linear())
-    assert found.rise_transition == pytest.approx(rise * NS, rel=1e-6)
-    assert found.fall_transition == pytest.approx(fall * NS, rel=1e-6)
-    assert found.stage == pytest.approx(stage * NS, rel=1e-6)
-    assert found.frequency == pytest.approx(1 / (22 * stage * NS), rel=1e-6)
+    assert found.rise_transition == pytest.approx(rise * NS, rel=1e-6, abs=0)
+    assert found.fall_transition == pytest.approx(fall * NS, rel=1e-6, abs=0)
+    assert found.stage == pytest.approx(stage * NS, rel=1e-6, abs=0)
+    assert found.frequency == pytest.approx(1 / (22 * stage * NS), rel=1e-6, abs=0)
 
     # Swapped edges would move the stage by far more than the tolerance
     assert abs(swapped - stage) / stage > 0.03
@@ -98,16 +98,17 @@ def test_ring_hand_figure_at_one_point():
 def test_ring_reads_wire_of_the_stage_nets():
     nets = speed.wire_capacitance(CASE / "ring_hierarchical.spice", speed.RING,
                                   speed.RING_NETS)
-    assert nets["n1"] == pytest.approx(0.1e-15)
-    assert nets["n3"] == pytest.approx(0.5e-15)
-    assert nets["n4"] == pytest.approx(0.6e-15)
-    assert nets["n5"] == pytest.approx(0.55e-15)
-    assert nets["n7"] == pytest.approx(0.7e-15)
+    femtofarads = {net: value / FF for net, value in nets.items()}
+    assert femtofarads["n1"] == pytest.approx(0.1)
+    assert femtofarads["n3"] == pytest.approx(0.5)
+    assert femtofarads["n4"] == pytest.approx(0.6)
+    assert femtofarads["n5"] == pytest.approx(0.55)
+    assert femtofarads["n7"] == pytest.approx(0.7)
     mean = sum(nets.values()) / 11
-    assert mean == pytest.approx(7.05e-15 / 11)
+    assert mean / FF == pytest.approx(7.05 / 11)
 
     found = speed.ring(linear(), mean)
-    assert found.stage == pytest.approx(hand_ring(mean / PF)[0] * NS, rel=1e-6)
+    assert found.stage == pytest.approx(hand_ring(mean / PF)[0] * NS, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -145,11 +146,11 @@ def test_divider_matches_the_hand_calculation():
     rising, falling = hand_divider()
     assert (rising, falling) == pytest.approx((0.3254, 0.4459), abs=1e-9)
     found = speed.divider(linear())
-    assert found.clock_transition == pytest.approx(0.05 * NS, rel=1e-9)
-    assert found.loops["rise"].delay == pytest.approx(rising * NS, rel=1e-6)
-    assert found.loops["fall"].delay == pytest.approx(falling * NS, rel=1e-6)
+    assert found.clock_transition == pytest.approx(0.05 * NS, rel=1e-9, abs=0)
+    assert found.loops["rise"].delay == pytest.approx(rising * NS, rel=1e-6, abs=0)
+    assert found.loops["fall"].delay == pytest.approx(falling * NS, rel=1e-6, abs=0)
     assert found.worst.edge == "fall"
-    assert found.fmax == pytest.approx(1 / (falling * NS), rel=1e-6)
+    assert found.fmax == pytest.approx(1 / (falling * NS), rel=1e-6, abs=0)
 
 
 def test_divider_worst_is_the_rising_loop_when_it_is_slower(tmp_path):
@@ -160,7 +161,7 @@ def test_divider_worst_is_the_rising_loop_when_it_is_slower(tmp_path):
     found = speed.divider(linear(path))
     assert rising > falling
     assert found.worst.edge == "rise"
-    assert found.fmax == pytest.approx(1 / (rising * NS), rel=1e-6)
+    assert found.fmax == pytest.approx(1 / (rising * NS), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("delays, worst", [((2.0, 1.0), "rise"), ((1.0, 2.0), "fall")])
@@ -175,11 +176,12 @@ def test_divider_worst_in_both_orders(delays, worst):
 def test_divider_reads_wire_of_q_d_and_clk():
     wires = speed.wire_capacitance(CASE / "div2_hierarchical.spice", speed.DIVIDER,
                                    ("Q", "D", "CLK"))
-    assert wires == pytest.approx({"Q": 0.6e-15, "D": 0.4e-15, "CLK": 0.7e-15})
+    assert {net: value / FF for net, value in wires.items()} == \
+        pytest.approx({"Q": 0.6, "D": 0.4, "CLK": 0.7})
     found = speed.divider(linear(), wires, source=0.08 * NS)
     rising, falling = hand_divider(0.0006, 0.0004, 0.0007, source=0.08)
-    assert found.loops["rise"].delay == pytest.approx(rising * NS, rel=1e-6)
-    assert found.loops["fall"].delay == pytest.approx(falling * NS, rel=1e-6)
+    assert found.loops["rise"].delay == pytest.approx(rising * NS, rel=1e-6, abs=0)
+    assert found.loops["fall"].delay == pytest.approx(falling * NS, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------------
