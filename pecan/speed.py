@@ -139,7 +139,7 @@ class Library:
 
 
 class Arc:
-    """A timing group; value() takes the table's variables by role."""
+    """A timing group, whose tables are read by the role of each variable."""
 
     def __init__(self, library, cell, group):
         self.library = library
@@ -198,7 +198,7 @@ def spice_value(text, where):
         raise SpeedError(f"{where}: '{text}' is not a SPICE number")
     value = float(match.group(1)) * SCALE[(match.group(2) or "").lower() or None]
     if not math.isfinite(value) or value < 0:
-        raise SpeedError(f"{where}: capacitance '{text}' is not a finite positive value")
+        raise SpeedError(f"{where}: capacitance '{text}' is negative or not finite")
     return value
 
 
@@ -508,6 +508,7 @@ def run(args):
         notes.append("no extracted divider netlist, wire capacitance of Q, D and CLK "
                      "taken as zero")
     notes.append(f"clock edge into the buffer {source / PS:g} ps")
+    notes.append("ratio is the measured figure over the estimate")
 
     lines, table = [f"note: {note}" for note in notes] + [""], []
     for name in names:

@@ -257,6 +257,7 @@ def test_command_prints_estimate_measured_and_ratio(capsys):
 @pytest.mark.parametrize("extra, message", [
     (("--measured", "tt", "ring.stage_ps", "fast"), "not a positive number"),
     (("--measured", "tt", "ring.stage_ps", "nan"), "not a positive number"),
+    (("--measured", "tt", "ring.stage_ps", "0"), "not a positive number"),
     (("--measured", "tt", "ring.period", "60"), "is not one of"),
     (("--measured", "ss", "ring.stage_ps", "60"), "which is not run"),
     (("--ring-netlist", str(CASE / "ring_flat.spice")), "holds a device"),
