@@ -25,6 +25,14 @@ DIVIDER    = "pecan_hv_div2"
 STAGES     = 11
 RING_NETS  = tuple(f"n{stage}" for stage in range(1, STAGES + 1))
 
+# Leaf pins on each bench net. Stage K drives n(K+1) from nK, stage 11 closes
+# the ring onto n1, and the output inverter hangs on n1.
+RING_PINS    = {net: ((INVERTER, "Y"), (INVERTER, "A")) for net in RING_NETS}
+RING_PINS["n1"] += ((INVERTER, "A"),)
+DIVIDER_PINS = {"Q":   ((REGISTER, "Q"), (INVERTER, "A")),
+                "D":   ((INVERTER, "Y"), (REGISTER, "D")),
+                "CLK": ((REGISTER, "CLK"),)}
+
 # The bench loads Q of the divider with one inverter input, beside the loop's own.
 Q_INPUTS   = 2
 
@@ -33,6 +41,7 @@ ITERATIONS  = 50               # fixed-point steps allowed
 SETTLED     = 1e-16            # s, change of both transitions at the fixed point
 
 PS, FF, MHZ = 1e-12, 1e-15, 1e6
+MISMATCH    = 0.05 * FF        # F, leaf wiring allowed beyond a bench net's total
 EDGES       = ("rise", "fall")
 OTHER       = {"rise": "fall", "fall": "rise"}
 CORNERS     = ("tt", "ss")
@@ -202,27 +211,49 @@ def spice_value(text, where):
     return value
 
 
-def subcircuit(path, name):
-    """Element lines of one subcircuit, continuations joined, with line numbers."""
+def logical_lines(path):
+    """Lines with their continuations joined, and with line numbers."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise SpeedError(f"{path}: {error.strerror}") from None
-    lines, inside, found = [], False, False
+    lines = []
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+"):
-            if inside and lines:
-                lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+            if not lines:
+                raise SpeedError(f"{path}:{number}: a continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
             continue
-        words = stripped.split()
+        lines.append((number, stripped))
+    return lines
+
+
+def defines(words, name):
+    return len(words) > 1 and words[0].lower() == ".subckt" and \
+        words[1].lower() == name.lower()
+
+
+@dataclass
+class Subcircuit:
+    name:   str
+    ports:  list               # as written
+    lines:  list               # element lines with their line numbers
+
+
+def subcircuit(path, name):
+    """Ports and element lines of one subcircuit, its name read without case."""
+    ports, lines, inside = None, [], False
+    for number, line in logical_lines(path):
+        words = line.split()
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            if found:
+        if defines(words, name):
+            if ports is not None:
                 raise SpeedError(f"{path}:{number}: {name} is defined twice")
-            inside = found = True
+            ports = [word for word in words[2:] if "=" not in word]
+            inside = True
             continue
         if keyword == ".ends" and inside:
             inside = False
@@ -230,39 +261,46 @@ def subcircuit(path, name):
         if inside:
             if keyword == ".subckt":
                 raise SpeedError(f"{path}:{number}: a subcircuit inside {name}")
-            lines.append((number, stripped))
-    if not found:
+            lines.append((number, line))
+    if ports is None:
         raise SpeedError(f"{path}: no subcircuit {name}")
     if inside:
         raise SpeedError(f"{path}: {name} is never closed with .ends")
-    return lines
+    return Subcircuit(name, ports, lines)
 
 
 def net_of(node, nets):
-    """The net that a node belongs to, with rc pieces NET__* taken as the net."""
-    base = node.split("__")[0]
-    return base if base in nets else None
+    """The net that a node belongs to, with rc pieces NET__* taken as the net.
+
+    Nets are keyed in lower case, as SPICE reads names without case."""
+    return nets.get(node.split("__")[0].lower())
 
 
 def wire_capacitance(path, name, nets):
-    """Capacitance at each net from the parasitic capacitors of one subcircuit."""
+    """Capacitance at each net from every capacitor of one flat subcircuit.
+
+    A capacitor between two of the nets counts at each end, and one between two
+    pieces of the same net counts at neither."""
+    keys = {net.lower(): net for net in nets}
+    found = subcircuit(path, name)
     totals = {net: 0.0 for net in nets}
-    seen = set()
-    for number, line in subcircuit(path, name):
+    seen = {net for net in (net_of(port, keys) for port in found.ports) if net}
+    for number, line in found.lines:
         where = f"{path}:{number}"
         words = line.split()
         kind = words[0][0].lower()
 
-        # Devices at this level mean a flattened netlist, whose capacitors would
-        # hold the cells' own, already in the Liberty.
-        if kind == "m" or (kind == "x" and any(DEVICE.fullmatch(word) for word in words)):
-            raise SpeedError(f"{where}: {name} holds a device at its top level, so its "
-                             f"capacitors include the cells' own")
+        # An instance keeps its cell's capacitors out of this level, so the
+        # subtraction of the leaves' own wiring would be wrong.
+        if kind == "x" and not any(DEVICE.fullmatch(word) for word in words):
+            model = [word for word in words if "=" not in word][-1]
+            raise SpeedError(f"{where}: {name} holds {words[0]}, an instance of {model}, "
+                             f"where a flat extraction holds devices only")
         if kind == "c":
             if len(words) < 4:
                 raise SpeedError(f"{where}: capacitor line '{line}' is incomplete")
             value = spice_value(words[3], where)
-            ends = [net_of(node, nets) for node in words[1:3]]
+            ends = [net_of(node, keys) for node in words[1:3]]
             if ends[0] == ends[1]:
                 seen.update(net for net in ends if net)
                 continue
@@ -271,11 +309,82 @@ def wire_capacitance(path, name, nets):
                     totals[net] += value
                     seen.add(net)
             continue
-        seen.update(net for net in (net_of(node, nets) for node in words[1:]) if net)
+        seen.update(net for net in (net_of(node, keys) for node in words[1:]) if net)
     missing = [net for net in nets if net not in seen]
     if missing:
         raise SpeedError(f"{path}: {name} has no net {', '.join(missing)}")
     return totals
+
+
+# ----------------------------------------------------------------------------
+# Wire that a bench cell adds to its leaves
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Wire:
+    total:   float             # F, every capacitor on the net in the bench extraction
+    leaves:  float             # F, the wiring of the leaf pins on the net
+
+    @property
+    def added(self):
+        # A difference within MISMATCH below zero is rounding, taken as no wire.
+        return max(self.total - self.leaves, 0.0)
+
+
+def leaf_netlist(cell, sources):
+    """The one extraction of a leaf cell among the files and folders given.
+
+    A folder offers its CELL.spice, and a file offers every subcircuit in it."""
+    found = {}
+    for source in map(Path, sources):
+        if source.is_dir():
+            path = source / f"{cell}.spice"
+            if path.is_file():
+                found.setdefault(path.resolve(), path)
+        elif source.is_file():
+            if any(defines(line.split(), cell) for _, line in logical_lines(source)):
+                found.setdefault(source.resolve(), source)
+        else:
+            raise SpeedError(f"{source}: no such file or folder")
+    paths = list(found.values())
+    if not paths:
+        raise SpeedError(f"no extraction of {cell} among "
+                         f"{', '.join(str(source) for source in sources)}")
+    if len(paths) > 1:
+        raise SpeedError(f"{cell} is given twice, in {paths[0]} and {paths[1]}")
+    return paths[0]
+
+
+def pin_wiring(cell, pins, sources):
+    """Wiring capacitance of some pins in a leaf cell's own extraction."""
+    path = leaf_netlist(cell, sources)
+    ports = {port.lower() for port in subcircuit(path, cell).ports}
+    missing = [pin for pin in pins if pin.lower() not in ports]
+    if missing:
+        raise SpeedError(f"{path}: {cell} has no pin {', '.join(missing)}")
+    return wire_capacitance(path, cell, pins)
+
+
+def bench_wire(path, bench, pins, sources):
+    """Wire of each bench net beyond the leaf pins' own, from a flat extraction."""
+    totals = wire_capacitance(path, bench, list(pins))
+    wanted = {}
+    for net_pins in pins.values():
+        for cell, pin in net_pins:
+            wanted.setdefault(cell, []).append(pin)
+    own = {cell: pin_wiring(cell, sorted(set(names)), sources)
+           for cell, names in wanted.items()}
+
+    wires = {}
+    for net, net_pins in pins.items():
+        wire = Wire(totals[net], sum(own[cell][pin] for cell, pin in net_pins))
+        if wire.total - wire.leaves < -MISMATCH:
+            listed = ", ".join(f"{cell} {pin}" for cell, pin in net_pins)
+            raise SpeedError(f"{path}: net {net} of {bench} holds {wire.total / FF:.3f} fF, "
+                             f"less than the {wire.leaves / FF:.3f} fF of its leaf pins "
+                             f"({listed}), so the nets do not match")
+        wires[net] = wire
+    return wires
 
 
 # ----------------------------------------------------------------------------
@@ -455,6 +564,18 @@ def table_lines(table):
     return lines
 
 
+def wire_lines(found):
+    """Each bench net's capacitance, its leaf pins' share and the wire added."""
+    heading = ("Cell", "Net", "Total", "Leaf pins", "Added")
+    lines = ["Bench wire, fF",
+             f"{heading[0]:<17}{heading[1]:<6}{heading[2]:>8}{heading[3]:>11}{heading[4]:>8}"]
+    for bench, wires in found.items():
+        for net, wire in wires.items():
+            lines.append(f"{bench:<17}{net:<6}{wire.total / FF:>8.3f}{wire.leaves / FF:>11.3f}"
+                         f"{wire.added / FF:>8.3f}")
+    return lines
+
+
 def measured_figures(entries, corners):
     found = {}
     for corner, figure, value in entries or []:
@@ -493,16 +614,22 @@ def run(args):
         raise SpeedError(f"--source-slew-ps {args.source_slew_ps:g} is not a positive time")
     source = args.source_slew_ps * PS
 
-    # Wire capacitance, or none with a note
-    notes = []
+    sources = args.cell_netlist or []
+    if (args.ring_netlist or args.div2_netlist) and not sources:
+        raise SpeedError("a bench extraction needs the extractions of its leaf cells, "
+                         "given with --cell-netlist")
+
+    # Added wire, or none with a note
+    notes, found = [], {}
     if args.ring_netlist:
-        nets = wire_capacitance(args.ring_netlist, RING, RING_NETS)
-        ring_wire = sum(nets.values()) / STAGES
+        found[RING] = bench_wire(args.ring_netlist, RING, RING_PINS, sources)
+        ring_wire = sum(wire.added for wire in found[RING].values()) / STAGES
     else:
         ring_wire = 0.0
         notes.append("no extracted ring netlist, stage wire capacitance taken as zero")
     if args.div2_netlist:
-        divider_wires = wire_capacitance(args.div2_netlist, DIVIDER, ("Q", "D", "CLK"))
+        found[DIVIDER] = bench_wire(args.div2_netlist, DIVIDER, DIVIDER_PINS, sources)
+        divider_wires = {net: wire.added for net, wire in found[DIVIDER].items()}
     else:
         divider_wires = None
         notes.append("no extracted divider netlist, wire capacitance of Q, D and CLK "
@@ -511,6 +638,8 @@ def run(args):
     notes.append("ratio is the measured figure over the estimate")
 
     lines, table = [f"note: {note}" for note in notes] + [""], []
+    if found:
+        lines += wire_lines(found) + [""]
     for name in names:
         corner = limits[name]
         path = given.get(name) or Path(args.root) / "lib" / liberty.file_name(corner)
@@ -529,6 +658,8 @@ def main(argv=None):
     parser.add_argument("--liberty", nargs=2, action="append", metavar=("CORNER", "FILE"))
     parser.add_argument("--ring-netlist", type=Path)
     parser.add_argument("--div2-netlist", type=Path)
+    parser.add_argument("--cell-netlist", type=Path, action="append",
+                        metavar="FILE_OR_FOLDER")
     parser.add_argument("--source-slew-ps", type=float, default=SOURCE_SLEW / PS)
     parser.add_argument("--measured", nargs=3, action="append",
                         metavar=("CORNER", "FIGURE", "VALUE"))

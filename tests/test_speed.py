@@ -12,6 +12,7 @@ from pecan.speed import SpeedError
 from conftest import CASES, ROOT
 
 CASE   = CASES / "speed"
+LEAVES = CASE / "leaves"
 LINEAR = CASE / "linear.lib"
 DECK   = ROOT / "benches" / "ring.sp"
 NS, PF, FF = 1e-9, 1e-12, 1e-15
@@ -95,34 +96,6 @@ def test_ring_hand_figure_at_one_point():
     assert hand_ring()[0] == pytest.approx(0.0530055, abs=1e-6)
 
 
-def test_ring_reads_wire_of_the_stage_nets():
-    nets = speed.wire_capacitance(CASE / "ring_hierarchical.spice", speed.RING,
-                                  speed.RING_NETS)
-    femtofarads = {net: value / FF for net, value in nets.items()}
-    assert femtofarads["n1"] == pytest.approx(0.1)
-    assert femtofarads["n3"] == pytest.approx(0.5)
-    assert femtofarads["n4"] == pytest.approx(0.6)
-    assert femtofarads["n5"] == pytest.approx(0.55)
-    assert femtofarads["n7"] == pytest.approx(0.7)
-    mean = sum(nets.values()) / 11
-    assert mean / FF == pytest.approx(7.05 / 11)
-
-    found = speed.ring(linear(), mean)
-    assert found.stage == pytest.approx(hand_ring(mean / PF)[0] * NS, rel=1e-6, abs=0)
-
-
-@pytest.mark.parametrize("name, message", [
-    ("ring_flat.spice",        "holds a device at its top level"),
-    ("ring_garbled.spice",     "is not a SPICE number"),
-    ("ring_missing_net.spice", "has no net n11"),
-    ("div2_hierarchical.spice", "no subcircuit pecan_hv_ring11"),
-    ("absent.spice",           "No such file"),
-])
-def test_ring_netlist_that_cannot_be_read_fails(name, message):
-    with pytest.raises(SpeedError, match=message):
-        speed.wire_capacitance(CASE / name, speed.RING, speed.RING_NETS)
-
-
 def test_ring_fixed_point_step_limit():
     steps = speed.ring(linear()).steps
     assert steps > 1
@@ -173,15 +146,155 @@ def test_divider_worst_in_both_orders(delays, worst):
     assert found.fmax == pytest.approx(0.5)
 
 
-def test_divider_reads_wire_of_q_d_and_clk():
-    wires = speed.wire_capacitance(CASE / "div2_hierarchical.spice", speed.DIVIDER,
-                                   ("Q", "D", "CLK"))
-    assert {net: value / FF for net, value in wires.items()} == \
-        pytest.approx({"Q": 0.6, "D": 0.4, "CLK": 0.7})
-    found = speed.divider(linear(), wires, source=0.08 * NS)
+# ----------------------------------------------------------------------------
+# Bench wire from flat extractions
+# ----------------------------------------------------------------------------
+
+def copied(tmp_path, source, old, new):
+    text = source.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def femtofarads(values):
+    return {net: value / FF for net, value in values.items()}
+
+
+def test_leaf_pin_wiring_matches_the_hand_sum():
+    inverter = speed.pin_wiring(speed.INVERTER, ["A", "Y"], [LEAVES])
+    assert femtofarads(inverter) == pytest.approx({"A": 0.5, "Y": 0.4}, rel=1e-9, abs=0)
+    register = speed.pin_wiring(speed.REGISTER, ["CLK", "D", "Q"], [LEAVES])
+    assert femtofarads(register) == pytest.approx({"CLK": 0.53, "D": 0.38, "Q": 0.75},
+                                                  rel=1e-9, abs=0)
+
+
+def test_ring_bench_wire_matches_the_hand_sum():
+    wires = speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS, [LEAVES])
+    assert list(wires) == list(speed.RING_NETS)
+
+    # Two inputs and one output on n1 (2 x 0.5 + 0.4), one of each elsewhere
+    assert wires["n1"].total / FF == pytest.approx(1.5, rel=1e-9, abs=0)
+    assert wires["n1"].leaves / FF == pytest.approx(1.4, rel=1e-9, abs=0)
+    assert wires["n2"].leaves / FF == pytest.approx(0.9, rel=1e-9, abs=0)
+    for stage in range(1, 12):
+        assert wires[f"n{stage}"].added / FF == pytest.approx(stage * 0.1, rel=1e-9, abs=0)
+
+    mean = sum(wire.added for wire in wires.values()) / 11
+    assert mean / FF == pytest.approx(0.6, rel=1e-9, abs=0)
+    found = speed.ring(linear(), mean)
+    assert found.stage == pytest.approx(hand_ring(mean / PF)[0] * NS, rel=1e-6, abs=0)
+
+
+def test_divider_bench_wire_matches_the_hand_sum():
+    wires = speed.bench_wire(CASE / "div2_flat.spice", speed.DIVIDER, speed.DIVIDER_PINS,
+                             [LEAVES])
+    assert femtofarads({net: wire.total for net, wire in wires.items()}) == \
+        pytest.approx({"Q": 1.85, "D": 1.18, "CLK": 1.23}, rel=1e-9, abs=0)
+    added = {net: wire.added for net, wire in wires.items()}
+    assert femtofarads(added) == pytest.approx({"Q": 0.6, "D": 0.4, "CLK": 0.7},
+                                               rel=1e-9, abs=0)
+
+    found = speed.divider(linear(), added, source=0.08 * NS)
     rising, falling = hand_divider(0.0006, 0.0004, 0.0007, source=0.08)
     assert found.loops["rise"].delay == pytest.approx(rising * NS, rel=1e-6, abs=0)
     assert found.loops["fall"].delay == pytest.approx(falling * NS, rel=1e-6, abs=0)
+
+
+def test_net_and_subcircuit_names_read_without_case():
+    upper = speed.wire_capacitance(CASE / "div2_flat.spice", speed.DIVIDER, ["Q", "D", "CLK"])
+    lower = speed.wire_capacitance(CASE / "div2_flat.spice", speed.DIVIDER.upper(),
+                                   ["q", "d", "clk"])
+    assert femtofarads(upper) == pytest.approx({"Q": 1.85, "D": 1.18, "CLK": 1.23},
+                                               rel=1e-9, abs=0)
+    assert list(lower.values()) == pytest.approx(list(upper.values()), rel=1e-9, abs=0)
+
+
+def test_leaves_given_as_files_or_twice_the_same():
+    files = [LEAVES / "pecan_hv_inv_1.spice", LEAVES / "pecan_hv_dffr_1.spice"]
+    for sources in (files, files + [LEAVES]):
+        wires = speed.bench_wire(CASE / "div2_flat.spice", speed.DIVIDER, speed.DIVIDER_PINS,
+                                 sources)
+        assert wires["Q"].added / FF == pytest.approx(0.6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("value, added", [("0.36f", 0.0), ("0.34f", None)])
+def test_leaf_wiring_just_inside_and_past_a_net_total(tmp_path, value, added):
+    # n1 then holds 1.36 or 1.34 fF against 1.4 fF of leaf pins
+    path = copied(tmp_path, CASE / "ring_flat.spice", "Cw12 VSS n1 0.5f",
+                  f"Cw12 VSS n1 {value}")
+    if added is None:
+        with pytest.raises(SpeedError, match="net n1 .* less than the 1.400 fF"):
+            speed.bench_wire(path, speed.RING, speed.RING_PINS, [LEAVES])
+    else:
+        wires = speed.bench_wire(path, speed.RING, speed.RING_PINS, [LEAVES])
+        assert wires["n1"].added == added
+        assert wires["n2"].added / FF == pytest.approx(0.2, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("name, bench, message", [
+    ("ring_hierarchical.spice", speed.RING,    "x1, an instance of pecan_hv_inv_1"),
+    ("div2_hierarchical.spice", speed.DIVIDER, "xtap_left, an instance of pecan_hv_tap_1"),
+    ("ring_garbled.spice",      speed.RING,    "'0.7.1f' is not a SPICE number"),
+    ("ring_missing_net.spice",  speed.RING,    "has no net n11"),
+    ("div2_flat.spice",         speed.RING,    "no subcircuit pecan_hv_ring11"),
+    ("absent.spice",            speed.RING,    "No such file"),
+])
+def test_bench_netlist_that_cannot_be_read_fails(name, bench, message):
+    pins = speed.RING_PINS if bench == speed.RING else speed.DIVIDER_PINS
+    with pytest.raises(SpeedError, match=message):
+        speed.bench_wire(CASE / name, bench, pins, [LEAVES])
+
+
+def test_missing_leaf_netlist_fails(tmp_path):
+    with pytest.raises(SpeedError, match="no extraction of pecan_hv_dffr_1"):
+        speed.bench_wire(CASE / "div2_flat.spice", speed.DIVIDER, speed.DIVIDER_PINS,
+                         [LEAVES / "pecan_hv_inv_1.spice"])
+    with pytest.raises(SpeedError, match="no extraction of pecan_hv_inv_1"):
+        speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS, [tmp_path])
+    with pytest.raises(SpeedError, match="absent: no such file or folder"):
+        speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS,
+                         [LEAVES, tmp_path / "absent"])
+
+
+def test_missing_leaf_pin_fails(tmp_path):
+    # A is still a net inside the cell, but no longer a pin
+    path = copied(tmp_path, LEAVES / "pecan_hv_inv_1.spice",
+                  ".subckt pecan_hv_inv_1 A Y VDD VSS", ".subckt pecan_hv_inv_1 IN Y VDD VSS")
+    with pytest.raises(SpeedError, match="pecan_hv_inv_1 has no pin A"):
+        speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS, [path])
+
+
+def test_leaf_given_twice_fails(tmp_path):
+    path = copied(tmp_path, LEAVES / "pecan_hv_inv_1.spice", "Cw0 A VDD 0.2f",
+                  "Cw0 A VDD 0.3f")
+    with pytest.raises(SpeedError, match="pecan_hv_inv_1 is given twice"):
+        speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS,
+                         [LEAVES, path])
+
+
+def test_garbled_leaf_netlist_fails(tmp_path):
+    path = copied(tmp_path, LEAVES / "pecan_hv_inv_1.spice", "Cw0 A VDD 0.2f",
+                  "Cw0 A VDD 0.2.1f")
+    with pytest.raises(SpeedError, match="'0.2.1f' is not a SPICE number"):
+        speed.bench_wire(CASE / "ring_flat.spice", speed.RING, speed.RING_PINS, [path])
+
+
+@pytest.mark.parametrize("bench, pins", [("pecan_hv_ring11", speed.RING_PINS),
+                                         ("pecan_hv_div2",   speed.DIVIDER_PINS)])
+def test_leaf_pins_follow_the_bench_schematic(bench, pins):
+    netlist = ROOT / "spice" / f"{bench}.spice"
+    found = {net.lower(): [] for net in pins}
+    for _, line in speed.subcircuit(netlist, bench).lines:
+        *nodes, cell = line.split()[1:]
+        ports = speed.subcircuit(netlist, cell).ports
+        assert len(ports) == len(nodes)
+        for port, node in zip(ports, nodes):
+            if node.lower() in found:
+                found[node.lower()].append((cell, port))
+    assert {net: sorted(net_pins) for net, net_pins in found.items()} == \
+        {net.lower(): sorted(net_pins) for net, net_pins in pins.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -254,13 +367,41 @@ def test_command_prints_estimate_measured_and_ratio(capsys):
     assert "wire capacitance taken as zero" in out
 
 
+def test_command_reads_flat_extractions_and_leaves(capsys):
+    code, out, _ = command(capsys, "--ring-netlist", str(CASE / "ring_flat.spice"),
+                           "--div2-netlist", str(CASE / "div2_flat.spice"),
+                           "--cell-netlist", str(LEAVES))
+    assert code == 0
+    lines = out.splitlines()
+    wires = {(fields[0], fields[1]): [float(field) for field in fields[2:]]
+             for fields in (line.split() for line in lines)
+             if len(fields) == 5 and fields[0] in (speed.RING, speed.DIVIDER)}
+    assert wires[(speed.RING, "n1")] == pytest.approx([1.5, 1.4, 0.1], abs=1e-3)
+    assert wires[(speed.RING, "n11")] == pytest.approx([2.0, 0.9, 1.1], abs=1e-3)
+    assert wires[(speed.DIVIDER, "D")] == pytest.approx([1.18, 0.78, 0.4], abs=1e-3)
+    assert len(wires) == 14
+
+    rows = {fields[1]: fields[2:] for fields in (line.split() for line in lines)
+            if len(fields) == 5 and fields[0] == "tt"}
+    stage = hand_ring(0.0006)[0] * 1000
+    fmax = 1000 / max(hand_divider(0.0006, 0.0004, 0.0007))
+    assert float(rows["ring.stage_ps"][0]) == pytest.approx(stage, abs=0.01)
+    assert float(rows["div2.fmax_mhz"][0]) == pytest.approx(fmax, abs=0.01)
+    assert "taken as zero" not in out
+
+
 @pytest.mark.parametrize("extra, message", [
     (("--measured", "tt", "ring.stage_ps", "fast"), "not a positive number"),
     (("--measured", "tt", "ring.stage_ps", "nan"), "not a positive number"),
     (("--measured", "tt", "ring.stage_ps", "0"), "not a positive number"),
     (("--measured", "tt", "ring.period", "60"), "is not one of"),
     (("--measured", "ss", "ring.stage_ps", "60"), "which is not run"),
-    (("--ring-netlist", str(CASE / "ring_flat.spice")), "holds a device"),
+    (("--ring-netlist", str(CASE / "ring_flat.spice")), "given with --cell-netlist"),
+    (("--div2-netlist", str(CASE / "div2_flat.spice")), "given with --cell-netlist"),
+    (("--ring-netlist", str(CASE / "ring_hierarchical.spice"), "--cell-netlist", str(LEAVES)),
+     "an instance of pecan_hv_inv_1"),
+    (("--ring-netlist", str(CASE / "ring_flat.spice"), "--cell-netlist", str(CASE)),
+     "no extraction of pecan_hv_inv_1"),
     (("--source-slew-ps", "0"), "not a positive time"),
 ])
 def test_command_refuses_bad_input(capsys, extra, message):
