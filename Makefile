@@ -19,12 +19,15 @@ KIT_LIB     := $(FLOW_HOME)/platforms/$(KIT)/lib
 KIT_RESULTS := $(KIT_BLOCK)/results/$(KIT)/lag/base
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
+BENCH_CELLS := $(sort $(basename $(notdir $(wildcard cells/*.row))))
+EXTRACTED   := build/extracted
+SPEED       := build/speed
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing lag-states lag-synth block lag-fmax \
-        lag-path lag-picture block-kit unit area test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing speed lag-states lag-synth block \
+        lag-fmax lag-path lag-picture block-kit unit area test signoff clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -83,6 +86,30 @@ views: rules lib
 	cp build/lef/pecan_hv.lef lef/
 	cp build/verilog/pecan_hv.v verilog/
 	cp $(CELLS_TABLE) doc/
+
+# ----------------------------------------------------------------------------
+# Toggle rate
+# ----------------------------------------------------------------------------
+
+# The bench decks run outside signoff on its extraction of the bench cells,
+# and each figure is set beside the Liberty estimate. The estimate's clock
+# edge is the table's fastest, 30 ps, the nearest to the deck's 20 ps ramp.
+speed: extract
+	signoff extract $(SIGNOFF) $(BENCH_CELLS)
+	mkdir -p $(SPEED)
+	for corner in $(CORNERS); do \
+	    python3 benches/deck.py benches/ring.sp --corner $$corner \
+	        --netlist $(EXTRACTED)/pecan_hv_ring11.spice --netlist $(EXTRACTED)/pecan_hv_inv_1.spice \
+	        > $(SPEED)/ring_$$corner.txt || exit 1; \
+	    python3 benches/deck.py benches/div2.sp --corner $$corner \
+	        --netlist $(EXTRACTED)/pecan_hv_div2.spice --netlist $(EXTRACTED)/pecan_hv_buf_1.spice \
+	        --netlist $(EXTRACTED)/pecan_hv_inv_1.spice > $(SPEED)/div2_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m pecan.speed --within 20 --source-slew-ps 30 --cell-netlist $(EXTRACTED) \
+	    --ring-netlist $(EXTRACTED)/pecan_hv_ring11.spice --div2-netlist $(EXTRACTED)/pecan_hv_div2.spice \
+	    $(foreach corner,$(CORNERS),--printed $(corner) ring $(SPEED)/ring_$(corner).txt \
+	    --printed $(corner) div2 $(SPEED)/div2_$(corner).txt) > $(SPEED)/speed_report.txt; \
+	    status=$$?; cat $(SPEED)/speed_report.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Lag block
@@ -156,7 +183,7 @@ signoff: all
 
 # The unit tests follow the build and the block, whose netlists some of them
 # simulate.
-test: all block unit area lag-states lag-fmax signoff
+test: all speed block unit area lag-states lag-fmax signoff
 
 clean:
 	rm -rf build

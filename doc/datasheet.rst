@@ -186,10 +186,119 @@ The time to characterise both corners on an 8-core machine is given in the table
 
 The buffer adds 54 simulations over the two corners and each tie cell one operating point at each corner. The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 27 to 49 s.
 
-5 Lag block
+5 Toggle rate
+=============
+
+5.1 Bench cells
+---------------
+
+The library's highest toggle rate is measured on two bench cells, which the generator assembles from library cells and which no block places. Each is one row with pecan_hv_tap_1 at both ends, and its nets run on Metal3 tracks over the cells, reached from the pins by Metal2. Both cells are listed in the table below with their widths as ``make`` prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 16 8 8
+
+   * - Cell
+     - Contents
+     - Pins
+     - Sites
+     - Width (um)
+   * - pecan_hv_ring11
+     - eleven pecan_hv_inv_1 closed into a ring on nets n1 to n11, with a twelfth inverter from n1 to the output
+     - Y, VDD, VSS
+     - 40
+     - 19.20
+   * - pecan_hv_div2
+     - pecan_hv_dffr_1 with D driven from Q through pecan_hv_inv_1
+     - CLK, RESET_B, Q, VDD, VSS
+     - 39
+     - 18.72
+
+The ring's return wire, n1, runs over the whole row and carries 4.06 fF of bench wiring beyond the cells' own metal. Every other stage net carries 0.64 to 0.67 fF, so a stage sees 0.96 fF on average. In the divider, the bench wiring adds 2.00 fF to Q, 1.02 fF to D and 0.25 fF to CLK. These figures are the wire table of ``make speed`` in build/speed/speed_report.txt, taken from signoff's extraction less each library cell's own pin wiring.
+
+5.2 Benches
+-----------
+
+benches/ring.sp loads Y with one pecan_hv_inv_1 and starts the ring from an initial condition, n1 held low through the operating point and released at the start of the transient. It leaves out the first rising edge of Y and measures four periods from the second. It prints ring.freq_mhz and ring.stage_ps, which is 1 / (2 x 11 x ring.freq_mhz) and so includes the extra load of the output inverter on n1.
+
+benches/div2.sp drives CLK from an ideal pulse with 20 ps ramps through pecan_hv_buf_1 and loads Q with one pecan_hv_inv_1. RESET_B rises at 1 ns and the first clock edge comes at 2 ns. A frequency passes when, over 16 clock periods, Q starts low and crosses half the supply exactly once between each pair of rising edges of the buffered clock. The deck first simulates both ends of its bracket, 100 MHz, which must pass, and 6400 MHz, which must fail, and then bisects to 1 MHz in at most 16 steps. It needs 13. A bracket end that gives the wrong result or a search that runs out of steps prints no figure and ends the run with an error. The time step is a hundredth of the clock period, as a fiftieth moved the result by 2 MHz.
+
+5.3 Results
+-----------
+
+signoff runs both decks on its extraction of the bench cells at tt and ss and judges the specification's rows. The figures of the ``make test`` run, from build/signoff/pecan/report.json, are given in the table below with the bounds and stretch goals of signoff/pecan.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Measured
+     - Bound
+     - Stretch goal
+   * - ring.stage_ps
+     - tt
+     - 54.76 ps
+     - at most 100 ps
+     - 60 ps, met
+   * - ring.stage_ps
+     - ss
+     - 82.57 ps
+     - at most 170 ps
+     - none
+   * - div2.fmax_mhz
+     - tt
+     - 1695 MHz
+     - at least 1000 MHz
+     - 2000 MHz, not met
+   * - div2.fmax_mhz
+     - ss
+     - 1092 MHz
+     - at least 600 MHz
+     - 1200 MHz, not met
+
+The ring runs at 830.14 MHz at tt and 550.51 MHz at ss.
+
+5.4 Second calculation
+----------------------
+
+``make speed`` runs both decks again outside signoff with benches/deck.py, on the same extraction and the corner's models, and pecan/speed.py sets each figure beside an estimate from the Liberty files. The ring's estimate is the mean of the inverter's rise and fall delay at the load of one stage, which is the inverter's input capacitance, an eleventh share of the output inverter's and the mean bench wiring of a stage, with the input transition equal to the inverter's own output transition at that load. The divider's estimate is 1 / (clock to Q + inverter delay + setup), for Q rising and for Q falling, with the slower of the two. Its clock transition is that of pecan_hv_buf_1 driving the CLK pin from the table's fastest input edge, 30 ps. The results of the ``make test`` run, from build/speed/speed_report.txt, are given in the table below. ``make speed`` fails if any figure lies more than 20 % from its estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Liberty estimate
+     - Measured
+     - Ratio
+   * - ring.stage_ps
+     - tt
+     - 54.22 ps
+     - 54.76 ps
+     - 1.010
+   * - ring.stage_ps
+     - ss
+     - 81.76 ps
+     - 82.57 ps
+     - 1.010
+   * - div2.fmax_mhz
+     - tt
+     - 1675.18 MHz
+     - 1695.00 MHz
+     - 1.012
+   * - div2.fmax_mhz
+     - ss
+     - 1081.55 MHz
+     - 1092.08 MHz
+     - 1.010
+
+In both divider estimates the loop with Q falling is the slower, 596.95 ps at tt and 924.60 ps at ss, of which the flip-flop's clock to Q is 382.72 ps and 577.97 ps. The Liberty setup time is taken where clock to Q has grown by 10 %, so the sum slightly overstates the loop, and the divider runs 1 % faster than its estimate.
+
+6 Lag block
 ===========
 
-5.1 Design
+6.1 Design
 ----------
 
 The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
@@ -199,7 +308,7 @@ The lag block is lag_top of blocks/lag, one lag of a three-level correlator with
 
    The routed lag block, 194.88 um by 196.56 um.
 
-5.2 Cells
+6.2 Cells
 ---------
 
 The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 193 buffers are named by the flow step that inserted them. One is the spare, 15 belong to the clock tree, 80 buffer the input and output ports, 38 repair hold, and 59 were placed by the repair of slew, capacitance and setup.
@@ -230,7 +339,7 @@ The routed block holds the cells in the table below. The counts are those of the
    * - pecan_hv_fill_2
      - 1680
 
-5.3 Area, wiring and speed beside the kit
+6.3 Area, wiring and speed beside the kit
 -----------------------------------------
 
 The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell cells with ``make block-kit``, which is run by hand. That block is the lag alone, since the spares of lag_top are pecan_hv cells, on the platform's own tracks, power grid and tap script. Its SDC is blocks/lag/lag.sdc with the kit's driving cell, and its core is sized by CORE_UTILIZATION 54, the share of the pecan_hv core that the cells take at the floorplan. Both blocks use PLACE_DENSITY 0.60 and OR_SEED 2101. The figures of the two blocks are given in the table below, each with the report of its run. Paths of reports lie below build/block for pecan_hv and build/block_kit for the kit.
@@ -278,7 +387,7 @@ The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell c
 
 The pecan_hv counts include the eight spare instances and the tie cells that give the constant D of rst_meta_n and of valid. The flow counts the kit's two sg13g2_tiehi among its logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
 
-5.4 Speed
+6.4 Speed
 ---------
 
 lag.fmax_mhz is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs it at tt and ss and judges the figure against the specification's rows, as signoff cannot run a bench on a block. The kit's figures come from the same script in ``make block-kit``. The limiting check of each run is given in the table below. Every slack at the retimed period was 0.0000 ns, and no hold or removal slack was negative.
@@ -347,12 +456,12 @@ The path delay that OpenSTA reports is checked by a second simulation. ``make la
      - 2011.4 ps
      - 0.983
 
-5.5 Sign-off of the block
+6.5 Sign-off of the block
 -------------------------
 
 signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5368 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
 
-6 Test time
+7 Test time
 ===========
 
 The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. The 8-core run was made on commit 7da17c4 and the 2-core run on b838058, which differ only in the file name of one test case, each with HOME an empty folder. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag.fmax_mhz and the same sign-off verdict, and both lie within the 60 minutes that CI must end within.

@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that places and routes the lag block with the library's cells and times it with the lag bench.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that adds the bench cells pecan_hv_ring11 and pecan_hv_div2 and their benches.
 
 2 Findings
 ==========
@@ -30,7 +30,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
      - high
      - Both get ``[[cell]]`` entries with ``row = false``, a bench and a reason. Both are drawn with pecan_hv_tap_1 at each end, and their return wires may use Metal3 on horizontal tracks.
-     - None yet. The bench cells are not built, and ``pecan:spec:ring_stage_tt``, ``pecan:spec:ring_stage_ss``, ``pecan:spec:div2_fmax_tt`` and ``pecan:spec:div2_fmax_ss`` hold them.
+     - pecan/assembly.py draws both cells from their Hdl21 modules and cells/CELL.row, and tests/test_assembly.py checks the taps at both ends, the Metal3 return wire and the spacing, width and area of the bench wiring. In the ``make test`` run, signoff's drc finds no violation in either cell, lvs matches 24 and 31 devices, the logic check takes each cell's bench (pecan_hv_ring11/bench and pecan_hv_div2/bench pass), liberty notes both as cells without Liberty, and routed passes without them. The four spec rows pass and have left signoff/pending.
    * - 3
      - Contacted gate columns lie 0.38 um apart, above Gat.b1 and Gat.b, so a lowered poly spacing can leave every layout unchanged and the poly_space fault goes uncaught.
      - high

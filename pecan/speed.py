@@ -17,6 +17,12 @@ class SpeedError(Exception):
     pass
 
 
+class Disagreement(Exception):
+    def __init__(self, lines):
+        super().__init__(lines[-1])
+        self.lines = lines
+
+
 INVERTER   = "pecan_hv_inv_1"
 REGISTER   = "pecan_hv_dffr_1"
 BUFFER     = "pecan_hv_buf_1"
@@ -428,7 +434,7 @@ def fixed_point(arc, load, limit=ITERATIONS):
 
 
 def ring(library, wire=0.0, limit=ITERATIONS):
-    # Stage x11 drives n1, which also feeds the output inverter x12.
+    # The last stage drives n1, which also feeds the output inverter.
     arc = library.arc(INVERTER, "Y", "A", "combinational", "negative_unate")
     inputs = library.capacitance(INVERTER, "A") * (STAGES + 1) / STAGES
     load = inputs + wire
@@ -596,6 +602,41 @@ def measured_figures(entries, corners):
     return found
 
 
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(entries, corners):
+    """Figures of a deck run as benches/deck.py prints them, one file a run."""
+    found = []
+    for corner, bench, path in entries or []:
+        wanted = [figure for figure in FIGURES if figure.startswith(f"{bench}.")]
+        if not wanted:
+            raise SpeedError(f"{path}: bench {bench} has no figure here")
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise SpeedError(f"{path}: {error.strerror}") from None
+        seen = {}
+        for number, line in enumerate(text.splitlines(), start=1):
+            if not line.strip():
+                continue
+            match = PRINTED.match(line)
+            if not match:
+                raise SpeedError(f"{path}:{number}: '{line.strip()}' is no 'name = value' line")
+            seen[f"{bench}.{match.group(1)}"] = match.group(2)
+        missing = [figure for figure in wanted if figure not in seen]
+        if missing:
+            raise SpeedError(f"{path}: no {', '.join(missing)}")
+        found += [(corner, figure, seen[figure]) for figure in wanted]
+    return found
+
+
+def outside(table, percent):
+    """Rows whose measured figure is more than percent away from the estimate."""
+    return [row for row in table
+            if row[4] is not None and abs(row[4] - 1) > percent / 100 + 1e-12]
+
+
 def run(args):
     try:
         limits = ngspice.corners(Path(args.root) / "signoff" / "pecan.limits.toml")
@@ -609,10 +650,13 @@ def run(args):
     if set(given) - set(names):
         raise SpeedError(f"Liberty given for corner {', '.join(set(given) - set(names))}, "
                          f"which is not run")
-    measured = measured_figures(args.measured, names)
+    measured = measured_figures((args.measured or []) + printed_figures(args.printed, names),
+                                names)
     if not math.isfinite(args.source_slew_ps) or args.source_slew_ps <= 0:
         raise SpeedError(f"--source-slew-ps {args.source_slew_ps:g} is not a positive time")
     source = args.source_slew_ps * PS
+    if args.within is not None and not (math.isfinite(args.within) and args.within > 0):
+        raise SpeedError(f"--within {args.within:g} is not a positive share")
 
     sources = args.cell_netlist or []
     if (args.ring_netlist or args.div2_netlist) and not sources:
@@ -648,7 +692,24 @@ def run(args):
         divider_figures = divider(library, divider_wires, source)
         lines += report(corner, library, ring_figures, divider_figures)
         table += rows(name, estimates(ring_figures, divider_figures), measured)
-    return lines + table_lines(table)
+    lines += table_lines(table)
+
+    # Agreement
+    if args.within is not None:
+        unmeasured = [f"{figure} at {corner}" for corner, figure, _, value, _ in table
+                      if value is None]
+        if unmeasured:
+            raise SpeedError(f"--within needs every figure measured, and "
+                             f"{', '.join(unmeasured)} is not")
+        far = outside(table, args.within)
+        for corner, figure, estimate, value, share in far:
+            lines.append(f"pecan.speed: {figure} at {corner} is {value:.2f} against an "
+                         f"estimate of {estimate:.2f}, ratio {share:.3f}")
+        lines.append(f"speed: {'FAIL' if far else 'PASS'} {len(table) - len(far)} of "
+                     f"{len(table)} measured figures within {args.within:g} % of the estimate")
+        if far:
+            raise Disagreement(lines)
+    return lines
 
 
 def main(argv=None):
@@ -663,9 +724,15 @@ def main(argv=None):
     parser.add_argument("--source-slew-ps", type=float, default=SOURCE_SLEW / PS)
     parser.add_argument("--measured", nargs=3, action="append",
                         metavar=("CORNER", "FIGURE", "VALUE"))
+    parser.add_argument("--printed", nargs=3, action="append",
+                        metavar=("CORNER", "BENCH", "FILE"))
+    parser.add_argument("--within", type=float, metavar="PERCENT")
     args = parser.parse_args(argv)
     try:
         lines = run(args)
+    except Disagreement as error:
+        print("\n".join(error.lines))
+        return 1
     except (SpeedError, ngspice.SimulationError) as error:
         print(f"pecan.speed: {error}", file=sys.stderr)
         return 1

@@ -410,6 +410,71 @@ def test_command_refuses_bad_input(capsys, extra, message):
     assert message in err
 
 
+PRINTED = CASE / "printed"
+
+
+def measured_at(capsys, stage, freq, fmax):
+    """The command with every tt figure given, at a share of its estimate."""
+    estimate_stage = hand_ring()[0] * 1000
+    estimate_fmax = 1000 / hand_divider()[1]
+    estimate_freq = 1e6 / (2 * speed.STAGES * estimate_stage)
+    return command(capsys, "--within", "20",
+                   "--measured", "tt", "ring.stage_ps", f"{stage * estimate_stage:.6f}",
+                   "--measured", "tt", "ring.freq_mhz", f"{freq * estimate_freq:.6f}",
+                   "--measured", "tt", "div2.fmax_mhz", f"{fmax * estimate_fmax:.6f}")
+
+
+def test_printed_figures_are_read_by_bench():
+    found = speed.printed_figures([("tt", "ring", PRINTED / "ring_tt.txt"),
+                                   ("tt", "div2", PRINTED / "div2_tt.txt")], ["tt"])
+    assert found == [("tt", "ring.stage_ps", "54.755"), ("tt", "ring.freq_mhz", "830.14"),
+                     ("tt", "div2.fmax_mhz", "1695")]
+
+
+@pytest.mark.parametrize("bench, name, message", [
+    ("ring", "ring_no_stage.txt", "no ring.stage_ps"),
+    ("div2", "div2_garbled.txt",  "is no 'name = value' line"),
+    ("div2", "absent.txt",        "No such file"),
+    ("lag",  "div2_tt.txt",       "bench lag has no figure here"),
+])
+def test_printed_figures_that_cannot_be_read_fail(bench, name, message):
+    with pytest.raises(SpeedError, match=message):
+        speed.printed_figures([("tt", bench, PRINTED / name)], ["tt"])
+
+
+@pytest.mark.parametrize("stage, freq, fmax", [
+    (1.19, 1.0, 1.0), (0.81, 1.0, 1.0), (1.0, 1.0, 1.19), (1.0, 1.0, 0.81), (1.0, 1.19, 1.0),
+])
+def test_agreement_just_inside_twenty_percent_passes(capsys, stage, freq, fmax):
+    code, out, _ = measured_at(capsys, stage, freq, fmax)
+    assert code == 0
+    assert "speed: PASS 3 of 3 measured figures within 20 %" in out
+
+
+@pytest.mark.parametrize("stage, freq, fmax, figure", [
+    (1.21, 1.0, 1.0, "ring.stage_ps"), (0.79, 1.0, 1.0, "ring.stage_ps"),
+    (1.0, 1.0, 1.21, "div2.fmax_mhz"), (1.0, 1.0, 0.79, "div2.fmax_mhz"),
+    (1.0, 0.79, 1.0, "ring.freq_mhz"),
+])
+def test_agreement_just_past_twenty_percent_fails(capsys, stage, freq, fmax, figure):
+    code, out, _ = measured_at(capsys, stage, freq, fmax)
+    assert code == 1
+    assert f"pecan.speed: {figure} at tt" in out
+    assert "speed: FAIL 2 of 3 measured figures within 20 %" in out
+
+
+def test_agreement_needs_every_figure_measured(capsys):
+    code, _, err = command(capsys, "--within", "20", "--measured", "tt", "ring.stage_ps", "50")
+    assert code == 1
+    assert "ring.freq_mhz at tt, div2.fmax_mhz at tt is not" in err
+
+
+def test_agreement_share_must_be_positive(capsys):
+    code, _, err = command(capsys, "--within", "0")
+    assert code == 1
+    assert "not a positive share" in err
+
+
 def test_command_fails_on_garbled_liberty(capsys, tmp_path):
     path = tmp_path / "cut.lib"
     path.write_text(LINEAR.read_text()[:2000])

@@ -29,24 +29,31 @@ Without a sites line the cell is as many sites wide as its columns need, and the
 
 A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
 
+Two bench cells, pecan_hv_ring11 and pecan_hv_div2, are assembled from library cells instead of being drawn from a stick diagram. Their Hdl21 module instantiates library cells, and a placement file, cells/CELL.row, gives the order of the cells along one row, with pecan_hv_tap_1 at each end. pecan/assembly.py places the library layouts side by side as instances and joins each signal net with one Metal3 wire on a horizontal track. Every pin of the net reaches that wire by a Metal2 wire on the pin's vertical track, with a Via1 on the pin's landing and a Via2 under the Metal3. A Metal2 wire shorter than the least area Mn.d is stretched at both ends. Each net takes the free track nearest its pins, unless a track line holds it to one. A track is passed over if its Metal3 would come within Mn.b of another net's, or if a Metal2 wire would come within Mn.b of a jumper of a library cell or of another net's Metal2. A net with no such track stops the build, as do two pins on one vertical track. The ports get Metal3 pins, every routed net is labelled on Metal3 in the top cell, so that a bench can reach it, and VDD and VSS are labelled on the rails. A placement file holds the lines in the table below.
+
+| Line | Form | Meaning |
+|---|---|---|
+| cells | `cells NAME [NAME ...]` | instances of the module, and library cells with no signal pin such as pecan_hv_tap_1, from left to right. Further cells lines continue the row |
+| track | `track NET TRACK` | the Metal3 track of a signal net, one of tracks 2 to 10 |
+
 The generator builds the rule table from the kit's KLayout DRC deck, from an explicit list of the rules it uses. Each line holds a rule's name, value in um, kind and the deck file and line it came from. No rule value is typed anywhere else, and the drawing reads the committed table, never the deck.
 
 The row template fixes the row for every cell, so that any two cells abut in any flip. The site is pecan_hv_site, 0.48 um by 5.04 um, with twelve horizontal tracks at a 0.42 um pitch. Metal1 rails 0.44 um wide run along the VSS and VDD edges over contacted p+ and n+ tie stripes, so every cell ties its wells. Cells route on Metal1 tracks 2 to 10, and the stick parser refuses a wire on track 1 or 11, which lie too close to the rails. Rows alternate between N and FS and share a rail with each neighbour.
 
 ## 2 Folders
 
-The repository is arranged as in the table below. The ring and divider benches come with later release steps.
+The repository is arranged as in the table below.
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, LEF and Verilog writers, Liberty reader, characteriser, Liberty writer and datasheet cell table |
-| cells/ | one Hdl21 module and one stick diagram for each cell |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, bench cell assembly, LEF and Verilog writers, Liberty reader, characteriser, Liberty writer, datasheet cell table and the Liberty speed estimate |
+| cells/ | one Hdl21 module and one stick diagram for each library cell, and one Hdl21 module and one placement file for each bench cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the two corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
-| benches/ | the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
+| benches/ | the ring and divider decks, ring.sp and div2.sp, with deck.py, which runs a deck outside signoff, the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
@@ -59,13 +66,14 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, and ends with `signoff run signoff/pecan.toml` |
+| `make test` | builds everything, runs the toggle-rate comparison, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
 | `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
+| `make speed` | extracts the bench cells with `signoff extract`, runs benches/ring.sp and benches/div2.sp at tt and ss with benches/deck.py, and sets each figure beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It fails if a figure lies more than 20 % from its estimate |
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
@@ -169,6 +177,13 @@ pecan_hv_tap_1 is placed at both ends of every row. It ties the VSS stripe to th
 
 pecan_hv_fill_1 and pecan_hv_fill_2 hold no device. Each carries the row template alone, with the rails, the contacted tie stripes, the wells, the implants, ThickGateOx and DigiBnd, so that these stay continuous wherever the placer leaves a gap of one or two sites.
 
+The two bench cells in the table below measure the library's toggle rate after extraction and are not placed in a block. signoff/pecan.toml lists each in a `[[cell]]` entry with `row = false`, no LEF or Verilog view and its bench, which stands in for the logic and arcs checks. They have no Liberty, and signoff's routed check does not look for them in the block. Their figures are given in doc/datasheet.rst, section 5.
+
+| Cell | Contents | Pins | Sites |
+|---|---|---|---|
+| pecan_hv_ring11 | eleven pecan_hv_inv_1 in a ring on nets n1 to n11, and a twelfth from n1 to Y | Y, VDD, VSS | 40 |
+| pecan_hv_div2 | pecan_hv_dffr_1 with D driven from Q through pecan_hv_inv_1 | CLK, RESET_B, Q, VDD, VSS | 39 |
+
 ## 8 Lag block
 
 blocks/lag/ holds the demonstration block, one lag of a three-level correlator. Each input sample is +1, 0 or -1, carried as a sign bit and a magnitude bit, and a zero sample has magnitude 0 with either sign. The lag registers both samples and their sign-and-magnitude product, decodes the registered pair into one of nine states and advances that state's 8-bit counter, which wraps. The ports are listed in the table below.
@@ -240,4 +255,4 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
 | gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
 
-The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. signoff cannot run it on a block (see signoff/pending), so `make lag-fmax` runs it at both corners and judges lag.fmax_mhz against the rows of signoff/pecan.limits.toml. The block's figures are given in doc/datasheet.rst, section 5.
+The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. signoff cannot run it on a block (see signoff/pending), so `make lag-fmax` runs it at both corners and judges lag.fmax_mhz against the rows of signoff/pecan.limits.toml. The block's figures are given in doc/datasheet.rst, section 6.
