@@ -98,10 +98,10 @@ speed: extract
 	signoff extract $(SIGNOFF) $(BENCH_CELLS)
 	mkdir -p $(SPEED)
 	for corner in $(CORNERS); do \
-	    python3 benches/deck.py benches/ring.sp --corner $$corner \
+	    PDK_ROOT=$(PDK_ROOT) python3 benches/deck.py benches/ring.sp --corner $$corner \
 	        --netlist $(EXTRACTED)/pecan_hv_ring11.spice --netlist $(EXTRACTED)/pecan_hv_inv_1.spice \
 	        > $(SPEED)/ring_$$corner.txt || exit 1; \
-	    python3 benches/deck.py benches/div2.sp --corner $$corner \
+	    PDK_ROOT=$(PDK_ROOT) python3 benches/deck.py benches/div2.sp --corner $$corner \
 	        --netlist $(EXTRACTED)/pecan_hv_div2.spice --netlist $(EXTRACTED)/pecan_hv_buf_1.spice \
 	        --netlist $(EXTRACTED)/pecan_hv_inv_1.spice > $(SPEED)/div2_$$corner.txt || exit 1; \
 	done

@@ -484,3 +484,5 @@ The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given i
      - 438 s
      - 88 s
      - 42 s
+
+Commit 98d509f adds ``make speed`` and the bench rows of signoff's spec check. Its ``make test`` on a clean clone with 8 cores took 581 s, with 146 s of characterisation and 65 s of unit tests, and ended with the same sign-off verdict. No 2-core run was made at that commit.
