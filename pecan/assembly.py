@@ -10,26 +10,13 @@ import hdl21 as h
 import klayout.db as kdb
 
 from pecan import cell
-from pecan.layout import DBU, SUPPLY
+from pecan.layout import DBU, LAYERS, SUPPLY
 from pecan.template import snap_up
 
 
 class AssemblyError(Exception):
     pass
 
-
-LAYERS = {
-    "Metal1":      (8, 0),
-    "Metal1.pin":  (8, 2),
-    "Metal1.text": (8, 25),
-    "Via1":        (19, 0),
-    "Metal2":      (10, 0),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "Metal3.pin":  (30, 2),
-    "Metal3.text": (30, 25),
-    "prBoundary":  (189, 4),
-}
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 EPSILON = 1e-9
