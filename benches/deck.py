@@ -23,7 +23,6 @@ OUTPUT = "ngspice.out"
 TAIL   = 12                # lines of output quoted on a failure
 
 FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-NUMBER  = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 TROUBLE = re.compile(r"^\s*error\b|\berror:|timestep too small|singular matrix"
                      r"|aborted|fatal|could not find|unknown (subckt|model|parameter)"
                      r"|no such (vector|variable|function)", re.I)
@@ -99,7 +98,7 @@ def figures(lines, names, source):
         if not match:
             continue
         name, text = match.groups()
-        if not NUMBER.match(text):
+        if not ngspice.NUMBER.match(text):
             raise DeckError(f"{source}: garbled figure line '{line.strip()}'")
         value = float(text)
         if not math.isfinite(value):

@@ -354,7 +354,3 @@ def draw(plan, leaves, template, rules):
 
     sites = int(round(width / template.site_width))
     return Assembled(plan.name, width, sites, layout, placed, routes)
-
-
-def netlist(plan, header):
-    return cell.netlist(plan, header)
