@@ -10,7 +10,7 @@ SIGNOFF     := signoff/pecan.toml
 LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
-CORNERS     := tt ss
+CORNERS     := tt ss ff
 BLOCK       := build/block
 RESULTS     := $(BLOCK)/results/$(KIT)/lag/base
 FLOW_HOME   ?= /opt/orfs/flow
@@ -131,9 +131,9 @@ block: layouts
 	rm -rf $(BLOCK)
 	$(MAKE) -C $(LAG) WORK_HOME=$(abspath $(BLOCK))
 
-# Stands in for signoff's lag rows, which it cannot run on a block.
+# Holds the routed lag to its clock period until signoff/lag.toml exists.
 lag-fmax:
-	python3 benches/lag/judge.py signoff/pecan.limits.toml
+	python3 benches/lag/judge.py signoff/lag.limits.toml
 
 # The datasheet's picture, drawn from the last make block
 lag-picture:

@@ -1,5 +1,5 @@
 # ============================================================================
-# judge.py        lag fmax against the specification's rows
+# judge.py        lag fmax against the block's clock period
 # ============================================================================
 
 import argparse
@@ -14,8 +14,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fmax  # noqa: E402
 
-FIGURE = "lag.fmax_mhz"
-LINE   = re.compile(r"fmax_mhz = (\d+\.\d+)")
+GOAL = re.compile(r"lag_fmax_(\w+)_mhz")
+LINE = re.compile(r"fmax_mhz = (\d+\.\d+)")
 
 
 class JudgeError(Exception):
@@ -25,21 +25,11 @@ class JudgeError(Exception):
 @dataclass(frozen=True)
 class Row:
     name:    str
-    corner:  str
-    minimum: float
-    maximum: float
-    stretch: bool
+    corner:  str                     # library corner, tt or ss
+    minimum: float                   # MHz; None for a figure recorded without a bound
 
     def met(self, value):
-        return self.minimum <= value <= self.maximum
-
-    def bound(self):
-        parts = []
-        if self.minimum > float("-inf"):
-            parts.append(f"min {self.minimum:g}")
-        if self.maximum < float("inf"):
-            parts.append(f"max {self.maximum:g}")
-        return ", ".join(parts)
+        return self.minimum is None or value >= self.minimum
 
 
 # ----------------------------------------------------------------------------
@@ -47,27 +37,33 @@ class Row:
 # ----------------------------------------------------------------------------
 
 def rows(text, source="<limits>"):
-    """One row for each corner of each lag.fmax_mhz spec row."""
+    """One row for each fmax goal, the slow corner's bound by the clock's period."""
     try:
         limits = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise JudgeError(f"{source}: {error}")
 
+    # Corner names such as ss_3p00V_125C lead with the library corner
+    roles = {entry.get("role"): str(entry.get("name", "")).split("_")[0]
+             for entry in limits.get("corner", [])}
+    if "slow" not in roles:
+        raise JudgeError(f"{source}: no corner with role slow")
+    clocks = limits.get("timing", {}).get("clock", [])
+    if len(clocks) != 1:
+        raise JudgeError(f"{source}: {len(clocks)} clocks, the lag has one")
+    period = clocks[0].get("period_ns")
+    if not isinstance(period, (int, float)) or period <= 0:
+        raise JudgeError(f"{source}: clock {clocks[0].get('name', '?')} has no period_ns")
+
     found = []
-    for spec in limits.get("spec", []):
-        if spec.get("figure") != FIGURE:
-            continue
-        name = spec.get("name", "?")
-        if "min" not in spec and "max" not in spec:
-            raise JudgeError(f"{source}: row {name} has no min or max")
-        corners = spec.get("corners")
-        if not corners:
-            raise JudgeError(f"{source}: row {name} names no corner")
-        for corner in corners:
-            found.append(Row(name, corner, float(spec.get("min", float("-inf"))),
-                             float(spec.get("max", float("inf"))), bool(spec.get("stretch"))))
-    if not found:
-        raise JudgeError(f"{source}: no row of {FIGURE}")
+    for goal in limits.get("goal", []):
+        match = GOAL.fullmatch(str(goal.get("figure", "")))
+        if match:
+            corner = match[1]
+            bound = 1000.0 / period if corner == roles["slow"] else None
+            found.append(Row(match[0], corner, bound))
+    if not any(row.minimum is not None for row in found):
+        raise JudgeError(f"{source}: no goal lag_fmax_{roles['slow']}_mhz at the slow corner")
     return found
 
 
@@ -93,15 +89,13 @@ def verdicts(table, values):
     found = []
     for row in table:
         value = values[row.corner]
-        met = row.met(value)
-        if row.stretch:
-            word = "met" if met else "not met"
-            found.append((f"lag fmax: stretch {row.name} {value:.2f} MHz at {row.corner}, "
-                          f"{row.bound()}, {word}", False))
+        if row.minimum is None:
+            found.append((f"lag fmax: {row.name} {value:.2f} MHz at {row.corner}, "
+                          "recorded without a bound", False))
         else:
-            word = "PASS" if met else "FAIL"
+            word = "PASS" if row.met(value) else "FAIL"
             found.append((f"lag fmax: {word} {row.name} {value:.2f} MHz at {row.corner}, "
-                          f"{row.bound()}", not met))
+                          f"min {row.minimum:g}", not row.met(value)))
     return found
 
 

@@ -51,7 +51,7 @@ The repository is arranged as in the table below.
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
 | spice/, lef/, verilog/ | committed views |
-| lib/ | Liberty files of the two corners |
+| lib/ | Liberty files of the three corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
 | benches/ | the ring and divider decks, ring.sp and div2.sp, with deck.py, which runs a deck outside signoff, the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
@@ -65,12 +65,12 @@ The make targets are listed in the table below. `make` and `make test` each set 
 
 | Command | Action |
 |---|---|
-| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
+| `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises the three corners into build/lib and writes the datasheet's cell table |
 | `make test` | builds everything, runs the toggle-rate comparison, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, and ends with `signoff run signoff/pecan.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
-| `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
+| `make lib` | characterises the extracted cells at tt, ss and ff with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
-| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
+| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from the three Liberty files and the kit's typical, slow and fast Liberty files |
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make speed` | extracts the bench cells with `signoff extract`, runs benches/ring.sp and benches/div2.sp at tt and ss with benches/deck.py, and sets each figure beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It fails if a figure lies more than 20 % from its estimate |
@@ -78,7 +78,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
-| `make lag-fmax` | runs the lag bench at tt and ss on the routed block and judges lag.fmax_mhz against the specification's rows |
+| `make lag-fmax` | runs the lag bench at tt and ss on the routed block, fails unless the ss figure meets the clock period of signoff/lag.limits.toml, and prints the tt figure |
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
 | `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
 | `make lag-path` | simulates the routed lag's worst register-to-register path in ngspice at tt, from the extracted cells and the SPEF's net capacitance, and compares its delay with OpenSTA's |
@@ -88,7 +88,7 @@ Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is 
 
 ## 4 Sign-off
 
-The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part.
+The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.limits.toml is the locked specification of the lag block, which signoff/lag.toml will sign off as a design of its own. Both limits files are kept equal to the shared lock, which `signoff run` compares.
 
 Only a last line SIGNOFF PASS is signed off. Any other last line is not. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
 
@@ -102,8 +102,8 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 | spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
 | lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
 | verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
-| lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
-| doc/cells_table.rst | build/doc/cells_table.rst | both Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib |
+| lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib, lib/pecan_hv_ff_3p60V_m40C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
+| doc/cells_table.rst | build/doc/cells_table.rst | the three Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib |
 
 The LEF writer gives each macro the class in the table below. A cell whose outputs mix the two constants, or a constant with logic, stops the build.
 
@@ -255,4 +255,4 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
 | gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
 
-The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. signoff cannot run it on a block (see signoff/pending), so `make lag-fmax` runs it at both corners and judges lag.fmax_mhz against the rows of signoff/pecan.limits.toml. The block's figures are given in doc/datasheet.rst, section 6.
+The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. The lag's own sign-off, signoff/lag.toml, is not built yet (see signoff/pending). Until it is, `make lag-fmax` runs the bench at tt and ss, fails unless the ss figure reaches 1 / period of the clock in signoff/lag.limits.toml (250 MHz for 4.0 ns), and prints the tt figure, which that file records as a goal without a bound. The block's figures are given in doc/datasheet.rst, section 6.
