@@ -702,6 +702,46 @@ def clear_table(session, bench, reg, clock_level, data_level):
             "release_power": release, "capacitance": capacitance}
 
 
+def clear_still_point(session, bench, reg, slew, clock_level, data_level):
+    """Clear pulsed with the output already low, in one side state of clock and data."""
+    vdd = bench.vdd
+    full = ramp(slew)
+    load = LOADS[0] * drive(bench.source.name)
+    hold = settle(slew, load)
+    seq = Sequence(bench, reg).released(data=0)
+    seq.move(reg.clock, 1, 1.5e-9)
+    if not clock_level:
+        seq.move(reg.clock, 0, 2.5e-9)
+    if data_level:
+        seq.move(reg.data, 1, 3.0e-9)
+    assert_at = 4.0e-9 + full / 2
+    seq.move(reg.clear, 0, assert_at, slew)
+    release_at = assert_at + hold
+    seq.move(reg.clear, 1, release_at, slew)
+    stop = release_at + hold
+
+    start_one, end_one = assert_at - full / 2, release_at - full / 2
+    seq.measures.update(window_measures("assert", bench, reg.clear, start_one, end_one))
+    seq.measures.update(window_measures("release", bench, reg.clear, end_one, stop))
+    seq.measures["highest"] = f"max v({bench.node(reg.output)}) from=1e-9 to={stop:.6g}"
+
+    values = seq.run(session, load, stop, STEP_TABLE)
+    what = (f"{bench.source.name} clear with the output low {slew:.3g} "
+            f"clock {clock_level} data {data_level}")
+    settled(values, "highest", 0.0, bench, what, share=HELD_SHARE)
+    return {
+        "fall": energy(values, "assert", bench, start_one, end_one, 0.0),
+        "rise": energy(values, "release", bench, end_one, stop, 0.0),
+    }
+
+
+def clear_still_table(session, bench, reg, clock_level, data_level):
+    points = [clear_still_point(session, bench, reg, slew, clock_level, data_level)
+              for slew in SLEWS]
+    return {"fall_power": [point["fall"] for point in points],
+            "rise_power": [point["rise"] for point in points]}
+
+
 def data_power(session, bench, reg):
     """Energy and charge of data edges with the clock low and the output still."""
     vdd = bench.vdd
@@ -985,6 +1025,10 @@ def first_jobs(bench):
             jobs.append(Job(f"clear{clock_level}{data_level}", bench,
                             lambda s, c=clock_level, d=data_level:
                             clear_table(s, bench, reg, c, d)))
+        for clock_level, data_level in itertools.product((0, 1), repeat=2):
+            jobs.append(Job(f"clear_still{clock_level}{data_level}", bench,
+                            lambda s, c=clock_level, d=data_level:
+                            clear_still_table(s, bench, reg, c, d)))
         jobs.append(Job("data", bench, lambda s: data_power(s, bench, reg)))
         jobs.append(Job("leakage", bench, lambda s: register_leakage(s, bench, reg)))
         return jobs
@@ -1178,10 +1222,16 @@ def assemble_register(bench, results, cell_result):
                   "when": f"{reg.clear}&!{reg.clock}&!{reg.output}",
                   "tables": {"rise_power": scaled(data["rise_power"], PJ),
                              "fall_power": scaled(data["fall_power"], PJ)}})
+    # The clear pin's own group holds the edges that leave the output low: the
+    # release after a clear, and an assertion while the output is low already.
     release = [sum(values) / len(values) for values in zip(*[found["release_power"]
                                                              for found in clears])]
+    still = [results[f"clear_still{c}{d}"] for c, d in itertools.product((0, 1), repeat=2)]
+    asserted = [sum(values) / len(values) for values in zip(*[found["fall_power"]
+                                                              for found in still])]
     power.append({"pin": reg.clear, "related": None, "when": f"!{reg.output}",
-                  "tables": {"rise_power": scaled(release, PJ)}})
+                  "tables": {"rise_power": scaled(release, PJ),
+                             "fall_power": scaled(asserted, PJ)}})
 
     greater_capacitance(pins, reg.clock, held["capacitance"])
     greater_capacitance(pins, reg.data, data["capacitance"])

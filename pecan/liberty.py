@@ -116,7 +116,9 @@ def header(text, corner):
             ("slew_upper_threshold_pct_rise", "80"),
             ("slew_upper_threshold_pct_fall", "80"),
             ("slew_derate_from_library", "1"),
-            ("default_max_transition", number(slews[-1]))):
+            ("default_max_transition", number(slews[-1])),
+            ("default_max_fanout", "8"),
+            ("default_fanout_load", "1")):
         text.attribute(attribute, value)
     text.open("operating_conditions", corner.label)
     text.attribute("process", "1")
@@ -203,6 +205,10 @@ def write_input(text, cell_result, pin, entry, slews, constraint):
     for found in cell_result["power"]:
         if found["pin"] != pin or found["related"] is not None:
             continue
+        missing = [key for key in POWER_KEYS if key not in found["tables"]]
+        if missing:
+            raise LibertyError(f"{cell_result['cell']} pin {pin}: internal_power "
+                               f"when {found['when'] or '-'} lacks {', '.join(missing)}")
         text.open("internal_power")
         if found["when"]:
             text.attribute("when", found["when"], quoted=True)
@@ -245,6 +251,13 @@ def write_output(text, cell_result, pin, entry, slews, loads):
     for found in cell_result["power"]:
         if found["pin"] != pin:
             continue
+        edges = {f"{edge}_power" for arc in cell_result["timing"]
+                 if arc["pin"] == pin and arc["related"] == found["related"]
+                 for edge in ("rise", "fall") if f"cell_{edge}" in arc["tables"]}
+        if set(found["tables"]) != edges:
+            raise LibertyError(f"{cell_result['cell']} pin {pin}: internal_power related to "
+                               f"{found['related']} holds {', '.join(sorted(found['tables']))}"
+                               f", its arcs need {', '.join(sorted(edges)) or 'none'}")
         text.open("internal_power")
         text.attribute("related_pin", found["related"], quoted=True)
         if found["when"]:

@@ -445,3 +445,53 @@ def test_pin_capacitance_keeps_the_greater_in_either_order(pairs, expected):
         ch.greater_capacitance(pins, "A", pair)
     found = (pins["A"]["rise_capacitance"] * 1e3, pins["A"]["fall_capacitance"] * 1e3)
     assert found == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Register energy groups
+# ----------------------------------------------------------------------------
+
+def register_results():
+    """Stand-in results of every register job, in joules and seconds."""
+    square = [[1e-10] * 5 for _ in range(5)]
+    line = [1e-14] * 5
+    results = {
+        "clock": {"tables": {key: square for key in (
+            "cell_rise", "rise_transition", "rise_power",
+            "cell_fall", "fall_transition", "fall_power")}},
+        "clock_power": {"rise_held": line, "fall_held": line, "rise_low": line,
+                        "fall_low": line, "capacitance": (3e-15, 3e-15)},
+        "data": {"rise_power": line, "fall_power": line, "capacitance": (2e-15, 2e-15)},
+        "leakage": [{"state": {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 0}, "power": 1e-12}],
+    }
+    # Side states in the order of their jobs, each with its own energy
+    for k, (c, d) in enumerate([(0, 0), (0, 1), (1, 0), (1, 1)]):
+        results[f"clear{c}{d}"] = {
+            "tables": {key: square for key in ("cell_fall", "fall_transition", "fall_power")},
+            "release_power": [-(70 + k) * 1e-15] * 5, "capacitance": (5e-15, 5e-15)}
+        results[f"clear_still{c}{d}"] = {"fall_power": [(90 + 2 * k) * 1e-15] * 5,
+                                         "rise_power": [-(60 + k) * 1e-15] * 5}
+    for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal"):
+        results[name] = ([[1e-10] * 3 for _ in range(3)], 9)
+    for name in ("clock_high", "clock_low", "clear_low"):
+        results[name] = ([2e-10] * 3, 3)
+    return results
+
+
+def test_clear_pin_carries_both_edges_with_the_output_low(tmp_path):
+    corner = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
+    bench = ch.Bench(cell.load(ROOT / "cells", "pecan_hv_dffr_1"), corner,
+                     tmp_path / "none.spice", "nokit")
+    jobs = [ch.Job(name, bench, None, result) for name, result in register_results().items()]
+    text = liberty.library(corner, [ch.assemble(bench, jobs, 82.2528)])
+    found = liberty_reader.parse(text, "written").one("cell", "pecan_hv_dffr_1")
+
+    # Release after a clear, -70 to -73 fJ; assertion on a low output, 90 to 96 fJ
+    group = found.one("pin", "RESET_B").one("internal_power")
+    assert group.attributes["when"] == "!Q"
+    assert liberty_reader.table(group.one("rise_power"))[2] == pytest.approx([-0.0715] * 5)
+    assert liberty_reader.table(group.one("fall_power"))[2] == pytest.approx([0.093] * 5)
+
+    clearing = [power for power in found.one("pin", "Q").find("internal_power")
+                if power.attributes["related_pin"] == "RESET_B"]
+    assert len(clearing) == 1 and clearing[0].find("rise_power") == []

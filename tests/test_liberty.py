@@ -66,3 +66,53 @@ def test_tie_cell_leakage_without_when():
                                                   "max_capacitance": "0.08"}
     assert [group.attributes["when"] for group in
             root.one("cell", "pecan_hv_inv_1").find("leakage_power")] == ["!A&Y", "A&!Y"]
+
+
+def test_header_carries_the_kits_fanout_bound():
+    root = liberty_reader.parse(liberty.library(CORNER, [inverter()]), "written")
+    assert root.attributes["default_max_fanout"] == "8"
+    assert root.attributes["default_fanout_load"] == "1"
+
+
+# ----------------------------------------------------------------------------
+# Internal energy groups
+# ----------------------------------------------------------------------------
+
+def quiet_input(cell, tables):
+    cell["power"].append({"pin": "A", "related": None, "when": "!Y", "tables": tables})
+    return cell
+
+
+def test_input_energy_of_both_edges_written():
+    cell = quiet_input(inverter(), {"rise_power": [0.1] * 5, "fall_power": [0.2] * 5})
+    pin = liberty_reader.parse(liberty.library(CORNER, [cell]), "written") \
+        .one("cell", "pecan_hv_inv_1").one("pin", "A")
+    group = pin.one("internal_power")
+    assert group.attributes["when"] == "!Y"
+    assert liberty_reader.table(group.one("fall_power"))[2] == [0.2] * 5
+
+
+@pytest.mark.parametrize("kept, missing", [("rise_power", "fall_power"),
+                                           ("fall_power", "rise_power")])
+def test_input_energy_with_one_edge_refused(kept, missing):
+    cell = quiet_input(inverter(), {kept: [0.1] * 5})
+    with pytest.raises(liberty.LibertyError, match=f"pin A: internal_power when !Y lacks {missing}"):
+        liberty.library(CORNER, [cell])
+
+
+@pytest.mark.parametrize("kept, missing", [("rise_power", "fall_power"),
+                                           ("fall_power", "rise_power")])
+def test_output_energy_missing_an_edge_of_its_arc_refused(kept, missing):
+    cell = inverter()
+    del cell["power"][0]["tables"][missing]
+    with pytest.raises(liberty.LibertyError,
+                       match=f"holds {kept}, its arcs need fall_power, rise_power"):
+        liberty.library(CORNER, [cell])
+
+
+def test_output_energy_of_an_edge_no_arc_makes_refused():
+    cell = inverter()
+    for key in ("cell_rise", "rise_transition"):
+        del cell["timing"][0]["tables"][key]
+    with pytest.raises(liberty.LibertyError, match="its arcs need fall_power$"):
+        liberty.library(CORNER, [cell])
