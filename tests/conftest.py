@@ -1,15 +1,17 @@
 # ============================================================================
-# conftest.py        shared fixtures: rule table and row template
+# conftest.py        shared fixtures: rule table, row template and kit
 # ============================================================================
 
+import os
 from pathlib import Path
 
 import pytest
 
 from pecan import rules, template
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+KIT   = "ihp-sg13g2"
 
 
 @pytest.fixture
@@ -38,3 +40,14 @@ def patched_table(tmp_path):
         path.write_text("\n".join(lines) + "\n")
         return rules.load(path)
     return patch
+
+
+def pdk_root():
+    """The kit's root, read from PDK_ROOT at the time of the call."""
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        pytest.fail(f"PDK_ROOT is not set, so the kit {KIT} cannot be found")
+    root = Path(value)
+    if not (root / KIT).is_dir():
+        pytest.fail(f"PDK_ROOT is {value}, which holds no {KIT}")
+    return root

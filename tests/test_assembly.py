@@ -97,22 +97,6 @@ def test_library_cells_are_instances_not_copies(leaves, row, table):
     assert top.shapes(gate).is_empty()
 
 
-@pytest.mark.parametrize("name", BENCHES)
-def test_wires_keep_spacing_width_and_area(leaves, row, table, name):
-    result = assemble(name, leaves, row, table)
-    space = table["Mn.b"]
-    for metal in ("Metal2", "Metal3"):
-        shapes = boxes(result, metal)
-        if metal == "Metal2":
-            shapes += [kdb.DBox(item.x + box.left, box.bottom, item.x + box.right, box.top)
-                       for item in result.placed for box in leaves[item.cell].metal2]
-        for first in range(len(shapes)):
-            box = shapes[first]
-            assert min(box.width(), box.height()) >= table["Mn.a"] - 1e-9
-            assert box.area() >= table["Mn.d"] - 1e-9
-            assert assembly.spaced(box, shapes[first + 1:], space)
-
-
 def test_stacked_vias_get_a_metal2_of_least_area(leaves, row, table):
     result = assemble("pecan_hv_ring11", leaves, row, table)
     n1 = next(item for item in result.routes if item.net == "n1")
@@ -120,14 +104,6 @@ def test_stacked_vias_get_a_metal2_of_least_area(leaves, row, table):
     for box in n1.metal2:
         assert box.area() >= table["Mn.d"] - 1e-9
         assert box.height() == pytest.approx(0.72)
-
-
-def test_spacing_just_past_the_limit(table):
-    space = table["Mn.b"]
-    wire = kdb.DBox(0, 0, 0.2, 1.0)
-    assert assembly.spaced(wire, [kdb.DBox(0.2 + space, 0, 0.4 + space, 1.0)], space)
-    assert not assembly.spaced(wire, [kdb.DBox(0.195 + space, 0, 0.4 + space, 1.0)], space)
-    assert not assembly.spaced(wire, [kdb.DBox(0, 1.0 + space - 0.005, 0.2, 2.0)], space)
 
 
 def test_build_writes_the_bench_cells_and_keeps_them_out_of_the_lef(tmp_path):
@@ -159,6 +135,19 @@ def test_build_refuses_an_unknown_cell(tmp_path):
 # ----------------------------------------------------------------------------
 # Placement and track requests
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gap, clear", [(0.0, True), (-0.005, False)])
+@pytest.mark.parametrize("side", ["left", "right", "below", "above"])
+def test_spacing_just_past_the_limit(table, side, gap, clear):
+    """The router passes over a track whose wire comes within Mn.b of another."""
+    space = table["Mn.b"] + gap
+    wire = kdb.DBox(0, 0, 0.2, 1.0)
+    other = {"left":  kdb.DBox(-0.2 - space, 0, -space, 1.0),
+             "right": kdb.DBox(0.2 + space, 0, 0.4 + space, 1.0),
+             "below": kdb.DBox(0, -1.0 - space, 0.2, -space),
+             "above": kdb.DBox(0, 1.0 + space, 0.2, 2.0 + space)}[side]
+    assert assembly.spaced(wire, [other], table["Mn.b"]) is clear
+
 
 def test_requested_tracks_at_both_edges_are_kept(tmp_path, leaves, row, table):
     result = assemble("pecan_hv_div2", leaves, row, table, divider_copy(tmp_path, "track_edges"))

@@ -10,9 +10,8 @@ import pytest
 
 from pecan import cell, liberty, liberty_reader, ngspice
 from pecan import characterise as ch
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pdk_root
 
-PDK_ROOT = "/opt/pdk"
 FAKE = CASES / "characterise" / "fake_ngspice.py"
 
 
@@ -208,7 +207,7 @@ def test_fake_simulator_faults_fail_the_run(tmp_path, mode):
     command = tmp_path / "ngspice"
     command.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} {mode}\n")
     command.chmod(0o755)
-    session = ngspice.Session(tmp_path / "work", "* deck\n.end\n", PDK_ROOT, str(command))
+    session = ngspice.Session(tmp_path / "work", "* deck\n.end\n", pdk_root(), str(command))
     with pytest.raises(ngspice.SimulationError):
         session.transient({"v_a": [(0.0, 0.0), (1e-9, 3.3)]}, {}, 2e-9, 10e-12,
                           {"d": "when v(y)=1.65 fall=1"})
@@ -227,7 +226,7 @@ def tie_bench(tmp_path, name):
     netlist = tmp_path / f"{name}.spice"
     netlist.write_text(f".subckt {name} {output} VDD VSS\n.ends\n")
     corner = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
-    return ch.Bench(cell.load(ROOT / "cells", name), corner, netlist, PDK_ROOT)
+    return ch.Bench(cell.load(ROOT / "cells", name), corner, netlist, pdk_root())
 
 
 def fake_jobs(tmp_path, bench, mode, **answers):
@@ -237,7 +236,7 @@ def fake_jobs(tmp_path, bench, mode, **answers):
     command.write_text(f"#!/bin/sh\nexec {sys.executable} {FAKE} {mode} {words}\n")
     command.chmod(0o755)
     jobs = ch.first_jobs(bench)
-    with ngspice.Session(tmp_path / "work", bench.deck(), PDK_ROOT, str(command)) as session:
+    with ngspice.Session(tmp_path / "work", bench.deck(), pdk_root(), str(command)) as session:
         for job in jobs:
             job.result = job.work(session)
     return jobs
@@ -361,7 +360,7 @@ def test_netlist_ngspice_cannot_read_fails(tmp_path):
                                     for name, direction in (("A", "input"), ("Y", "output"),
                                                             ("VDD", "inout"),
                                                             ("VSS", "inout"))])
-    bench = ch.Bench(source, corner, netlist, PDK_ROOT)
+    bench = ch.Bench(source, corner, netlist, pdk_root())
     with pytest.raises(ngspice.SimulationError):
         with bench.session(tmp_path / "work") as session:
             session.operating_point({"v_a": 0.0}, {"supply": "i(vvdd)"})
@@ -374,14 +373,14 @@ def test_netlist_ngspice_cannot_read_fails(tmp_path):
 def test_corners_come_from_the_limits_file():
     found = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")
     assert (found["tt"].label, found["ss"].label) == ("tt_3p30V_25C", "ss_3p00V_125C")
-    assert ".lib" in found["ss"].model_lines(PDK_ROOT)[1] and \
-        found["ss"].model_lines(PDK_ROOT)[1].endswith("cornerMOShv.lib mos_ss")
+    assert ".lib" in found["ss"].model_lines(pdk_root())[1] and \
+        found["ss"].model_lines(pdk_root())[1].endswith("cornerMOShv.lib mos_ss")
 
 
 def test_unknown_corner_refused(tmp_path):
     with pytest.raises(ch.CharacterisationError, match="no corner nokit"):
         ch.characterise(ROOT, ["nokit"], 1, tmp_path, ROOT / "lef" / "pecan_hv.lef",
-                        tmp_path / "work", PDK_ROOT)
+                        tmp_path / "work", pdk_root())
 
 
 # ----------------------------------------------------------------------------

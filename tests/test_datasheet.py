@@ -2,19 +2,16 @@
 # test_datasheet.py        figures and table of the cell datasheet
 # ============================================================================
 
-import os
 import shutil
-from pathlib import Path
 
 import pytest
 
 from pecan import datasheet, liberty_reader
 from pecan.datasheet import DatasheetError
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pdk_root
 
 PECAN = CASES / "datasheet" / "pecan_hv_small.lib"
 KIT_SMALL = CASES / "datasheet" / "sg13g2_small.lib"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / datasheet.KIT_LIBERTY
 PAIRS = {name: pair for pair in datasheet.PAIRS for name in (pair.cell, pair.kit_cell)}
 
 
@@ -146,7 +143,7 @@ def test_table_point_in_ps_and_ff(tmp_path):
 
 
 def test_kit_delay_by_hand():
-    kit = datasheet.Library(KIT / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    kit = datasheet.Library(pdk_root() / datasheet.KIT_LIBERTY / "sg13g2_stdcell_typ_1p20V_25C.lib")
     cell = kit.group.one("cell", "sg13g2_inv_1")
     rise = kit.arc(cell, "Y", "A", "combinational").one("cell_rise")
 

@@ -8,9 +8,8 @@ import subprocess
 import pytest
 
 from pecan import characterise, liberty_reader, ngspice
-from conftest import ROOT
+from conftest import ROOT, pdk_root
 
-PDK_ROOT  = "/opt/pdk"
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL   = ROOT / "lib" / "pecan_hv_tt_3p30V_25C.lib"
 VERILOG   = ROOT / "verilog" / "pecan_hv.v"
@@ -22,7 +21,7 @@ def corner():
 
 def batch(tmp_path, lines):
     """Plain batch run of a deck; returns the printed name = value pairs."""
-    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit(PDK_ROOT))
+    (tmp_path / ".spiceinit").write_text(ngspice.spiceinit(pdk_root()))
     deck = tmp_path / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
@@ -62,7 +61,7 @@ def test_inverter_specify_delays_match_a_second_simulation(tmp_path):
     full = 0.1e-9 / 0.6
     values = batch(tmp_path, [
         "* inverter path delay, second simulation",
-        *corner().model_lines(PDK_ROOT),
+        *corner().model_lines(pdk_root()),
         f".include {netlist('pecan_hv_inv_1')}",
         "xdut a y vdd 0 pecan_hv_inv_1",
         "vdd vdd 0 3.3",
@@ -85,7 +84,7 @@ def test_nand_leakage_state_matches_a_settled_transient(tmp_path):
     """Liberty's figure is an operating point; this settles a transient for 10 ms."""
     values = batch(tmp_path, [
         "* nand2 leakage, second simulation",
-        *corner().model_lines(PDK_ROOT),
+        *corner().model_lines(pdk_root()),
         f".include {netlist('pecan_hv_nand2_1')}",
         "xdut a b y vdd 0 pecan_hv_nand2_1",
         "vdd vdd 0 3.3",
@@ -111,7 +110,7 @@ def test_tie_leakage_matches_a_settled_power_up(tmp_path, name, output, node, le
     """
     values = batch(tmp_path, [
         f"* {name} leakage, second simulation",
-        *corner().model_lines(PDK_ROOT),
+        *corner().model_lines(pdk_root()),
         f".include {netlist(name)}",
         f"xdut {output} vdd 0 {name}",
         "vdd vdd 0 pwl(0 0 1u 0 2u 3.3)",
@@ -137,7 +136,7 @@ REGISTER_NETS = ("a", "b", "c1", "c2", "ck", "ckb", "d1", "d2", "e", "f", "k",
 
 def test_register_leakage_state_matches_an_operating_point(tmp_path):
     """Liberty's figure settles a transient; this solves DC from the stored state."""
-    header = [*corner().model_lines(PDK_ROOT),
+    header = [*corner().model_lines(pdk_root()),
               f".include {netlist('pecan_hv_dffr_1')}",
               "xdut clk d rb q vdd 0 pecan_hv_dffr_1",
               "vdd vdd 0 3.3"]
@@ -198,7 +197,7 @@ def test_inverter_rise_energy_matches_a_second_simulation(tmp_path):
     start, end = 3e-9 - full / 2, 6e-9
     values = batch(tmp_path, [
         "* inverter rise energy, second simulation",
-        *corner().model_lines(PDK_ROOT),
+        *corner().model_lines(pdk_root()),
         f".include {netlist('pecan_hv_inv_1')}",
         "xdut a y vdd 0 pecan_hv_inv_1",
         "vdd vdd 0 3.3",
@@ -225,7 +224,7 @@ def test_reset_release_energy_matches_a_second_simulation(tmp_path):
         data_wave = "0 0 1n 0 1.1n 3.3" + (" 3n 3.3 3.1n 0" if not data else "")
         values = batch(tmp_path, [
             "* reset release energy, second simulation",
-            *corner().model_lines(PDK_ROOT),
+            *corner().model_lines(pdk_root()),
             f".include {netlist('pecan_hv_dffr_1')}",
             "xdut clk d rb q vdd 0 pecan_hv_dffr_1",
             "vdd vdd 0 3.3",

@@ -3,19 +3,17 @@
 # ============================================================================
 
 import importlib.util
-import os
 import subprocess
 import sys
 
 import pytest
 
 from pecan import cell, liberty_reader, ngspice
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pdk_root
 
 BENCH     = ROOT / "benches" / "lag" / "path.py"
 CASE      = CASES / "lag_path"
 TYPICAL   = ROOT / "lib" / "pecan_hv_tt_3p30V_25C.lib"
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 PS, FF    = 1e-12, 1e-15
 
 spec = importlib.util.spec_from_file_location("lag_path", BENCH)
@@ -61,7 +59,7 @@ def deck_of(report, parasitics, library, sources):
     route = path.route(path.worst(path.parse_report(report)))
     netlists = {name: CASE / "ports.spice" for name in sources}
     return route, path.build(route, path.parse_spef(parasitics), library, sources,
-                             netlists, corner(), PDK_ROOT)
+                             netlists, corner(), pdk_root())
 
 
 # ----------------------------------------------------------------------------
@@ -246,9 +244,13 @@ def test_ratio_just_past_the_tolerance_fails(spice, within):
     assert passed is within
 
 
-@pytest.mark.parametrize("sta, spice", [(0.0, 1e-9), (1e-9, -1e-9), (1e-9, float("nan"))])
-def test_delay_that_is_not_positive_fails(sta, spice):
-    with pytest.raises(path.PathError):
+@pytest.mark.parametrize("sta, spice, message", [
+    (0.0,  1e-9,         "OpenSTA path delay is 0 s"),
+    (1e-9, -1e-9,        "ngspice path delay is -1e-09 s"),
+    (1e-9, float("nan"), "ngspice path delay is nan s"),
+])
+def test_delay_that_is_not_positive_fails(sta, spice, message):
+    with pytest.raises(path.PathError, match=message):
         path.compare(sta, spice)
 
 
@@ -259,7 +261,8 @@ def test_delay_that_is_not_positive_fails(sta, spice):
 @pytest.mark.parametrize("group", [None, "clk"])
 def test_lag_path_agrees_with_opensta(tmp_path, group):
     """The worst path, and the worst through logic in group clk."""
-    command = [sys.executable, str(BENCH), "--pdk-root", PDK_ROOT, "--out", str(tmp_path)]
+    command = [sys.executable, str(BENCH), "--pdk-root", str(pdk_root()),
+               "--out", str(tmp_path)]
     if group:
         command += ["--group", group]
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -2,7 +2,6 @@
 # test_liberty_reader.py        Liberty groups, tables and lookup
 # ============================================================================
 
-import os
 import time
 from pathlib import Path
 
@@ -10,11 +9,10 @@ import pytest
 
 from pecan import liberty_reader
 from pecan.liberty_reader import LibertyError
-from conftest import CASES
+from conftest import CASES, pdk_root
 
 CASE = CASES / "liberty" / "pecan_hv_case.lib"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" \
-    / "sg13g2_stdcell" / "lib"
+KIT = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 
 SMALL = r"""
 /* library comment
@@ -302,7 +300,7 @@ def test_lookup_without_second_value_refused(case):
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_kit_liberty_reads_fast(corner):
     start = time.perf_counter()
-    kit = liberty_reader.read(KIT / f"sg13g2_stdcell_{corner}.lib")
+    kit = liberty_reader.read(pdk_root() / KIT / f"sg13g2_stdcell_{corner}.lib")
     assert time.perf_counter() - start < 5
     inverter = kit.one("cell", "sg13g2_inv_1")
     assert inverter.attributes["area"] == "5.4432"
