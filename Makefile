@@ -91,24 +91,23 @@ views: rules lib
 # Toggle rate
 # ----------------------------------------------------------------------------
 
-# The bench decks run outside signoff on its extraction of the bench cells,
-# and each figure is set beside the Liberty estimate. The estimate's clock
-# edge is the table's fastest, 30 ps, the nearest to the deck's 20 ps ramp.
-speed: extract
+# The bench figures are those of signoff's last run, read from its report.json,
+# so make test runs speed after signoff. Each is set beside the Liberty
+# estimate, and no deck is run here. The estimate takes its wire from the
+# extraction of the bench cells, made here, less that of the library cells,
+# which make all extracts. Its clock edge is the table's fastest, 30 ps, the
+# nearest to the deck's 20 ps ramp.
+speed: $(VENV)/installed
+	@for file in build/signoff/pecan/report.json $(EXTRACTED)/pecan_hv_inv_1.spice \
+	    $(EXTRACTED)/pecan_hv_dffr_1.spice; do \
+	    test -f $$file || { echo "speed: $$file missing" >&2; exit 1; }; \
+	done
 	signoff extract $(SIGNOFF) $(BENCH_CELLS)
 	mkdir -p $(SPEED)
-	for corner in $(CORNERS); do \
-	    PDK_ROOT=$(PDK_ROOT) python3 benches/deck.py benches/ring.sp --corner $$corner \
-	        --netlist $(EXTRACTED)/pecan_hv_ring11.spice --netlist $(EXTRACTED)/pecan_hv_inv_1.spice \
-	        > $(SPEED)/ring_$$corner.txt || exit 1; \
-	    PDK_ROOT=$(PDK_ROOT) python3 benches/deck.py benches/div2.sp --corner $$corner \
-	        --netlist $(EXTRACTED)/pecan_hv_div2.spice --netlist $(EXTRACTED)/pecan_hv_buf_1.spice \
-	        --netlist $(EXTRACTED)/pecan_hv_inv_1.spice > $(SPEED)/div2_$$corner.txt || exit 1; \
-	done
-	$(PYTHON) -m pecan.speed --within 20 --source-slew-ps 30 --cell-netlist $(EXTRACTED) \
+	$(PYTHON) -m pecan.speed --report build/signoff/pecan/report.json --source-slew-ps 30 \
+	    --cell-netlist $(EXTRACTED)/pecan_hv_inv_1.spice --cell-netlist $(EXTRACTED)/pecan_hv_dffr_1.spice \
 	    --ring-netlist $(EXTRACTED)/pecan_hv_ring11.spice --div2-netlist $(EXTRACTED)/pecan_hv_div2.spice \
-	    $(foreach corner,$(CORNERS),--printed $(corner) ring $(SPEED)/ring_$(corner).txt \
-	    --printed $(corner) div2 $(SPEED)/div2_$(corner).txt) > $(SPEED)/speed_report.txt; \
+	    > $(SPEED)/speed_report.txt; \
 	    status=$$?; cat $(SPEED)/speed_report.txt; exit $$status
 
 # ----------------------------------------------------------------------------
@@ -183,7 +182,7 @@ signoff: all
 
 # The unit tests follow the build and the block, whose netlists some of them
 # simulate.
-test: all speed block unit area lag-states lag-fmax signoff
+test: all block unit area lag-states lag-fmax signoff speed
 
 clean:
 	rm -rf build

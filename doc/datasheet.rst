@@ -262,7 +262,7 @@ The ring runs at 830.14 MHz at tt and 550.51 MHz at ss.
 5.4 Second calculation
 ----------------------
 
-``make speed`` runs both decks again outside signoff with benches/deck.py, on the same extraction and the corner's models, and pecan/speed.py sets each figure beside an estimate from the Liberty files. The ring's estimate is the mean of the inverter's rise and fall delay at the load of one stage, which is the inverter's input capacitance, an eleventh share of the output inverter's and the mean bench wiring of a stage, with the input transition equal to the inverter's own output transition at that load. The divider's estimate is 1 / (clock to Q + inverter delay + setup), for Q rising and for Q falling, with the slower of the two. Its clock transition is that of pecan_hv_buf_1 driving the CLK pin from the table's fastest input edge, 30 ps. The results of the ``make test`` run, from build/speed/speed_report.txt, are given in the table below. ``make speed`` fails if any figure lies more than 20 % from its estimate.
+``make speed`` runs no deck. It reads ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, the report of signoff's run, each from the spec row of that figure and corner, and pecan/speed.py sets each figure beside an estimate from the Liberty files. ring.freq_mhz is 1 / (22 x ring.stage_ps) and so is not compared. The ring's estimate is the mean of the inverter's rise and fall delay at the load of one stage, which is the inverter's input capacitance, an eleventh share of the output inverter's and the mean bench wiring of a stage, with the input transition equal to the inverter's own output transition at that load. The divider's estimate is 1 / (clock to Q + inverter delay + setup), for Q rising and for Q falling, with the slower of the two. Its clock transition is that of pecan_hv_buf_1 driving the CLK pin from the table's fastest input edge, 30 ps. The results of the ``make test`` run, from build/speed/speed_report.txt, are given in the table below. ``make speed`` fails if any figure lies more than 20 % from its estimate. It also fails if the report lacks a figure or a corner, holds a bench row that did not pass, or was written for other Liberty files or decks than those that the estimate reads.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,14 @@
 # ============================================================================
-# speed.py        ring and divider speed estimated from Liberty
+# speed.py        Liberty speed estimate against signoff's bench figures
 # ============================================================================
 
 import argparse
+import hashlib
+import json
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,7 +54,13 @@ MISMATCH    = 0.05 * FF        # F, leaf wiring allowed beyond a bench net's tot
 EDGES       = ("rise", "fall")
 OTHER       = {"rise": "fall", "fall": "rise"}
 CORNERS     = ("tt", "ss")
-FIGURES     = ("ring.stage_ps", "ring.freq_mhz", "div2.fmax_mhz")
+AGREEMENT   = 20               # %, the most a figure may lie from its estimate
+
+# ring.freq_mhz is 1 / (22 x ring.stage_ps), so it is left out of the comparison.
+FIGURES     = ("ring.stage_ps", "div2.fmax_mhz")
+REPORT      = Path("build") / "signoff" / "pecan" / "report.json"
+LIMITS      = Path("signoff") / "pecan.limits.toml"
+DECKS       = (Path("benches") / "ring.sp", Path("benches") / "div2.sp")
 
 
 # ----------------------------------------------------------------------------
@@ -514,30 +523,164 @@ def divider(library, wires=None, source=SOURCE_SLEW):
 
 
 # ----------------------------------------------------------------------------
-# Report
+# Sign-off figures
 # ----------------------------------------------------------------------------
 
-def ratio(measured, estimate):
-    return None if measured is None else measured / estimate
+def spec_rows(limits_path):
+    """The binding row of each compared figure, by corner and figure."""
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except OSError as error:
+        raise SpeedError(f"{limits_path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpeedError(f"{limits_path}: {error}") from None
+
+    found = {}
+    for spec in limits.get("spec", []):
+        figure, name = spec.get("figure"), spec.get("name")
+        if figure not in FIGURES or spec.get("stretch"):
+            continue
+
+        # report.json holds one figure a row, the worst over the row's corners.
+        corners = spec.get("corners")
+        if not isinstance(corners, list) or len(corners) != 1:
+            held = ", ".join(map(str, corners)) if corners else "every corner"
+            raise SpeedError(f"{limits_path}: row {name} takes {figure} at {held}, and "
+                             f"report.json gives a row one figure, not one for each corner")
+        key = (corners[0], figure)
+        if key in found:
+            raise SpeedError(f"{limits_path}: rows {found[key]} and {name} both take "
+                             f"{figure} at {corners[0]}")
+        found[key] = name
+
+    wanted = [(corner, figure) for corner in CORNERS for figure in FIGURES]
+    missing = [f"{figure} at {corner}" for corner, figure in wanted if (corner, figure)
+               not in found]
+    if missing:
+        raise SpeedError(f"{limits_path}: no binding row takes {', '.join(missing)}")
+    return {key: found[key] for key in wanted}
+
+
+def member(container, key, kind, what, path):
+    """One member of a JSON object, of the type expected."""
+    value = container.get(key) if isinstance(container, dict) else None
+    if not isinstance(value, kind):
+        raise SpeedError(f"{path}: holds no {what}")
+    return value
+
+
+def load_report(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpeedError(f"{path}: {error.strerror}, and signoff run writes it") from None
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SpeedError(f"{path}: not JSON, {error}") from None
+    if not isinstance(report, dict):
+        raise SpeedError(f"{path}: not a JSON object")
+    return report
+
+
+def report_figures(report, path, rows):
+    """Measured figures by corner and figure, each from a passed spec item."""
+    checks = member(report, "checks", dict, "checks", path)
+    spec = member(checks, "spec", dict, "spec check", path)
+    items = member(spec, "items", list, "items of the spec check", path)
+    figures = member(spec, "figures", dict, "figures of the spec check", path)
+
+    # Items by row
+    named = {}
+    for item in items:
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str):
+            raise SpeedError(f"{path}: spec item {json.dumps(item)} has no name")
+        if name in named:
+            raise SpeedError(f"{path}: the spec check holds row {name} twice")
+        named[name] = item
+
+    # Rows absent, a whole corner first
+    missing = [key for key, row in rows.items() if row not in named]
+    absent = [corner for corner in CORNERS
+              if all((corner, figure) in missing for figure in FIGURES)]
+    if absent:
+        raise SpeedError(f"{path}: no figure at corner {', '.join(absent)}, as the spec "
+                         f"check holds no row " +
+                         ", ".join(rows[key] for key in missing if key[0] in absent))
+    if missing:
+        raise SpeedError(f"{path}: the spec check holds no row " +
+                         ", ".join(f"{rows[key]} ({key[1]} at {key[0]})" for key in missing))
+
+    found = {}
+    for (corner, figure), row in rows.items():
+        where = f"{row}, {figure} at {corner},"
+        item = named[row]
+        if item.get("status") != "pass":
+            raise SpeedError(f"{path}: row {where} is {item.get('status')}: "
+                             f"{item.get('text', 'no text')}")
+        entry = figures.get(f"spec.{row}")
+        if not isinstance(entry, dict) or "value" not in entry:
+            raise SpeedError(f"{path}: no figure spec.{row} ({figure} at {corner})")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            raise SpeedError(f"{path}: figure spec.{row} ({figure} at {corner}) is "
+                             f"{json.dumps(value)}, not a positive number")
+        found[(corner, figure)] = float(value)
+    return found
+
+
+def input_key(path, root):
+    """A file as report.json names it, relative to the project's root."""
+    resolved = Path(path).resolve()
+    try:
+        return resolved.relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        return str(resolved)
+
+
+def check_inputs(report, path, root, files):
+    """Refuses a report whose run read other Liberty files or decks."""
+    inputs = member(report, "inputs", dict, "inputs", path)
+    for file in files:
+        key = input_key(file, root)
+        try:
+            digest = hashlib.sha256(Path(file).read_bytes()).hexdigest()
+        except OSError as error:
+            raise SpeedError(f"{file}: {error.strerror}") from None
+        if key not in inputs:
+            raise SpeedError(f"{path}: records no {key}, so its figures may be of "
+                             f"another one")
+        if inputs[key] != digest:
+            raise SpeedError(f"{path}: {key} has changed since the signoff run that "
+                             f"wrote the report")
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Comparison:
+    corner:   str
+    figure:   str
+    row:      str
+    estimate: float
+    measured: float
+
+    @property
+    def ratio(self):
+        return self.measured / self.estimate
+
+    @property
+    def agrees(self):
+        return abs(self.ratio - 1) <= AGREEMENT / 100 + 1e-12
 
 
 def estimates(ring_figures, divider_figures):
     return {"ring.stage_ps": ring_figures.stage / PS,
-            "ring.freq_mhz": ring_figures.frequency / MHZ,
             "div2.fmax_mhz": divider_figures.fmax / MHZ}
-
-
-def rows(corner, found, measured):
-    """Figure, estimate, measured and measured over estimate."""
-    table = []
-    for figure, estimate in found.items():
-        value = measured.get((corner, figure))
-        table.append((corner, figure, estimate, value, ratio(value, estimate)))
-    return table
-
-
-def text(value, digits):
-    return "-" if value is None else f"{value:.{digits}f}"
 
 
 def report(corner, library, ring_figures, divider_figures):
@@ -562,11 +705,12 @@ def report(corner, library, ring_figures, divider_figures):
 
 
 def table_lines(table):
-    heading = ("Corner", "Figure", "Estimate", "Measured", "Ratio")
-    lines = [f"{heading[0]:<7}{heading[1]:<15}{heading[2]:>10}{heading[3]:>10}{heading[4]:>8}"]
-    for corner, figure, estimate, value, share in table:
-        lines.append(f"{corner:<7}{figure:<15}{estimate:>10.2f}{text(value, 2):>10}"
-                     f"{text(share, 3):>8}")
+    heading = ("Corner", "Figure", "Row", "Estimate", "Measured", "Ratio")
+    lines = [f"{heading[0]:<7}{heading[1]:<15}{heading[2]:<15}{heading[3]:>10}"
+             f"{heading[4]:>10}{heading[5]:>8}"]
+    for found in table:
+        lines.append(f"{found.corner:<7}{found.figure:<15}{found.row:<15}"
+                     f"{found.estimate:>10.2f}{found.measured:>10.2f}{found.ratio:>8.3f}")
     return lines
 
 
@@ -582,151 +726,91 @@ def wire_lines(found):
     return lines
 
 
-def measured_figures(entries, corners):
-    found = {}
-    for corner, figure, value in entries or []:
-        if corner not in corners:
-            raise SpeedError(f"measured figure for corner {corner}, which is not run")
-        if figure not in FIGURES:
-            raise SpeedError(f"measured figure {figure} is not one of {', '.join(FIGURES)}")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number) or number <= 0:
-            raise SpeedError(f"measured {figure} at {corner} is '{value}', not a positive "
-                             f"number")
-        if (corner, figure) in found:
-            raise SpeedError(f"measured {figure} at {corner} is given twice")
-        found[(corner, figure)] = number
-    return found
+def judgement(table):
+    """Lines for the figures outside the agreement, and the verdict."""
+    far = [found for found in table if not found.agrees]
+    lines = [f"pecan.speed: {found.figure} at {found.corner} is {found.measured:.2f} against "
+             f"an estimate of {found.estimate:.2f}, ratio {found.ratio:.3f}" for found in far]
+    lines.append(f"speed: {'FAIL' if far else 'PASS'} {len(table) - len(far)} of {len(table)} "
+                 f"figures within {AGREEMENT} % of the estimate")
+    return far, lines
 
 
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def printed_figures(entries, corners):
-    """Figures of a deck run as benches/deck.py prints them, one file a run."""
-    found = []
-    for corner, bench, path in entries or []:
-        wanted = [figure for figure in FIGURES if figure.startswith(f"{bench}.")]
-        if not wanted:
-            raise SpeedError(f"{path}: bench {bench} has no figure here")
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise SpeedError(f"{path}: {error.strerror}") from None
-        seen = {}
-        for number, line in enumerate(text.splitlines(), start=1):
-            if not line.strip():
-                continue
-            match = PRINTED.match(line)
-            if not match:
-                raise SpeedError(f"{path}:{number}: '{line.strip()}' is no 'name = value' line")
-            seen[f"{bench}.{match.group(1)}"] = match.group(2)
-        missing = [figure for figure in wanted if figure not in seen]
-        if missing:
-            raise SpeedError(f"{path}: no {', '.join(missing)}")
-        found += [(corner, figure, seen[figure]) for figure in wanted]
-    return found
-
-
-def outside(table, percent):
-    """Rows whose measured figure is more than percent away from the estimate."""
-    return [row for row in table
-            if row[4] is not None and abs(row[4] - 1) > percent / 100 + 1e-12]
-
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
 
 def run(args):
+    root = Path(args.root)
+    limits_path = root / LIMITS
     try:
-        limits = ngspice.corners(Path(args.root) / "signoff" / "pecan.limits.toml")
+        limits = ngspice.corners(limits_path)
     except OSError as error:
         raise SpeedError(f"limits file: {error}") from None
-    names = args.corner or list(CORNERS)
-    unknown = [name for name in names if name not in limits]
+    unknown = [name for name in CORNERS if name not in limits]
     if unknown:
         raise SpeedError(f"the limits file has no corner {', '.join(unknown)}")
     given = dict(args.liberty or [])
-    if set(given) - set(names):
-        raise SpeedError(f"Liberty given for corner {', '.join(set(given) - set(names))}, "
-                         f"which is not run")
-    measured = measured_figures((args.measured or []) + printed_figures(args.printed, names),
-                                names)
+    if set(given) - set(CORNERS):
+        raise SpeedError(f"Liberty given for corner {', '.join(sorted(set(given) - set(CORNERS)))}"
+                         f", which is not compared")
+    paths = {name: Path(given[name]) if name in given
+             else root / "lib" / liberty.file_name(limits[name]) for name in CORNERS}
     if not math.isfinite(args.source_slew_ps) or args.source_slew_ps <= 0:
         raise SpeedError(f"--source-slew-ps {args.source_slew_ps:g} is not a positive time")
     source = args.source_slew_ps * PS
-    if args.within is not None and not (math.isfinite(args.within) and args.within > 0):
-        raise SpeedError(f"--within {args.within:g} is not a positive share")
 
-    sources = args.cell_netlist or []
-    if (args.ring_netlist or args.div2_netlist) and not sources:
-        raise SpeedError("a bench extraction needs the extractions of its leaf cells, "
-                         "given with --cell-netlist")
+    # Measured figures of the signoff run
+    report_path = args.report or root / REPORT
+    signed = load_report(report_path)
+    rows = spec_rows(limits_path)
+    measured = report_figures(signed, report_path, rows)
+    check_inputs(signed, report_path, root,
+                 list(paths.values()) + [root / deck for deck in DECKS])
 
-    # Added wire, or none with a note
-    notes, found = [], {}
-    if args.ring_netlist:
-        found[RING] = bench_wire(args.ring_netlist, RING, RING_PINS, sources)
-        ring_wire = sum(wire.added for wire in found[RING].values()) / STAGES
-    else:
-        ring_wire = 0.0
-        notes.append("no extracted ring netlist, stage wire capacitance taken as zero")
-    if args.div2_netlist:
-        found[DIVIDER] = bench_wire(args.div2_netlist, DIVIDER, DIVIDER_PINS, sources)
-        divider_wires = {net: wire.added for net, wire in found[DIVIDER].items()}
-    else:
-        divider_wires = None
-        notes.append("no extracted divider netlist, wire capacitance of Q, D and CLK "
-                     "taken as zero")
-    notes.append(f"clock edge into the buffer {source / PS:g} ps")
-    notes.append("ratio is the measured figure over the estimate")
+    # Added wire
+    sources = args.cell_netlist
+    found = {RING:    bench_wire(args.ring_netlist, RING, RING_PINS, sources),
+             DIVIDER: bench_wire(args.div2_netlist, DIVIDER, DIVIDER_PINS, sources)}
+    ring_wire = sum(wire.added for wire in found[RING].values()) / STAGES
+    divider_wires = {net: wire.added for net, wire in found[DIVIDER].items()}
 
-    lines, table = [f"note: {note}" for note in notes] + [""], []
-    if found:
-        lines += wire_lines(found) + [""]
-    for name in names:
-        corner = limits[name]
-        path = given.get(name) or Path(args.root) / "lib" / liberty.file_name(corner)
-        library = Library(path, corner)
+    notes = [f"measured figures from {report_path}, rows {', '.join(rows.values())}",
+             "ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared",
+             f"clock edge into the buffer {source / PS:g} ps",
+             "ratio is the measured figure over the estimate"]
+    lines = [f"note: {note}" for note in notes] + [""] + wire_lines(found) + [""]
+
+    # Estimates
+    table = []
+    for name in CORNERS:
+        library = Library(paths[name], limits[name])
         ring_figures = ring(library, ring_wire)
         divider_figures = divider(library, divider_wires, source)
-        lines += report(corner, library, ring_figures, divider_figures)
-        table += rows(name, estimates(ring_figures, divider_figures), measured)
+        lines += report(limits[name], library, ring_figures, divider_figures)
+        for figure, estimate in estimates(ring_figures, divider_figures).items():
+            table.append(Comparison(name, figure, rows[(name, figure)], estimate,
+                                    measured[(name, figure)]))
     lines += table_lines(table)
 
     # Agreement
-    if args.within is not None:
-        unmeasured = [f"{figure} at {corner}" for corner, figure, _, value, _ in table
-                      if value is None]
-        if unmeasured:
-            raise SpeedError(f"--within needs every figure measured, and "
-                             f"{', '.join(unmeasured)} is not")
-        far = outside(table, args.within)
-        for corner, figure, estimate, value, share in far:
-            lines.append(f"pecan.speed: {figure} at {corner} is {value:.2f} against an "
-                         f"estimate of {estimate:.2f}, ratio {share:.3f}")
-        lines.append(f"speed: {'FAIL' if far else 'PASS'} {len(table) - len(far)} of "
-                     f"{len(table)} measured figures within {args.within:g} % of the estimate")
-        if far:
-            raise Disagreement(lines)
+    far, verdict = judgement(table)
+    lines += verdict
+    if far:
+        raise Disagreement(lines)
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pecan.speed")
     parser.add_argument("--root", default=".")
-    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--report", type=Path)
     parser.add_argument("--liberty", nargs=2, action="append", metavar=("CORNER", "FILE"))
-    parser.add_argument("--ring-netlist", type=Path)
-    parser.add_argument("--div2-netlist", type=Path)
-    parser.add_argument("--cell-netlist", type=Path, action="append",
+    parser.add_argument("--ring-netlist", type=Path, required=True)
+    parser.add_argument("--div2-netlist", type=Path, required=True)
+    parser.add_argument("--cell-netlist", type=Path, action="append", required=True,
                         metavar="FILE_OR_FOLDER")
     parser.add_argument("--source-slew-ps", type=float, default=SOURCE_SLEW / PS)
-    parser.add_argument("--measured", nargs=3, action="append",
-                        metavar=("CORNER", "FIGURE", "VALUE"))
-    parser.add_argument("--printed", nargs=3, action="append",
-                        metavar=("CORNER", "BENCH", "FILE"))
-    parser.add_argument("--within", type=float, metavar="PERCENT")
     args = parser.parse_args(argv)
     try:
         lines = run(args)

@@ -1,9 +1,9 @@
 # ============================================================================
-# test_speed.py        Liberty speed estimates and the ring deck
+# test_speed.py        Liberty speed estimates against signoff's figures
 # ============================================================================
 
-import re
-import subprocess
+import hashlib
+import json
 
 import pytest
 
@@ -11,10 +11,11 @@ from pecan import ngspice, speed
 from pecan.speed import SpeedError
 from conftest import CASES, ROOT
 
-CASE   = CASES / "speed"
-LEAVES = CASE / "leaves"
-LINEAR = CASE / "linear.lib"
-DECK   = ROOT / "benches" / "ring.sp"
+CASE    = CASES / "speed"
+LEAVES  = CASE / "leaves"
+LINEAR  = CASE / "linear.lib"
+REPORT  = ROOT / "tests" / "fixtures" / "speed" / "report.json"
+LIMITS  = ROOT / "signoff" / "pecan.limits.toml"
 NS, PF, FF = 1e-9, 1e-12, 1e-15
 
 
@@ -341,195 +342,345 @@ def test_missing_liberty_fails(tmp_path):
         linear(tmp_path / "absent.lib")
 
 
+
+# ----------------------------------------------------------------------------
+# Sign-off figures
+# ----------------------------------------------------------------------------
+
+ROWS = {("tt", "ring.stage_ps"): "ring_stage_tt", ("tt", "div2.fmax_mhz"): "div2_fmax_tt",
+        ("ss", "ring.stage_ps"): "ring_stage_ss", ("ss", "div2.fmax_mhz"): "div2_fmax_ss"}
+
+
+def signed(edit=None):
+    """The fixture report, with an edit applied to a copy."""
+    report = json.loads(REPORT.read_text())
+    if edit:
+        edit(report)
+    return report
+
+
+def spec_of(report):
+    return report["checks"]["spec"]
+
+
+def value(row, new):
+    def edit(report):
+        spec_of(report)["figures"][f"spec.{row}"]["value"] = new
+    return edit
+
+
+def status(row, new):
+    def edit(report):
+        item = next(item for item in spec_of(report)["items"] if item["name"] == row)
+        item["status"] = new
+    return edit
+
+
+def without_rows(*rows):
+    def edit(report):
+        spec = spec_of(report)
+        spec["items"] = [item for item in spec["items"] if item["name"] not in rows]
+        for row in rows:
+            del spec["figures"][f"spec.{row}"]
+    return edit
+
+
+def without_figure(row):
+    def edit(report):
+        del spec_of(report)["figures"][f"spec.{row}"]
+    return edit
+
+
+def without_check(report):
+    del report["checks"]["spec"]
+
+
+def items_garbled(report):
+    spec_of(report)["items"] = {"ring_stage_tt": "pass"}
+
+
+def item_twice(report):
+    spec_of(report)["items"].append(dict(spec_of(report)["items"][2]))
+
+
+def item_nameless(report):
+    del spec_of(report)["items"][3]["name"]
+
+
+def test_rows_of_the_limits_file():
+    # ring_stage_tt_goal takes the same figure and corner, and is a stretch row
+    assert speed.spec_rows(LIMITS) == ROWS
+
+
+def test_report_figures_at_each_corner():
+    # The fixture also holds a failed area row and the errored lag row
+    found = speed.report_figures(speed.load_report(REPORT), REPORT, ROWS)
+    assert found == {("tt", "ring.stage_ps"): 54.7553, ("tt", "div2.fmax_mhz"): 1695.0,
+                     ("ss", "ring.stage_ps"): 82.5676, ("ss", "div2.fmax_mhz"): 1092.08}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (without_figure("div2_fmax_ss"),  r"no figure spec.div2_fmax_ss \(div2.fmax_mhz at ss\)"),
+    (value("ring_stage_tt", "54.76"), r'spec.ring_stage_tt \(ring.stage_ps at tt\) is "54.76", '
+                                      r"not a positive number"),
+    (value("ring_stage_tt", "fast"),  r'is "fast", not a positive number'),
+    (value("ring_stage_tt", None),    r"is null, not a positive number"),
+    (value("ring_stage_tt", float("nan")), r"is NaN, not a positive number"),
+    (value("ring_stage_tt", 0),       r"is 0, not a positive number"),
+    (value("div2_fmax_ss", -1092.08), r"is -1092.08, not a positive number"),
+    (value("div2_fmax_ss", True),     r"is true, not a positive number"),
+    (status("div2_fmax_tt", "fail"),  r"row div2_fmax_tt, div2.fmax_mhz at tt, is fail"),
+    (status("ring_stage_ss", "error"), r"row ring_stage_ss, ring.stage_ps at ss, is error"),
+    (without_rows("ring_stage_ss"),   r"holds no row ring_stage_ss \(ring.stage_ps at ss\)"),
+    (without_rows("ring_stage_ss", "div2_fmax_ss"),
+     r"no figure at corner ss, as the spec check holds no row ring_stage_ss, div2_fmax_ss"),
+    (without_check,                   r"holds no spec check"),
+    (items_garbled,                   r"holds no items of the spec check"),
+    (item_twice,                      r"holds row ring_stage_tt twice"),
+    (item_nameless,                   r"spec item .*at most 170\) at ss.* has no name"),
+], ids=["missing figure", "string", "word", "null", "nan", "zero", "negative", "boolean",
+        "failed item", "errored item", "missing row", "missing corner", "missing check",
+        "garbled items", "row twice", "item without a name"])
+def test_report_that_cannot_be_read_fails(edit, message):
+    with pytest.raises(SpeedError, match=message):
+        speed.report_figures(signed(edit), REPORT, ROWS)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(SpeedError, match="No such file or directory, and signoff run writes it"):
+        speed.load_report(tmp_path / "report.json")
+
+
+@pytest.mark.parametrize("text, message", [(REPORT.read_text()[:600], "not JSON"),
+                                           ("[]", "not a JSON object")])
+def test_garbled_report_fails(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(SpeedError, match=message):
+        speed.load_report(path)
+
+
+RING_TT = 'max     = 100\nunit    = "ps"\ncorners = ["tt"]'
+DIV2_SS = 'name    = "div2_fmax_ss"\nfigure  = "div2.fmax_mhz"'
+RING_SS = 'max     = 170\nunit    = "ps"\ncorners = ["ss"]'
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (RING_TT, RING_TT.replace('["tt"]', '["tt", "ss"]'),
+     "row ring_stage_tt takes ring.stage_ps at tt, ss"),
+    (RING_TT, RING_TT.replace('\ncorners = ["tt"]', ""),
+     "row ring_stage_tt takes ring.stage_ps at every corner"),
+    (DIV2_SS, DIV2_SS.replace("div2.fmax_mhz", "lag.fmax_mhz"),
+     "no binding row takes div2.fmax_mhz at ss"),
+    (RING_SS, RING_SS.replace('["ss"]', '["tt"]'),
+     "rows ring_stage_tt and ring_stage_ss both take ring.stage_ps at tt"),
+])
+def test_limits_without_one_row_a_corner_fail(tmp_path, old, new, message):
+    text = LIMITS.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / LIMITS.name
+    path.write_text(text.replace(old, new))
+    with pytest.raises(SpeedError, match=message):
+        speed.spec_rows(path)
+
+
+def digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def test_report_of_other_inputs_fails():
+    deck = ROOT / "benches" / "ring.sp"
+    report = signed()
+    report["inputs"] = {"benches/ring.sp": digest(deck)}
+    speed.check_inputs(report, REPORT, ROOT, [deck])
+
+    report["inputs"]["benches/ring.sp"] = "0" * 64
+    with pytest.raises(SpeedError, match="benches/ring.sp has changed since the signoff run"):
+        speed.check_inputs(report, REPORT, ROOT, [deck])
+    del report["inputs"]["benches/ring.sp"]
+    with pytest.raises(SpeedError, match="records no benches/ring.sp"):
+        speed.check_inputs(report, REPORT, ROOT, [deck])
+
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("estimate, measured, agrees", [
+    (100.0, 120.0, True), (100.0, 120.1, False), (100.0, 80.0, True), (100.0, 79.9, False),
+    (80.0, 96.0, True), (80.0, 96.1, False), (120.0, 96.0, True), (120.0, 95.9, False),
+])
+def test_agreement_at_twenty_percent_each_way(estimate, measured, agrees):
+    assert speed.Comparison("tt", "ring.stage_ps", "ring_stage_tt", estimate,
+                            measured).agrees is agrees
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
-def command(capsys, *extra):
-    code = speed.main(["--root", str(ROOT), "--corner", "tt", "--liberty", "tt", str(LINEAR),
-                       *extra])
+def hand_estimates():
+    """Estimates of the command on the flat extractions, which add wire."""
+    return {"ring.stage_ps": hand_ring(0.0006)[0] * 1000,
+            "div2.fmax_mhz": 1000 / max(hand_divider(0.0006, 0.0004, 0.0007))}
+
+
+def slow_linear(tmp_path):
+    return edited(tmp_path, "nom_voltage : 3.3;\n  nom_temperature : 25;",
+                  "nom_voltage : 3;\n  nom_temperature : 125;")
+
+
+def command_report(tmp_path, shares, libraries):
+    """The fixture report with each figure at a share of its estimate."""
+    report = signed()
+    estimate = hand_estimates()
+    for (corner, figure), row in ROWS.items():
+        spec_of(report)["figures"][f"spec.{row}"]["value"] = \
+            shares.get((corner, figure), 1.0) * estimate[figure]
+    files = list(libraries.values()) + [ROOT / deck for deck in speed.DECKS]
+    report["inputs"] = {speed.input_key(path, ROOT): digest(path) for path in files}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def command(capsys, tmp_path, shares=None, *extra, libraries=None):
+    libraries = libraries or {"tt": LINEAR, "ss": slow_linear(tmp_path)}
+    report = command_report(tmp_path, shares or {}, libraries)
+    arguments = ["--root", str(ROOT), "--report", str(report),
+                 "--ring-netlist", str(CASE / "ring_flat.spice"),
+                 "--div2-netlist", str(CASE / "div2_flat.spice"), "--cell-netlist", str(LEAVES)]
+    for corner, path in libraries.items():
+        arguments += ["--liberty", corner, str(path)]
+    code = speed.main(arguments + list(extra))
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
-def test_command_prints_estimate_measured_and_ratio(capsys):
-    code, out, _ = command(capsys, "--measured", "tt", "ring.stage_ps", "60",
-                           "--measured", "tt", "div2.fmax_mhz", "2000")
-    assert code == 0
-    rows = {fields[1]: fields[2:] for fields in (line.split() for line in out.splitlines())
-            if len(fields) == 5 and fields[0] == "tt"}
-    stage = hand_ring()[0] * 1000
-    fmax = 1000 / hand_divider()[1]
-    assert float(rows["ring.stage_ps"][0]) == pytest.approx(stage, abs=0.01)
-    assert float(rows["ring.stage_ps"][2]) == pytest.approx(60 / stage, abs=0.001)
-    assert float(rows["div2.fmax_mhz"][2]) == pytest.approx(2000 / fmax, abs=0.001)
-    assert rows["ring.freq_mhz"][1:] == ["-", "-"]
-    assert "wire capacitance taken as zero" in out
+def table_rows(out):
+    return {(fields[0], fields[1]): fields[2:] for fields in (line.split() for line in
+            out.splitlines()) if len(fields) == 6 and fields[0] in speed.CORNERS}
 
 
-def test_command_reads_flat_extractions_and_leaves(capsys):
-    code, out, _ = command(capsys, "--ring-netlist", str(CASE / "ring_flat.spice"),
-                           "--div2-netlist", str(CASE / "div2_flat.spice"),
-                           "--cell-netlist", str(LEAVES))
+def test_command_prints_estimate_measured_and_ratio(capsys, tmp_path):
+    shares = {("tt", "ring.stage_ps"): 1.1, ("ss", "div2.fmax_mhz"): 0.9}
+    code, out, _ = command(capsys, tmp_path, shares)
     assert code == 0
-    lines = out.splitlines()
+    estimate = hand_estimates()
+    rows = table_rows(out)
+    assert list(rows) == list(ROWS)
+    for (corner, figure), (row, found, measured, ratio) in rows.items():
+        share = shares.get((corner, figure), 1.0)
+        assert row == ROWS[(corner, figure)]
+        assert float(found) == pytest.approx(estimate[figure], abs=0.01)
+        assert float(measured) == pytest.approx(share * estimate[figure], abs=0.01)
+        assert float(ratio) == pytest.approx(share, abs=0.001)
+    assert "ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared" in out
+    assert "speed: PASS 4 of 4 figures within 20 % of the estimate" in out
+
+
+def test_command_reads_flat_extractions_and_leaves(capsys, tmp_path):
+    code, out, _ = command(capsys, tmp_path)
+    assert code == 0
     wires = {(fields[0], fields[1]): [float(field) for field in fields[2:]]
-             for fields in (line.split() for line in lines)
+             for fields in (line.split() for line in out.splitlines())
              if len(fields) == 5 and fields[0] in (speed.RING, speed.DIVIDER)}
     assert wires[(speed.RING, "n1")] == pytest.approx([1.5, 1.4, 0.1], abs=1e-3)
     assert wires[(speed.RING, "n11")] == pytest.approx([2.0, 0.9, 1.1], abs=1e-3)
     assert wires[(speed.DIVIDER, "D")] == pytest.approx([1.18, 0.78, 0.4], abs=1e-3)
     assert len(wires) == 14
 
-    rows = {fields[1]: fields[2:] for fields in (line.split() for line in lines)
-            if len(fields) == 5 and fields[0] == "tt"}
-    stage = hand_ring(0.0006)[0] * 1000
-    fmax = 1000 / max(hand_divider(0.0006, 0.0004, 0.0007))
-    assert float(rows["ring.stage_ps"][0]) == pytest.approx(stage, abs=0.01)
-    assert float(rows["div2.fmax_mhz"][0]) == pytest.approx(fmax, abs=0.01)
-    assert "taken as zero" not in out
+
+@pytest.mark.parametrize("share", [1.19, 0.81])
+@pytest.mark.parametrize("corner, figure", list(ROWS))
+def test_figure_just_inside_twenty_percent_passes(capsys, tmp_path, corner, figure, share):
+    code, out, _ = command(capsys, tmp_path, {(corner, figure): share})
+    assert code == 0
+    assert "speed: PASS 4 of 4 figures within 20 % of the estimate" in out
+
+
+@pytest.mark.parametrize("share", [1.21, 0.79])
+@pytest.mark.parametrize("corner, figure", list(ROWS))
+def test_figure_just_past_twenty_percent_fails(capsys, tmp_path, corner, figure, share):
+    code, out, _ = command(capsys, tmp_path, {(corner, figure): share})
+    assert code == 1
+    assert f"pecan.speed: {figure} at {corner} is" in out
+    assert f"ratio {share:.3f}" in out
+    assert "speed: FAIL 3 of 4 figures within 20 % of the estimate" in out
+
+
+@pytest.mark.parametrize("extra", [("--within", "50"), ("--measured", "tt", "ring.stage_ps", "60"),
+                                   ("--corner", "tt")])
+def test_command_has_no_option_to_judge_otherwise(capsys, tmp_path, extra):
+    with pytest.raises(SystemExit) as stop:
+        command(capsys, tmp_path, None, *extra)
+    assert stop.value.code == 2
+
+
+def test_command_needs_every_extraction(capsys):
+    for missing in ("--ring-netlist", "--div2-netlist", "--cell-netlist"):
+        arguments = {"--ring-netlist": str(CASE / "ring_flat.spice"),
+                     "--div2-netlist": str(CASE / "div2_flat.spice"),
+                     "--cell-netlist": str(LEAVES)}
+        del arguments[missing]
+        with pytest.raises(SystemExit) as stop:
+            speed.main(["--root", str(ROOT)] + [word for pair in arguments.items()
+                                                for word in pair])
+        assert stop.value.code == 2
+        assert missing in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("extra, message", [
-    (("--measured", "tt", "ring.stage_ps", "fast"), "not a positive number"),
-    (("--measured", "tt", "ring.stage_ps", "nan"), "not a positive number"),
-    (("--measured", "tt", "ring.stage_ps", "0"), "not a positive number"),
-    (("--measured", "tt", "ring.period", "60"), "is not one of"),
-    (("--measured", "ss", "ring.stage_ps", "60"), "which is not run"),
-    (("--ring-netlist", str(CASE / "ring_flat.spice")), "given with --cell-netlist"),
-    (("--div2-netlist", str(CASE / "div2_flat.spice")), "given with --cell-netlist"),
-    (("--ring-netlist", str(CASE / "ring_hierarchical.spice"), "--cell-netlist", str(LEAVES)),
+    (("--ring-netlist", str(CASE / "ring_hierarchical.spice")),
      "an instance of pecan_hv_inv_1"),
-    (("--ring-netlist", str(CASE / "ring_flat.spice"), "--cell-netlist", str(CASE)),
-     "no extraction of pecan_hv_inv_1"),
+    (("--cell-netlist", str(CASE / "absent")), "absent: no such file or folder"),
     (("--source-slew-ps", "0"), "not a positive time"),
+    (("--liberty", "ff", str(LINEAR)), "Liberty given for corner ff, which is not compared"),
 ])
-def test_command_refuses_bad_input(capsys, extra, message):
-    code, _, err = command(capsys, *extra)
+def test_command_refuses_bad_input(capsys, tmp_path, extra, message):
+    code, _, err = command(capsys, tmp_path, None, *extra)
     assert code == 1
     assert message in err
 
 
-PRINTED = CASE / "printed"
-
-
-def measured_at(capsys, stage, freq, fmax):
-    """The command with every tt figure given, at a share of its estimate."""
-    estimate_stage = hand_ring()[0] * 1000
-    estimate_fmax = 1000 / hand_divider()[1]
-    estimate_freq = 1e6 / (2 * speed.STAGES * estimate_stage)
-    return command(capsys, "--within", "20",
-                   "--measured", "tt", "ring.stage_ps", f"{stage * estimate_stage:.6f}",
-                   "--measured", "tt", "ring.freq_mhz", f"{freq * estimate_freq:.6f}",
-                   "--measured", "tt", "div2.fmax_mhz", f"{fmax * estimate_fmax:.6f}")
-
-
-def test_printed_figures_are_read_by_bench():
-    found = speed.printed_figures([("tt", "ring", PRINTED / "ring_tt.txt"),
-                                   ("tt", "div2", PRINTED / "div2_tt.txt")], ["tt"])
-    assert found == [("tt", "ring.stage_ps", "54.755"), ("tt", "ring.freq_mhz", "830.14"),
-                     ("tt", "div2.fmax_mhz", "1695")]
-
-
-@pytest.mark.parametrize("bench, name, message", [
-    ("ring", "ring_no_stage.txt", "no ring.stage_ps"),
-    ("div2", "div2_garbled.txt",  "is no 'name = value' line"),
-    ("div2", "absent.txt",        "No such file"),
-    ("lag",  "div2_tt.txt",       "bench lag has no figure here"),
-])
-def test_printed_figures_that_cannot_be_read_fail(bench, name, message):
-    with pytest.raises(SpeedError, match=message):
-        speed.printed_figures([("tt", bench, PRINTED / name)], ["tt"])
-
-
-@pytest.mark.parametrize("stage, freq, fmax", [
-    (1.19, 1.0, 1.0), (0.81, 1.0, 1.0), (1.0, 1.0, 1.19), (1.0, 1.0, 0.81), (1.0, 1.19, 1.0),
-])
-def test_agreement_just_inside_twenty_percent_passes(capsys, stage, freq, fmax):
-    code, out, _ = measured_at(capsys, stage, freq, fmax)
-    assert code == 0
-    assert "speed: PASS 3 of 3 measured figures within 20 %" in out
-
-
-@pytest.mark.parametrize("stage, freq, fmax, figure", [
-    (1.21, 1.0, 1.0, "ring.stage_ps"), (0.79, 1.0, 1.0, "ring.stage_ps"),
-    (1.0, 1.0, 1.21, "div2.fmax_mhz"), (1.0, 1.0, 0.79, "div2.fmax_mhz"),
-    (1.0, 0.79, 1.0, "ring.freq_mhz"),
-])
-def test_agreement_just_past_twenty_percent_fails(capsys, stage, freq, fmax, figure):
-    code, out, _ = measured_at(capsys, stage, freq, fmax)
+def test_command_fails_without_a_report(capsys, tmp_path):
+    code = speed.main(["--root", str(ROOT), "--report", str(tmp_path / "report.json"),
+                       "--ring-netlist", str(CASE / "ring_flat.spice"),
+                       "--div2-netlist", str(CASE / "div2_flat.spice"),
+                       "--cell-netlist", str(LEAVES)])
     assert code == 1
-    assert f"pecan.speed: {figure} at tt" in out
-    assert "speed: FAIL 2 of 3 measured figures within 20 %" in out
+    assert "report.json: No such file or directory" in capsys.readouterr().err
 
 
-def test_agreement_needs_every_figure_measured(capsys):
-    code, _, err = command(capsys, "--within", "20", "--measured", "tt", "ring.stage_ps", "50")
+def test_command_fails_on_a_failed_bench_item(capsys, tmp_path):
+    report = signed(status("div2_fmax_ss", "error"))
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    code = speed.main(["--root", str(ROOT), "--report", str(path),
+                       "--ring-netlist", str(CASE / "ring_flat.spice"),
+                       "--div2-netlist", str(CASE / "div2_flat.spice"),
+                       "--cell-netlist", str(LEAVES)])
     assert code == 1
-    assert "ring.freq_mhz at tt, div2.fmax_mhz at tt is not" in err
+    assert "row div2_fmax_ss, div2.fmax_mhz at ss, is error" in capsys.readouterr().err
 
 
-def test_agreement_share_must_be_positive(capsys):
-    code, _, err = command(capsys, "--within", "0")
+def test_command_fails_on_a_liberty_changed_since_the_run(capsys, tmp_path):
+    slow = slow_linear(tmp_path)
+    report = command_report(tmp_path, {}, {"tt": LINEAR, "ss": slow})
+    slow.write_text(slow.read_text() + "\n")
+    code = speed.main(["--root", str(ROOT), "--report", str(report),
+                       "--liberty", "tt", str(LINEAR), "--liberty", "ss", str(slow),
+                       "--ring-netlist", str(CASE / "ring_flat.spice"),
+                       "--div2-netlist", str(CASE / "div2_flat.spice"),
+                       "--cell-netlist", str(LEAVES)])
     assert code == 1
-    assert "not a positive share" in err
+    assert f"{slow.resolve()} has changed since the signoff run" in capsys.readouterr().err
 
 
 def test_command_fails_on_garbled_liberty(capsys, tmp_path):
     path = tmp_path / "cut.lib"
     path.write_text(LINEAR.read_text()[:2000])
-    code = speed.main(["--root", str(ROOT), "--corner", "tt", "--liberty", "tt", str(path)])
+    code, _, err = command(capsys, tmp_path, libraries={"tt": path,
+                                                         "ss": slow_linear(tmp_path)})
     assert code == 1
-    assert "pecan.speed:" in capsys.readouterr().err
-
-
-# ----------------------------------------------------------------------------
-# Ring deck on ideal stand-ins
-# ----------------------------------------------------------------------------
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?\d\S*)")
-
-
-def run_deck(tmp_path, netlist, period=1.2e-9):
-    """Figures that the deck prints, on a stand-in ring without models."""
-    lines = DECK.read_text().splitlines()
-    text = [lines[0], f".param vdd=3.3 period={period:.6g}", f".include {netlist}"] + lines[1:]
-    (tmp_path / "deck.sp").write_text("\n".join(text) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def deck_reach():
-    """Longest period whose last measured rise still falls inside the run."""
-    text = DECK.read_text()
-    stop = speed.spice_value(re.search(r"^\.tran\s+\S+\s+(\S+)", text, re.M).group(1), "deck")
-    last = max(int(rise) for rise in re.findall(r"rise=(\d+)", text))
-
-    # The stand-in's first rise crosses the middle 0.3 ns and 5 ps after the start
-    return (stop - 0.305e-9) / (last - 1)
-
-
-def test_deck_period_and_stage_on_an_ideal_pulse(tmp_path):
-    found = run_deck(tmp_path, CASE / "pulse.spice", 1.2e-9)
-    assert found["freq_mhz"] == pytest.approx(1000 / 1.2, rel=1e-4)
-    assert found["stage_ps"] == pytest.approx(1200 / 22, rel=1e-4)
-
-
-def test_deck_reach_just_inside_and_past(tmp_path):
-    reach = deck_reach()
-    inside = run_deck(tmp_path, CASE / "pulse.spice", 0.99 * reach)
-    assert inside["stage_ps"] == pytest.approx(0.99 * reach / 22 / 1e-12, rel=1e-4)
-    past = run_deck(tmp_path, CASE / "pulse.spice", 1.01 * reach)
-    assert "freq_mhz" not in past and "stage_ps" not in past
-
-
-def test_deck_prints_no_figure_for_a_stuck_ring(tmp_path):
-    found = run_deck(tmp_path, CASE / "stuck.spice")
-    assert "freq_mhz" not in found and "stage_ps" not in found
+    assert "pecan.speed:" in err and "cut.lib" in err

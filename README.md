@@ -53,7 +53,7 @@ The repository is arranged as in the table below.
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the two corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
-| benches/ | the ring and divider decks, ring.sp and div2.sp, with deck.py, which runs a deck outside signoff, the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
+| benches/ | the ring and divider decks, ring.sp and div2.sp, which signoff runs, the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
@@ -66,14 +66,14 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises both corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, runs the toggle-rate comparison, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, and ends with `signoff run signoff/pecan.toml` |
+| `make test` | builds everything, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, then `signoff run signoff/pecan.toml`, and ends with the toggle-rate comparison on that run's report |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt and ss with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
 | `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from both Liberty files and the kit's typical and slow Liberty files |
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
-| `make speed` | extracts the bench cells with `signoff extract`, runs benches/ring.sp and benches/div2.sp at tt and ss with benches/deck.py, and sets each figure beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It fails if a figure lies more than 20 % from its estimate |
+| `make speed` | takes ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, written by the last `signoff run signoff/pecan.toml`, and sets each beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It runs no deck. ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared. The estimate reads the extraction of the bench cells, which the target makes with `signoff extract`, and of the library cells, which `make` leaves in build/extracted. It fails if a figure lies more than 20 % from its estimate, and if the report or an extraction is missing, the report cannot be read, lacks a figure or a corner, holds a bench row that failed or could not run, or was written for other Liberty files or decks |
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
