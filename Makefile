@@ -146,6 +146,12 @@ lag-picture:
 lag-path: $(VENV)/installed
 	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
 
+# Internal energy of the typical Liberty against ngspice at tt, on the
+# inverter's output edges and the register's reset edges. It reads the
+# extraction and rebuilds nothing.
+energy: $(VENV)/installed
+	$(PYTHON) benches/energy/energy.py --liberty $(LIBERTY) --pdk-root $(PDK_ROOT)
+
 # Run by hand for the datasheet, and not part of make test. The same lag on
 # the kit's sg13g2_stdcell cells with the platform's defaults and the typical
 # Liberty, then timed at the kit's typical and slow corners. Its SDC is

@@ -82,9 +82,10 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
 | `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
 | `make lag-path` | simulates the routed lag's worst register-to-register path in ngspice at tt, from the extracted cells and the SPEF's net capacitance, and compares its delay with OpenSTA's |
+| `make energy` | simulates the supply energy of pecan_hv_inv_1's output edges and pecan_hv_dffr_1's reset edges in ngspice at tt, from the extracted cells, and compares each with the internal power of the typical Liberty, within 5 % or 2 fJ |
 | `make clean` | removes build/ |
 
-Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
+The unit tests include tests/test_energy.py, which runs the decks of `make energy` on the extracted cells and requires copies of the typical Liberty with an energy group's rise and fall tables exchanged, or one entry doubled, to fail. Hdl21 and ihp-hdl21 install from PyPI, so the specification's gdstk fallback is unused. The kit is ihp-sg13g2 under $PDK_ROOT. CI runs .ci/run, which stops if a machine tool or the kit is missing and otherwise calls `make test`.
 
 ## 4 Sign-off
 
