@@ -25,14 +25,18 @@ spec.loader.exec_module(energy)
 
 EDGE = {edge.name: edge for edge in energy.EDGES}
 
-# Edges of the extracted cells that miss the committed Liberty
+# Edges of the extracted cells that miss the committed Liberty. Each of the
+# register's figures is a mean over the four states of CLK and D, and the
+# decks hold CLK and D low.
 MISSES = {
     "reset_fall":     "the Liberty's clear fall_power is the mean over the four CLK and D "
-                      "states, and the deck's state, CLK and D low, draws about 30 % less",
+                      "states, about 40 % above the deck's state, CLK and D low",
     "reset_rise":     "the Liberty's RESET_B rise_power when !Q is the mean over the four CLK "
-                      "and D states, and with D high and CLK low the release draws energy "
-                      "where the other states return it",
-    "reset_fall_low": "the committed Liberty holds no fall_power in the RESET_B group when !Q",
+                      "and D states, and the deck's state, CLK and D low, returns about 50 % "
+                      "more to the supply",
+    "reset_fall_low": "the committed Liberty holds no fall_power in the RESET_B group when "
+                      "!Q, and the characteriser's new table is again the mean over the four "
+                      "CLK and D states, about 40 % above the deck's state",
 }
 
 
