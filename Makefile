@@ -26,7 +26,7 @@ SPEED       := build/speed
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing speed lag-states lag-synth block \
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing speed energy lag-states lag-synth block \
         lag-fmax lag-path lag-picture block-kit unit area test signoff clean
 
 # ----------------------------------------------------------------------------

@@ -131,11 +131,6 @@ def worst(tables):
             for i, width in enumerate(shape)]
 
 
-def mean(tables):
-    return [[sum(table[i][j] for table in tables) / len(tables)
-             for j in range(len(tables[0][i]))] for i in range(len(tables[0]))]
-
-
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
@@ -1207,9 +1202,11 @@ def assemble_register(bench, results, cell_result):
     power.append({"pin": reg.output, "related": reg.clock, "when": None,
                   "tables": delay_tables({key: clock["tables"][key]
                                           for key in ("rise_power", "fall_power")})})
-    power.append({"pin": reg.output, "related": reg.clear, "when": None,
-                  "tables": {"fall_power": scaled(mean([found["tables"]["fall_power"]
-                                                        for found in clears]), PJ)}})
+    # A clear draws an energy that depends on CLK and D, and most in the state
+    # where the transparent master holds D high, so each state has its group.
+    for found in clears:
+        power.append({"pin": reg.output, "related": reg.clear, "when": condition(found["state"]),
+                      "tables": {"fall_power": scaled(found["tables"]["fall_power"], PJ)}})
     held = results["clock_power"]
     for when, rise, fall in (
             (f"{reg.clear}&{reg.data}&{reg.output}", "rise_held", "fall_held"),
@@ -1222,16 +1219,14 @@ def assemble_register(bench, results, cell_result):
                   "when": f"{reg.clear}&!{reg.clock}&!{reg.output}",
                   "tables": {"rise_power": scaled(data["rise_power"], PJ),
                              "fall_power": scaled(data["fall_power"], PJ)}})
-    # The clear pin's own group holds the edges that leave the output low: the
+    # The clear pin's own groups hold the edges that leave the output low: the
     # release after a clear, and an assertion while the output is low already.
-    release = [sum(values) / len(values) for values in zip(*[found["release_power"]
-                                                             for found in clears])]
-    still = [results[f"clear_still{c}{d}"] for c, d in itertools.product((0, 1), repeat=2)]
-    asserted = [sum(values) / len(values) for values in zip(*[found["fall_power"]
-                                                              for found in still])]
-    power.append({"pin": reg.clear, "related": None, "when": f"!{reg.output}",
-                  "tables": {"rise_power": scaled(release, PJ),
-                             "fall_power": scaled(asserted, PJ)}})
+    for c, d in itertools.product((0, 1), repeat=2):
+        found, still = results[f"clear{c}{d}"], results[f"clear_still{c}{d}"]
+        when = condition({reg.clock: c, reg.data: d, reg.output: 0})
+        power.append({"pin": reg.clear, "related": None, "when": when,
+                      "tables": {"rise_power": scaled(found["release_power"], PJ),
+                                 "fall_power": scaled(still["fall_power"], PJ)}})
 
     greater_capacitance(pins, reg.clock, held["capacitance"])
     greater_capacitance(pins, reg.data, data["capacitance"])

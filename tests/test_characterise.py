@@ -466,7 +466,9 @@ def register_results():
     # Side states in the order of their jobs, each with its own energy
     for k, (c, d) in enumerate([(0, 0), (0, 1), (1, 0), (1, 1)]):
         results[f"clear{c}{d}"] = {
-            "tables": {key: square for key in ("cell_fall", "fall_transition", "fall_power")},
+            "state": {"CLK": c, "D": d},
+            "tables": {"cell_fall": square, "fall_transition": square,
+                       "fall_power": [[(400 + 10 * k) * 1e-15] * 5 for _ in range(5)]},
             "release_power": [-(70 + k) * 1e-15] * 5, "capacitance": (5e-15, 5e-15)}
         results[f"clear_still{c}{d}"] = {"fall_power": [(90 + 2 * k) * 1e-15] * 5,
                                          "rise_power": [-(60 + k) * 1e-15] * 5}
@@ -477,7 +479,7 @@ def register_results():
     return results
 
 
-def test_clear_pin_carries_both_edges_with_the_output_low(tmp_path):
+def test_clear_energy_has_a_group_for_each_state_of_clock_and_data(tmp_path):
     corner = ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
     bench = ch.Bench(cell.load(ROOT / "cells", "pecan_hv_dffr_1"), corner,
                      tmp_path / "none.spice", "nokit")
@@ -486,11 +488,21 @@ def test_clear_pin_carries_both_edges_with_the_output_low(tmp_path):
     found = liberty_reader.parse(text, "written").one("cell", "pecan_hv_dffr_1")
 
     # Release after a clear, -70 to -73 fJ; assertion on a low output, 90 to 96 fJ
-    group = found.one("pin", "RESET_B").one("internal_power")
-    assert group.attributes["when"] == "!Q"
-    assert liberty_reader.table(group.one("rise_power"))[2] == pytest.approx([-0.0715] * 5)
-    assert liberty_reader.table(group.one("fall_power"))[2] == pytest.approx([0.093] * 5)
+    groups = {group.attributes["when"]: group
+              for group in found.one("pin", "RESET_B").find("internal_power")}
+    assert sorted(groups) == ["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]
+    for k, when in enumerate(["!CLK&!D&!Q", "!CLK&D&!Q", "CLK&!D&!Q", "CLK&D&!Q"]):
+        rise = liberty_reader.table(groups[when].one("rise_power"))[2]
+        fall = liberty_reader.table(groups[when].one("fall_power"))[2]
+        assert rise == pytest.approx([-(70 + k) * 1e-3] * 5)
+        assert fall == pytest.approx([(90 + 2 * k) * 1e-3] * 5)
 
-    clearing = [power for power in found.one("pin", "Q").find("internal_power")
-                if power.attributes["related_pin"] == "RESET_B"]
-    assert len(clearing) == 1 and clearing[0].find("rise_power") == []
+    # Clear from a high output, 400 to 430 fJ
+    clearing = {group.attributes["when"]: group
+                for group in found.one("pin", "Q").find("internal_power")
+                if group.attributes["related_pin"] == "RESET_B"}
+    assert sorted(clearing) == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
+    for k, when in enumerate(["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]):
+        assert clearing[when].find("rise_power") == []
+        fall = liberty_reader.table(clearing[when].one("fall_power"))[2]
+        assert fall[1][1] == pytest.approx((400 + 10 * k) * 1e-3)

@@ -25,21 +25,6 @@ spec.loader.exec_module(energy)
 
 EDGE = {edge.name: edge for edge in energy.EDGES}
 
-# Edges of the extracted cells that miss the committed Liberty. Each of the
-# register's figures is a mean over the four states of CLK and D, and the
-# decks hold CLK and D low.
-MISSES = {
-    "reset_fall":     "the Liberty's clear fall_power is the mean over the four CLK and D "
-                      "states, about 40 % above the deck's state, CLK and D low",
-    "reset_rise":     "the Liberty's RESET_B rise_power when !Q is the mean over the four CLK "
-                      "and D states, and the deck's state, CLK and D low, returns about 50 % "
-                      "more to the supply",
-    "reset_fall_low": "the committed Liberty holds no fall_power in the RESET_B group when "
-                      "!Q, and the characteriser's new table is again the mean over the four "
-                      "CLK and D states, about 40 % above the deck's state",
-}
-
-
 def corner():
     return ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
 
@@ -330,10 +315,7 @@ def test_one_doubled_entry_fails(tmp_path, library, measured):
 # Extracted cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", [
-    pytest.param(edge.name, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                     reason=MISSES[edge.name]))
-    if edge.name in MISSES else edge.name for edge in energy.EDGES])
+@pytest.mark.parametrize("name", [edge.name for edge in energy.EDGES])
 def test_extracted_cells_agree_with_the_liberty(library, measured, name):
     verdict, = energy.judge(measured, library, VDD, [EDGE[name]])
     assert verdict.within, energy.line(verdict)
@@ -351,8 +333,6 @@ def test_bench_prints_every_edge_and_a_closing_line(tmp_path):
     assert lines[-1].startswith(closing), run.stdout
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="three edges of pecan_hv_dffr_1 miss, as listed above")
 def test_bench_passes_on_the_extracted_cells(tmp_path):
     run = subprocess.run([sys.executable, str(BENCH), "--out", str(tmp_path)], cwd=ROOT,
                          capture_output=True, text=True)

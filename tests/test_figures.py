@@ -181,10 +181,11 @@ def test_register_leakage_state_matches_an_operating_point(tmp_path):
 # Internal energy by edge
 # ----------------------------------------------------------------------------
 
-def energy_entry(cell_name, pin, related, table, position):
+def energy_entry(cell_name, pin, related, table, position, when=None):
     cell = liberty_reader.read(TYPICAL).one("cell", cell_name)
     found = [group for group in cell.one("pin", pin).find("internal_power")
-             if group.attributes.get("related_pin") == related]
+             if group.attributes.get("related_pin") == related
+             and group.attributes.get("when") == when]
     assert len(found) == 1
     _, _, values = liberty_reader.table(found[0].one(table))
     return values[position[0]][position[1]] if position[1] is not None \
@@ -215,10 +216,13 @@ def test_inverter_rise_energy_matches_a_second_simulation(tmp_path):
 
 
 def test_reset_release_energy_matches_a_second_simulation(tmp_path):
-    """signoff finds no input sequence that shows this figure."""
+    """Each state of CLK and D against its own group.
+
+    The run goes on 1 ns past the window, since ngspice's supply current at a
+    run's last point can be off by some 100 nA in the state with D high.
+    """
     full = 0.1e-9 / 0.6
     release, end = 7e-9, 10e-9
-    energies = []
     for clock, data in ((0, 0), (0, 1), (1, 0), (1, 1)):
         clock_wave = "0 0 1.5n 0 1.6n 3.3" + (" 2.5n 3.3 2.6n 0" if not clock else "")
         data_wave = "0 0 1n 0 1.1n 3.3" + (" 3n 3.3 3.1n 0" if not data else "")
@@ -233,7 +237,7 @@ def test_reset_release_energy_matches_a_second_simulation(tmp_path):
             f"vrb rb 0 pwl(0 0 0.45n 0 0.55n 3.3 4n 3.3 4.1n 0 "
             f"{release - full / 2:.6g} 0 {release + full / 2:.6g} 3.3)",
             "cload q 0 2f",
-            ".tran 1p 10n 0 10p",
+            ".tran 1p 11n 0 10p",
             f".meas tran charge integ i(vdd) from={release - full / 2:.6g} to={end:.6g}",
             f".meas tran static find i(vdd) at={end:.6g}",
             f".meas tran output find v(q) at={end:.6g}",
@@ -241,6 +245,6 @@ def test_reset_release_energy_matches_a_second_simulation(tmp_path):
         ])
         assert values["output"] < 0.1
         supplied = -3.3 * values["charge"] + 3.3 * values["static"] * (end - release + full / 2)
-        energies.append(supplied * 1e12)
-    assert sum(energies) / 4 == pytest.approx(
-        energy_entry("pecan_hv_dffr_1", "RESET_B", None, "rise_power", (1, None)), rel=0.05)
+        when = f"{'' if clock else '!'}CLK&{'' if data else '!'}D&!Q"
+        assert supplied * 1e12 == pytest.approx(energy_entry(
+            "pecan_hv_dffr_1", "RESET_B", None, "rise_power", (1, None), when), rel=0.05)

@@ -79,11 +79,11 @@ EDGES = (
     Edge("pecan_hv_inv_1", "y_fall", "inv_1 A rise, Y fall",
          "Y", "A", None, "fall_power", False, (1, 0), False),
     Edge("pecan_hv_dffr_1", "reset_fall", "dffr_1 RESET_B fall, Q fall",
-         "Q", "RESET_B", None, "fall_power", False, (1, 0), False),
+         "Q", "RESET_B", "!CLK&!D", "fall_power", False, (1, 0), False),
     Edge("pecan_hv_dffr_1", "reset_rise", "dffr_1 RESET_B rise, Q still",
-         "RESET_B", None, "!Q", "rise_power", False, (0, 0), True),
+         "RESET_B", None, "!CLK&!D&!Q", "rise_power", False, (0, 0), True),
     Edge("pecan_hv_dffr_1", "reset_fall_low", "dffr_1 RESET_B fall, Q still",
-         "RESET_B", None, "!Q", "fall_power", False, (0, 0), True),
+         "RESET_B", None, "!CLK&!D&!Q", "fall_power", False, (0, 0), True),
 )
 
 # Subcircuit ports in the order of each deck's instance line
