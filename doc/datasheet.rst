@@ -73,7 +73,7 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
 2.1 Corners
 -----------
 
-The library is characterised at the two corners in the table below, which signoff/pecan.limits.toml defines. Each uses the kit's cornerMOShv section of the same name, and the Liberty file is named after the corner.
+The library is characterised at the three corners in the table below, which signoff/pecan.limits.toml defines. Each uses the kit's cornerMOShv section of the same name, and the Liberty file is named after the corner. The slow corner bounds setup and recovery in a block, and the fast corner bounds hold and removal.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +93,13 @@ The library is characterised at the two corners in the table below, which signof
      - 3.0 V
      - 125 C
      - lib/pecan_hv_ss_3p00V_125C.lib
+   * - ff
+     - mos_ff
+     - 3.6 V
+     - -40 C
+     - lib/pecan_hv_ff_3p60V_m40C.lib
+
+Every Liberty file sets default_max_fanout to 8 and default_fanout_load to 1 in its header, as the kit's own Liberty files do, so that a block built from this library is held to the same fanout bound as one built from the kit's cells. The Verilog view takes its delays from the tt file alone.
 
 2.2 Method
 ----------
@@ -116,7 +123,7 @@ The table indices are listed below. Loads scale with the drive strength in the c
 2.3 Combinational cells
 -----------------------
 
-Each input that can move an output is driven up and down in every side state of the other inputs that lets it do so. Each run gives the delay, transition and internal energy of both output edges. Where all side states of an input give one sense, the cell has one arc, and each table entry is the slowest of those states. Where the sense depends on the side state, as in the XOR, each state has its own arc with a when condition, and an arc without one is non_unate and takes the slowest entry of all states. Internal energy is the energy drawn from VDD in the edge's window, less the leakage over that window and, for a rising output, less the load's C x VDD squared. An input edge that moves no output gives the input pin's own internal energy in that state. Pin capacitance is the charge that the input source delivers over one edge divided by VDD, at the centre of the table, and the larger of all side states is kept.
+Each input that can move an output is driven up and down in every side state of the other inputs that lets it do so. Each run gives the delay, transition and internal energy of both output edges. Where all side states of an input give one sense, the cell has one arc, and each table entry is the slowest of those states. Where the sense depends on the side state, as in the XOR, each state has its own arc with a when condition, and an arc without one is non_unate and takes the slowest entry of all states. Internal energy is the energy drawn from VDD in the edge's window, less the leakage over that window and, for a rising output, less the load's C x VDD squared. An output's rise thus carries the supply energy of the edge less the load's share and its fall the raw supply energy, so that the two add up to the energy of a cycle less C x VDD squared, and a fall entry can be slightly negative where the input's edge couples charge back into VDD. An input edge that moves no output gives the input pin's own internal energy in that state, with no load energy taken off. Pin capacitance is the charge that the input source delivers over one edge divided by VDD, at the centre of the table, and the larger of all side states is kept.
 
 2.4 Flip-flop
 -------------
@@ -147,6 +154,56 @@ pecan_hv_dffr_1 has the timing arcs and checks in the table below. Each check is
 
 Each check is found by bisection to 1 ps. The first entry of a table starts from a bracket of 4 ns, and every other entry from a 64 ps bracket around its neighbour's result. Both ends of every starting bracket are simulated. If both pass, the bracket moves down, and if both fail, it moves up, doubling its width each time, until one end passes and the other fails. A bisection that needs more than 24 runs stops the characterisation.
 
+The flip-flop's internal energy groups are listed in the table below. An input edge that leaves Q where it is goes to the input pin's own group, and an edge that moves Q goes to a group of Q with the related pin that moved it. A clear draws an energy that depends on the levels of CLK and D, most with CLK low and D high, where the transparent master holds D against the clear. The clear and RESET_B groups therefore have one group for each state of CLK and D, with a when condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and group
+     - Edges
+     - Table
+   * - Q, related_pin CLK
+     - Q rising and falling on a clock edge
+     - 5 x 5, clock transition by load
+   * - Q, related_pin RESET_B, when each state of CLK and D
+     - Q cleared from 1 by RESET_B falling
+     - 5 x 5, RESET_B transition by load
+   * - CLK, when RESET_B&D&Q and RESET_B&!D&!Q
+     - both clock edges with Q held
+     - 5 entries, own transition
+   * - D, when RESET_B&!CLK&!Q
+     - both data edges with the clock low
+     - 5 entries, own transition
+   * - RESET_B, when !Q and each state of CLK and D
+     - rise, the release after a clear, and fall, an assertion with Q low already
+     - 5 entries, own transition
+
+The reset energies at tt are given in the table below, at a RESET_B transition of 0.1 ns and, for the clear of Q, a load of 0.006 pF. They are read from lib/pecan_hv_tt_3p30V_25C.lib as ``make views`` wrote it. A reset pulse that clears Q from 1 is charged with the first and second columns of its state, and a pulse on a Q that is low already with the second and third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK and D
+     - Clear of Q, RESET_B falling (fJ)
+     - RESET_B rising, Q low (fJ)
+     - RESET_B falling, Q low (fJ)
+   * - !CLK&!D
+     - 297.4
+     - -117.3
+     - 122.1
+   * - !CLK&D
+     - 467.9
+     - 56.8
+     - 292.5
+   * - CLK&!D
+     - 458.9
+     - -126.2
+     - 131.2
+   * - CLK&D
+     - 458.8
+     - -126.2
+     - 131.2
+
 Leakage is read in every state of CLK, D, RESET_B and the stored Q. Nodes between two off devices charge through leakage for about a millisecond, so each state is held for 10 ms and the supply current at its end is taken. A state whose current still moves by more than 5 % over the last nine tenths of that time stops the characterisation. Leakage of the combinational cells is an operating point in each input state, and a state in which an output has not settled to its rail, by the limit of section 2.2, stops the characterisation.
 
 2.5 Tie and fill cells
@@ -157,6 +214,51 @@ pecan_hv_tiehi and pecan_hv_tielo have no input and an output of constant functi
 Neither tie cell has a device that is off between the rails. The gate node of the output device is held at its rail by the diode-connected device alone, and the supply current at the operating point is of order 1e-17 A, of a sign that follows the solver's tolerances. The characteriser writes any leakage state whose supply current lies below 1e-16 A as 0 pW, and a current of more than 1e-16 A that flows back into VDD stops the characterisation. The rule holds for every cell, and every leakage state of the other cells draws far more than this limit. A unit test ramps VDD up on each extracted tie cell at tt and finds, after 1 s, the held node at its rail and the supply current within the same limit.
 
 pecan_hv_fill_1 and pecan_hv_fill_2 are treated as pecan_hv_tap_1 is. They have no signal pin and are not simulated, and their Liberty cells give the area with dont_use and dont_touch.
+
+2.6 Three corners
+-----------------
+
+The flip-flop's checks at the centre of their grid, 0.3 ns on both the constrained and the clock pin, and the delay of pecan_hv_inv_1 at an input transition of 0.1 ns and a load of 0.01 pF are given in the table below for each corner. They are read from the three Liberty files as ``make views`` wrote them. The inverter's figures lie between the table's 0.006 pF and 0.015 pF columns and are interpolated linearly in load, as OpenSTA does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss
+     - ff
+   * - setup of D rising
+     - 149
+     - 232
+     - 108
+   * - setup of D falling
+     - 96
+     - 139
+     - 79
+   * - hold of D rising
+     - -102
+     - -155
+     - -74
+   * - hold of D falling
+     - 0
+     - 2
+     - 0
+   * - recovery of RESET_B
+     - 163
+     - 249
+     - 128
+   * - removal of RESET_B
+     - -146
+     - -214
+     - -118
+   * - pecan_hv_inv_1 cell_rise
+     - 91.2
+     - 122.0
+     - 73.2
+   * - pecan_hv_inv_1 cell_fall
+     - 67.0
+     - 91.4
+     - 51.8
 
 3 Timing and power beside the kit
 =================================

@@ -85,7 +85,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - A lag bench that adds the slack instead of subtracting it, or slips MHz against GHz, still passes a 10 % comparison of one path's delay, and with port delays given as shares of the period 1 / (period - slack) is not the right formula.
      - medium
      - Port delays are given in ns, and the block is timed again at the period 1 / lag.fmax_mhz, where the worst slack must lie within 1 % of that period of zero.
-     - blocks/lag/lag.sdc gives every port delay in ns. benches/lag/fmax.py times the block again at 1 / lag.fmax_mhz and fails unless the worst slack there lies within 1 % of that period of zero. tests/test_lag_fmax.py checks the formula at a worked point (4.0 ns and 1.5 ns of slack give 400 MHz) and a retimed slack just inside and just outside 1 %. benches/lag/path.py (``make lag-path``, run by tests/test_lag_path.py) simulates the worst register path in ngspice at tt from the extracted cells and the SPEF's wire capacitance, and requires its delay to agree with OpenSTA's within 10 %. signoff cannot run the lag bench on a block, so ``pecan:spec:lag_fmax_ss`` stays open with a 'tool:' reason and ``make lag-fmax`` stands in.
+     - blocks/lag/lag.sdc gives every port delay in ns. benches/lag/fmax.py times the block again at 1 / lag.fmax_mhz and fails unless the worst slack there lies within 1 % of that period of zero. tests/test_lag_fmax.py checks the formula at a worked point (4.0 ns and 1.5 ns of slack give 400 MHz) and a retimed slack just inside and just outside 1 %. benches/lag/path.py (``make lag-path``, run by tests/test_lag_path.py) simulates the worst register path in ngspice at tt from the extracted cells and the SPEF's wire capacitance, and requires its delay to agree with OpenSTA's within 10 %. The lag's fmax rows have left the library's limits file, and the block's own limits, signoff/lag.limits.toml, give its clock of 4.0 ns. Until signoff/lag.toml signs the block off (``plan:lag:signoff`` in signoff/pending), ``make lag-fmax`` fails unless the ss figure reaches 250 MHz, which tests/test_lag_judge.py shows just inside and just past that bound.
    * - 14
      - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
      - low
