@@ -636,22 +636,29 @@ def clock_power(session, bench, reg):
     return found
 
 
-def clear_point(session, bench, reg, slew, load, clock_level, data_level):
-    """Clear asserted with the output high, in one side state of clock and data."""
-    vdd = bench.vdd
+def clear_pulse(bench, reg, slew, load, clock_level, data_level, stored):
+    """Inputs of a clear pulse at 4 ns on a stored output, with clock and data set."""
     full = ramp(slew)
     hold = settle(slew, load)
-    seq = Sequence(bench, reg).released(data=1)
+    seq = Sequence(bench, reg).released(data=stored)
     seq.move(reg.clock, 1, 1.5e-9)
     if not clock_level:
         seq.move(reg.clock, 0, 2.5e-9)
-    if not data_level:
-        seq.move(reg.data, 0, 3.0e-9)
+    if data_level != stored:
+        seq.move(reg.data, data_level, 3.0e-9)
     assert_at = 4.0e-9 + full / 2
     seq.move(reg.clear, 0, assert_at, slew)
     release_at = assert_at + hold
     seq.move(reg.clear, 1, release_at, slew)
-    stop = release_at + hold
+    return seq, assert_at, release_at, release_at + hold
+
+
+def clear_point(session, bench, reg, slew, load, clock_level, data_level):
+    """Clear asserted with the output high, in one side state of clock and data."""
+    vdd = bench.vdd
+    full = ramp(slew)
+    seq, assert_at, release_at, stop = clear_pulse(bench, reg, slew, load, clock_level,
+                                                   data_level, stored=1)
 
     start_one, end_one = assert_at - full / 2, release_at - full / 2
     seq.measures.update(edge_measures("q_fall", bench, reg.output, "fall", start_one))
@@ -699,42 +706,25 @@ def clear_table(session, bench, reg, clock_level, data_level):
 
 def clear_still_point(session, bench, reg, slew, clock_level, data_level):
     """Clear pulsed with the output already low, in one side state of clock and data."""
-    vdd = bench.vdd
     full = ramp(slew)
     load = LOADS[0] * drive(bench.source.name)
-    hold = settle(slew, load)
-    seq = Sequence(bench, reg).released(data=0)
-    seq.move(reg.clock, 1, 1.5e-9)
-    if not clock_level:
-        seq.move(reg.clock, 0, 2.5e-9)
-    if data_level:
-        seq.move(reg.data, 1, 3.0e-9)
-    assert_at = 4.0e-9 + full / 2
-    seq.move(reg.clear, 0, assert_at, slew)
-    release_at = assert_at + hold
-    seq.move(reg.clear, 1, release_at, slew)
-    stop = release_at + hold
+    seq, assert_at, release_at, stop = clear_pulse(bench, reg, slew, load, clock_level,
+                                                   data_level, stored=0)
 
     start_one, end_one = assert_at - full / 2, release_at - full / 2
     seq.measures.update(window_measures("assert", bench, reg.clear, start_one, end_one))
-    seq.measures.update(window_measures("release", bench, reg.clear, end_one, stop))
     seq.measures["highest"] = f"max v({bench.node(reg.output)}) from=1e-9 to={stop:.6g}"
 
     values = seq.run(session, load, stop, STEP_TABLE)
     what = (f"{bench.source.name} clear with the output low {slew:.3g} "
             f"clock {clock_level} data {data_level}")
     settled(values, "highest", 0.0, bench, what, share=HELD_SHARE)
-    return {
-        "fall": energy(values, "assert", bench, start_one, end_one, 0.0),
-        "rise": energy(values, "release", bench, end_one, stop, 0.0),
-    }
+    return energy(values, "assert", bench, start_one, end_one, 0.0)
 
 
 def clear_still_table(session, bench, reg, clock_level, data_level):
-    points = [clear_still_point(session, bench, reg, slew, clock_level, data_level)
-              for slew in SLEWS]
-    return {"fall_power": [point["fall"] for point in points],
-            "rise_power": [point["rise"] for point in points]}
+    return {"fall_power": [clear_still_point(session, bench, reg, slew, clock_level, data_level)
+                           for slew in SLEWS]}
 
 
 def data_power(session, bench, reg):

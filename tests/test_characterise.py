@@ -470,8 +470,7 @@ def register_results():
             "tables": {"cell_fall": square, "fall_transition": square,
                        "fall_power": [[(400 + 10 * k) * 1e-15] * 5 for _ in range(5)]},
             "release_power": [-(70 + k) * 1e-15] * 5, "capacitance": (5e-15, 5e-15)}
-        results[f"clear_still{c}{d}"] = {"fall_power": [(90 + 2 * k) * 1e-15] * 5,
-                                         "rise_power": [-(60 + k) * 1e-15] * 5}
+        results[f"clear_still{c}{d}"] = {"fall_power": [(90 + 2 * k) * 1e-15] * 5}
     for name in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal"):
         results[name] = ([[1e-10] * 3 for _ in range(3)], 9)
     for name in ("clock_high", "clock_low", "clear_low"):
