@@ -400,6 +400,8 @@ In both divider estimates the loop with Q falling is the slower, 596.95 ps at tt
 6 Lag block
 ===========
 
+The pecan_hv figures of this section come from the ``make test`` run of ``.ci/run`` on a clean clone at commit 692bbba, and from ``make lag-path`` on the build of that run. The sg13g2_stdcell figures of sections 6.3 and 6.4 come from an earlier run of ``make block-kit``, which is run by hand, and were not made again.
+
 6.1 Design
 ----------
 
@@ -413,7 +415,7 @@ The lag block is lag_top of blocks/lag, one lag of a three-level correlator with
 6.2 Cells
 ---------
 
-The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 193 buffers are named by the flow step that inserted them. One is the spare, 15 belong to the clock tree, 80 buffer the input and output ports, 38 repair hold, and 59 were placed by the repair of slew, capacitance and setup.
+The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 203 buffers are named by the flow step that inserted them. One is the spare, 31 belong to the clock tree, 80 buffer the input and output ports, 37 repair hold, and 54 were placed in global placement, whose repair found slew and fanout violations on two nets.
 
 .. list-table::
    :header-rows: 1
@@ -423,13 +425,13 @@ The routed block holds the cells in the table below. The counts are those of the
    * - pecan_hv_dffr_1
      - 82
    * - pecan_hv_inv_1
-     - 226
+     - 223
    * - pecan_hv_nand2_1
      - 217
    * - pecan_hv_xor2_1
      - 74
    * - pecan_hv_buf_1
-     - 193
+     - 203
    * - pecan_hv_tiehi
      - 3
    * - pecan_hv_tielo
@@ -437,9 +439,9 @@ The routed block holds the cells in the table below. The counts are those of the
    * - pecan_hv_tap_1
      - 62
    * - pecan_hv_fill_1
-     - 243
+     - 234
    * - pecan_hv_fill_2
-     - 1680
+     - 1664
 
 6.3 Area, wiring and speed beside the kit
 -----------------------------------------
@@ -467,32 +469,32 @@ The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell c
      - 12,418 um2
      - logs/ihp-sg13g2/lag/base/6_report.json
    * - Cell area and utilisation
-     - 15,432 um2, 64 %
+     - 15,531 um2, 64 %
      - 8,201 um2, 66 %
      - logs/ihp-sg13g2/lag/base/6_report.log, "Design area"
    * - Registers, logic cells, buffers and inverters
-     - 82, 291, 419
+     - 82, 291, 426
      - 81, 270, 168
      - logs/ihp-sg13g2/lag/base/6_report.json
    * - Total wire length
-     - 14,565 um
+     - 14,741 um
      - 11,530 um
      - logs/ihp-sg13g2/lag/base/5_2_route.log
    * - fmax, typical corner
-     - 359.79 MHz (tt)
+     - 367.94 MHz (tt)
      - 510.02 MHz (typ)
      - build/lag_fmax/tt, build/block_kit/fmax/typ, fmax_report.txt
    * - fmax, slow corner
-     - 261.80 MHz (ss)
+     - 276.63 MHz (ss)
      - 396.83 MHz (slow)
      - build/lag_fmax/ss, build/block_kit/fmax/slow, fmax_report.txt
 
-The pecan_hv counts include the eight spare instances and the tie cells that give the constant D of rst_meta_n and of valid. The flow counts the kit's two sg13g2_tiehi among its logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
+The pecan_hv counts include the eight spare instances. The flow counts the pecan_hv tie cells apart from the logic cells, but it counts the kit's two sg13g2_tiehi as logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
 
 6.4 Speed
 ---------
 
-lag.fmax_mhz is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs it at tt and ss and judges the figure against the specification's rows, as signoff cannot run a bench on a block. The kit's figures come from the same script in ``make block-kit``. The limiting check of each run is given in the table below. Every slack at the retimed period was 0.0000 ns, and no hold or removal slack was negative.
+The speed of the lag block is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs benches/lag/judge.py on signoff/lag.limits.toml, the block's own limits file, which gives a 4.0 ns clock. judge.py runs the bench at ss and tt and prints the two figures as lag_fmax_ss_mhz and lag_fmax_tt_mhz. It fails unless lag_fmax_ss_mhz reaches 250 MHz, and it records lag_fmax_tt_mhz without a bound. This check stands in for the block's own sign-off, signoff/lag.toml, which is not built yet. The kit's figures come from the same fmax.py in ``make block-kit``. The limiting check of each run is given in the table below, from fmax_report.txt of build/lag_fmax/tt and build/lag_fmax/ss for pecan_hv and of build/block_kit/fmax/typ and build/block_kit/fmax/slow for the kit. At the retimed period the worst slack was 0.0000 ns in both kit runs and at tt, and -0.0001 ns at ss, which lies within the 0.0361 ns of zero that the bench allows there. No hold or removal slack was negative.
 
 .. list-table::
    :header-rows: 1
@@ -504,21 +506,21 @@ lag.fmax_mhz is the highest clock at which the routed block meets setup and reco
      - Check
      - Limiting path
      - Least hold or removal slack
-     - lag.fmax_mhz
+     - fmax, MHz
    * - pecan_hv
      - tt
-     - 1.2206 ns
+     - 1.2822 ns
      - output setup
-     - core.count_00[1] to the port count_00[1]
-     - 0.0690 ns
-     - 359.79
+     - core.count_mp[2] to the port count_mp[2]
+     - 0.0608 ns
+     - 367.94
    * - pecan_hv
      - ss
-     - 0.1803 ns
-     - recovery
-     - core.rst_sync_n to core.count_0p[3], through five buffers of the reset net
-     - 0.0627 ns
-     - 261.80
+     - 0.3850 ns
+     - output setup
+     - core.count_mp[2] to the port count_mp[2]
+     - 0.0146 ns
+     - 276.63
    * - sg13g2_stdcell
      - typ
      - 2.0393 ns
@@ -534,9 +536,9 @@ lag.fmax_mhz is the highest clock at which the routed block meets setup and reco
      - 0.2112 ns
      - 396.83
 
-The specification asks for 250 MHz at ss, which the block meets with 4.7 % to spare, and sets a stretch goal of 500 MHz at tt, which it does not meet. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
+lag_fmax_ss_mhz exceeds that bound by 10.7 %. lag_fmax_tt_mhz falls short of 500 MHz, the stretch figure for tt, which is not a row of the limits file. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
 
-The path delay that OpenSTA reports is checked by a second simulation. ``make lag-path`` (benches/lag/path.py) takes the worst register-to-register path at tt, builds it in ngspice from the extracted cells with each net's wire capacitance from 6_final.spef and the Liberty capacitance of its other loads, and drives the launching register's clock with OpenSTA's slew. The two paths simulated in tests/test_lag_path.py are given in the table below. Wire resistance is left out of the ngspice deck.
+The path delay that OpenSTA reports is checked by a second simulation. ``make lag-path`` (benches/lag/path.py) takes the worst register-to-register path at tt, builds it in ngspice from the extracted cells with each net's wire capacitance from 6_final.spef and the Liberty capacitance of its other loads, and drives the launching register's clock with OpenSTA's slew. The path that it simulated in this run is given in the table below. Wire resistance is left out of the ngspice deck.
 
 .. list-table::
    :header-rows: 1
@@ -547,21 +549,18 @@ The path delay that OpenSTA reports is checked by a second simulation. ``make la
      - OpenSTA
      - ngspice
      - Ratio
-   * - core.rst_sync_n to core.count_0p[3]/RESET_B, recovery
+   * - core.rst_sync_n to core.count_mm[6]/RESET_B, recovery
      - pecan_hv_dffr_1 and five pecan_hv_buf_1
-     - 2362.6 ps
-     - 2374.5 ps
-     - 1.005
-   * - core.y_sign_q to core.count_0p[5]/D, setup
-     - pecan_hv_dffr_1 and 13 gates, one pecan_hv_xor2_1 among them
-     - 2046.5 ps
-     - 2011.4 ps
-     - 0.983
+     - 2160.2 ps
+     - 2169.6 ps
+     - 1.004
+
+tests/test_lag_path.py simulates this path and also the worst path through logic in the clock group clk. Both passed within 10 % in the ``make test`` run, but pytest does not print their delays, so the figures of the second path are not given here.
 
 6.5 Sign-off of the block
 -------------------------
 
-signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5368 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
+signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5402 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
 
 7 Test time
 ===========
