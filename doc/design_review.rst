@@ -75,7 +75,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - With rst_n released asynchronously, registers at different depths of the reset buffer tree leave reset on different clock edges, so the valid flag can leave reset before a sample register and count_00 takes a false count that a zero-delay RTL testbench cannot show.
      - high
      - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc makes rst_n a false path only into the two synchroniser registers, so the recovery and removal of every other register are timed.
-     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The lag bench, benches/lag/fmax.py, times recovery and removal of the routed block with propagated clocks and fails on negative hold or removal slack, which tests/test_lag_fmax.py shows with crafted reports. In ``make lag-fmax`` the worst check at ss is the recovery of core.count_0p[3] from rst_sync_n, and the worst hold and removal slack is positive at both corners. The state-table test also passes on the final netlist, 6_final.v, in tests/test_lag_block.py.
+     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The lag bench, benches/lag/fmax.py, times recovery and removal of the routed block with propagated clocks and fails on negative hold or removal slack, which tests/test_lag_fmax.py shows with crafted reports. In ``make lag-fmax`` at commit 692bbba the worst check at ss is the output setup of core.count_mp[2], the least hold or removal slack is 0.0146 ns at ss and 0.0608 ns at tt, and the worst recovery path simulated by ``make lag-path`` runs from core.rst_sync_n to core.count_mm[6] through five buffers. The state-table test also passes on the final netlist, 6_final.v, in tests/test_lag_block.py.
    * - 12
      - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
      - medium
