@@ -260,6 +260,49 @@ The flip-flop's checks at the centre of their grid, 0.3 ns on both the constrain
      - 91.4
      - 51.8
 
+2.7 Energy against a second simulation
+--------------------------------------
+
+signoff's arcs check compares the sum of each pin's rise and fall energy with its own simulation, so an exchange of the two edges would pass it. ``make energy`` (benches/energy/energy.py) checks the edges one by one at tt outside the characteriser. Plain ngspice decks, benches/energy/pecan_hv_inv_1.sp and pecan_hv_dffr_1.sp, run on the extracted cells with 0.1 ns input edges and 10 fF on the output. Each edge's energy is the supply energy over that edge's window alone, 4 ns for the inverter and 5 ns for the register, and a window whose last nanosecond still carries 0.2 fJ fails the run. The register first captures a 1 and then takes two reset pulses with CLK and D low, the first clearing Q and the second finding Q low already. The Liberty side is read at 0.1 ns and interpolated linearly in load between the 0.006 pF and 0.015 pF points, with C x VDD squared of the 10 fF added on an output rise. Each pair must agree within 5 % of the Liberty figure or 2 fJ, whichever is larger.
+
+The five edges are given in the table below, from ``make energy`` on the committed lib/pecan_hv_tt_3p30V_25C.lib and the extraction of ``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Liberty group
+     - ngspice (fJ)
+     - Liberty (fJ)
+     - Ratio
+   * - pecan_hv_inv_1, Y rising
+     - Y, related_pin A, rise_power, plus 108.9 fJ
+     - 159.48
+     - 159.61
+     - 0.999
+   * - pecan_hv_inv_1, Y falling
+     - Y, related_pin A, fall_power
+     - -11.25
+     - -11.13
+     - 1.011
+   * - pecan_hv_dffr_1, RESET_B falling, Q cleared
+     - Q, related_pin RESET_B, when !CLK&!D, fall_power
+     - 298.10
+     - 297.63
+     - 1.002
+   * - pecan_hv_dffr_1, RESET_B rising, Q low
+     - RESET_B, when !CLK&!D&!Q, rise_power
+     - -117.33
+     - -117.34
+     - 1.000
+   * - pecan_hv_dffr_1, RESET_B falling, Q low
+     - RESET_B, when !CLK&!D&!Q, fall_power
+     - 122.19
+     - 122.13
+     - 1.000
+
+tests/test_energy.py runs the same decks and also requires each compared group with its rise and fall tables exchanged, and a copy with one entry doubled, to fail. The exchange moves the inverter's figures by 61.7 fJ and 62.0 fJ and the RESET_B group's by 239.5 fJ, against bounds of 2.5 to 6.1 fJ, and the clear group, which holds a fall table alone, then has no fall table.
+
 3 Timing and power beside the kit
 =================================
 
@@ -268,7 +311,7 @@ The flip-flop's checks at the centre of their grid, 0.3 ns on both the constrain
 4 Characterisation time
 =======================
 
-The time to characterise both corners on an 8-core machine is given in the table below for the seven cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss`` prints. The eight-worker run is the ``make lib`` step of ``.ci/run`` on a clean clone. The two-worker run is ``make views WORKERS=2`` held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine, and its time lies within the 12 minutes planned for such a machine. Both runs wrote the same Liberty files.
+The time to characterise the three corners is given in the table below for the seven cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss --corner ff`` printed in the ``make lib`` step of ``.ci/run`` on a clean clone. The eight-worker run was made on this 8-core machine at commit 692bbba. The two-worker run was made at commit 9699bfb held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote Liberty files equal to the committed ones, as signoff's rebuilt check found.
 
 .. list-table::
    :header-rows: 1
@@ -279,14 +322,14 @@ The time to characterise both corners on an 8-core machine is given in the table
      - Time
    * - 8
      - 8
-     - 2013
-     - 134 s
+     - 3087
+     - 262 s
    * - 2
      - 2
-     - 2013
-     - 409 s
+     - 3087
+     - 932 s
 
-The buffer adds 54 simulations over the two corners and each tie cell one operating point at each corner. The characteriser also prints its eight longest jobs. In the two-worker run these are all bisections of the flip-flop's constraint tables, each of 82 to 96 simulations taking 27 to 49 s.
+The fast corner adds 1074 simulations to the 2013 of tt and ss. The characteriser also prints its eight longest jobs. In both runs these are bisections of the flip-flop's setup and hold tables, each of 82 to 96 simulations taking 47 to 78 s. With eight workers the constraint tables of the three corners, 27 jobs that wait for the clock to Q tables, set the time.
 
 5 Toggle rate
 =============
@@ -364,7 +407,7 @@ The ring runs at 830.14 MHz at tt and 550.51 MHz at ss.
 5.4 Second calculation
 ----------------------
 
-``make speed`` runs no deck. It reads ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, the report of signoff's run, each from the spec row of that figure and corner, and pecan/speed.py sets each figure beside an estimate from the Liberty files. ring.freq_mhz is 1 / (22 x ring.stage_ps) and so is not compared. The ring's estimate is the mean of the inverter's rise and fall delay at the load of one stage, which is the inverter's input capacitance, an eleventh share of the output inverter's and the mean bench wiring of a stage, with the input transition equal to the inverter's own output transition at that load. The divider's estimate is 1 / (clock to Q + inverter delay + setup), for Q rising and for Q falling, with the slower of the two. Its clock transition is that of pecan_hv_buf_1 driving the CLK pin from the table's fastest input edge, 30 ps. The results of the ``make test`` run, from build/speed/speed_report.txt, are given in the table below. ``make speed`` fails if any figure lies more than 20 % from its estimate. It also fails if the report lacks a figure or a corner, holds a bench row that did not pass, or was written for other Liberty files or decks than those that the estimate reads.
+``make speed`` runs no deck, and takes 2.4 s, most of it the extraction of the two bench cells. The four deck runs that it replaces took 107 s on one core when benches/deck.py of commit d1d7c34 was run on the same extraction. It reads ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, the report of signoff's run, each from the spec row of that figure and corner, and pecan/speed.py sets each figure beside an estimate from the Liberty files. ring.freq_mhz is 1 / (22 x ring.stage_ps) and so is not compared. The ring's estimate is the mean of the inverter's rise and fall delay at the load of one stage, which is the inverter's input capacitance, an eleventh share of the output inverter's and the mean bench wiring of a stage, with the input transition equal to the inverter's own output transition at that load. The divider's estimate is 1 / (clock to Q + inverter delay + setup), for Q rising and for Q falling, with the slower of the two. Its clock transition is that of pecan_hv_buf_1 driving the CLK pin from the table's fastest input edge, 30 ps. The results of the ``make test`` run, from build/speed/speed_report.txt, are given in the table below. ``make speed`` fails if any figure lies more than 20 % from its estimate. It also fails if the report lacks a figure or a corner, holds a bench row that did not pass, or was written for other Liberty files or decks than those that the estimate reads.
 
 .. list-table::
    :header-rows: 1
@@ -565,7 +608,7 @@ signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` ru
 7 Test time
 ===========
 
-The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. The 8-core run was made on commit 7da17c4 and the 2-core run on b838058, which differ only in the file name of one test case, each with HOME an empty folder. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag.fmax_mhz and the same sign-off verdict, and both lie within the 60 minutes that CI must end within.
+The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Each run had HOME an empty folder and CI=true. The 8-core run was made at commit 692bbba and the 2-core run at 9699bfb, which adds the shared characterisation of the two clear runs, with the same Liberty files, and documentation. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag fmax figures and the same sign-off verdict, and both lie within the 60 minutes that CI must end within. The 2-core run takes 46 % of that time.
 
 .. list-table::
    :header-rows: 1
@@ -576,14 +619,14 @@ The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given i
      - Place and route
      - Unit tests
    * - 8
-     - 423 s
-     - 134 s
-     - 64 s
-     - 48 s
+     - 669 s
+     - 262 s
+     - 117 s
+     - 72 s
    * - 2
-     - 811 s
-     - 438 s
-     - 88 s
-     - 42 s
+     - 1653 s
+     - 932 s
+     - 214 s
+     - 92 s
 
-Commit 98d509f adds ``make speed`` and the bench rows of signoff's spec check. Its ``make test`` on a clean clone with 8 cores took 581 s, with 146 s of characterisation and 65 s of unit tests, and ended with the same sign-off verdict. No 2-core run was made at that commit.
+The CI run of commit d1d7c34, with two corners and the deck runs of the toggle-rate comparison outside signoff, printed 659 s on the same 8-core machine.

@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, and one case of a second review of the plan. It gives the state at the release step that adds the bench cells pecan_hv_ring11 and pecan_hv_div2 and their benches.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, finding 18 of the review of the block sign-off, and one case of a second review of the plan. It gives the state at the release step that adds the fast corner ff.
 
 2 Findings
 ==========
@@ -91,6 +91,11 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - low
      - A step script marks the spares dont_touch before global placement, and the test looks for each spare by its instance name.
      - blocks/lag/spares.tcl, the flow's PRE_FLOORPLAN_TCL, marks the eight spare instances dont_touch before the floorplan's tie repair and buffer removal and before global placement. The spares have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py and tests/test_lag_block.py find each by name and cell, never by cell alone, in the synthesised and the final netlist. spare_buf_1 is in 6_final.v, driving its own port.
+   * - 18
+     - The 2-core column of the CI budget summed to 60.5 minutes, and the library run grows with a third corner and six more cells.
+     - medium
+     - The budget is restated, and each release step that adds a corner or cells times ``make test`` on a clean clone with 8 and with 2 cores.
+     - The fast corner's ``.ci/run`` on a clean clone, with HOME an empty folder and CI=true, printed 669 s at commit 692bbba on 8 cores and 1653 s at 9699bfb held to two cores by ``taskset -c 0,1``, of which characterisation took 262 s and 932 s. doc/datasheet.rst, sections 4 and 7, gives both runs. The six cells still to come are not in these figures.
    * - Second review, 1
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high

@@ -91,7 +91,7 @@ The unit tests include tests/test_energy.py, which runs the decks of `make energ
 
 The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.limits.toml is the locked specification of the lag block, which signoff/lag.toml will sign off as a design of its own. Both limits files are kept equal to the shared lock, which `signoff run` compares.
 
-Only a last line SIGNOFF PASS is signed off. Any other last line is not. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
+Only a last line SIGNOFF PASS of `signoff run` is signed off. Any other last line is not. In `make test` the toggle-rate comparison runs after `signoff run`, since it reads that run's report, so the verdict stands a few lines above the end of the output. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
 
 ## 5 Committed views
 
