@@ -98,10 +98,6 @@ views: rules lib
 # which make all extracts. Its clock edge is the table's fastest, 30 ps, the
 # nearest to the deck's 20 ps ramp.
 speed: $(VENV)/installed
-	@for file in build/signoff/pecan/report.json $(EXTRACTED)/pecan_hv_inv_1.spice \
-	    $(EXTRACTED)/pecan_hv_dffr_1.spice; do \
-	    test -f $$file || { echo "speed: $$file missing" >&2; exit 1; }; \
-	done
 	signoff extract $(SIGNOFF) $(BENCH_CELLS)
 	mkdir -p $(SPEED)
 	$(PYTHON) -m pecan.speed --report build/signoff/pecan/report.json --source-slew-ps 30 \

@@ -224,12 +224,6 @@ def columns(limits):
     """Every corner of the limits file, in its order, with the kit's Liberty beside it."""
     try:
         found = ngspice.corners(limits)
-    except FileNotFoundError:
-        raise DatasheetError(f"{limits}: limits file missing") from None
-    except OSError as error:
-        raise DatasheetError(f"{limits}: limits file unreadable, {error.strerror}") from None
-    except (ValueError, TypeError) as error:
-        raise DatasheetError(f"{limits}: garbled, {error}") from None
     except ngspice.SimulationError as error:
         raise DatasheetError(str(error)) from None
 

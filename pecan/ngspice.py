@@ -55,14 +55,27 @@ class Corner:
 
 def corners(limits_path):
     """Corners of the locked limits file, by name."""
-    data = tomllib.loads(Path(limits_path).read_text())
+    try:
+        data = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"{limits_path}: limits file missing") from None
+    except OSError as error:
+        raise SimulationError(f"{limits_path}: limits file unreadable, "
+                              f"{error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{limits_path}: garbled, {error}") from None
     found = {}
     for entry in data.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"],
-                                          float(entry["vdd"]), float(entry["temp"]))
+            corner = Corner(entry["name"], entry["process"],
+                            float(entry["vdd"]), float(entry["temp"]))
         except KeyError as missing:
             raise SimulationError(f"{limits_path}: corner {entry} lacks {missing}") from None
+        except (ValueError, TypeError) as error:
+            raise SimulationError(f"{limits_path}: garbled, {error}") from None
+        if corner.name in found:
+            raise SimulationError(f"{limits_path}: corner {corner.name} given twice")
+        found[corner.name] = corner
     if not found:
         raise SimulationError(f"{limits_path}: no [[corner]]")
     return found

@@ -743,10 +743,7 @@ def judgement(table):
 def run(args):
     root = Path(args.root)
     limits_path = root / LIMITS
-    try:
-        limits = ngspice.corners(limits_path)
-    except OSError as error:
-        raise SpeedError(f"limits file: {error}") from None
+    limits = ngspice.corners(limits_path)
     unknown = [name for name in CORNERS if name not in limits]
     if unknown:
         raise SpeedError(f"the limits file has no corner {', '.join(unknown)}")

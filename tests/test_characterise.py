@@ -377,6 +377,22 @@ def test_corners_come_from_the_limits_file():
         found["ss"].model_lines(pdk_root())[1].endswith("cornerMOShv.lib mos_ss")
 
 
+@pytest.mark.parametrize("text, message", [
+    (None,                                       "limits file missing"),
+    ("[[corner]\n",                              "garbled, "),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = "x"\ntemp = 25\n',
+                                                 "garbled, could not convert"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n' * 2,
+                                                 "corner tt given twice"),
+])
+def test_faulty_limits_file_refused(tmp_path, text, message):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=message):
+        ngspice.corners(limits)
+
+
 def test_unknown_corner_refused(tmp_path):
     with pytest.raises(ch.CharacterisationError, match="no corner nokit"):
         ch.characterise(ROOT, ["nokit"], 1, tmp_path, ROOT / "lef" / "pecan_hv.lef",

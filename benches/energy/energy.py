@@ -421,7 +421,7 @@ def main(argv=None):
             corner = ngspice.corners(args.limits)[CORNER]
         except KeyError:
             raise EnergyError(f"{args.limits}: no corner {CORNER}") from None
-        except (OSError, ngspice.SimulationError) as error:
+        except ngspice.SimulationError as error:
             raise EnergyError(str(error)) from None
         library = open_library(args.liberty, corner)
         measured = simulate(corner, args.extracted, args.out, args.pdk_root)
