@@ -3,7 +3,6 @@
 # ============================================================================
 
 import importlib.util
-import os
 import re
 import subprocess
 import sys
@@ -11,12 +10,11 @@ import sys
 import pytest
 
 from pecan import liberty_reader, ngspice
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pdk_root
 
 BENCH    = ROOT / "benches" / "energy" / "energy.py"
 CASE     = CASES / "energy"
 TYPICAL  = ROOT / "lib" / "pecan_hv_tt_3p30V_25C.lib"
-PDK_ROOT = os.environ.get("PDK_ROOT")
 FJ       = 1e-15
 
 spec = importlib.util.spec_from_file_location("energy", BENCH)
@@ -24,6 +22,7 @@ energy = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(energy)
 
 EDGE = {edge.name: edge for edge in energy.EDGES}
+
 
 def corner():
     return ngspice.corners(ROOT / "signoff" / "pecan.limits.toml")["tt"]
@@ -40,7 +39,7 @@ def library():
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     return energy.simulate(corner(), ROOT / "build" / "extracted",
-                           tmp_path_factory.mktemp("energy"), PDK_ROOT)
+                           tmp_path_factory.mktemp("energy"), pdk_root())
 
 
 # ----------------------------------------------------------------------------
@@ -267,14 +266,14 @@ def test_missing_table_fails(tmp_path, library):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(energy.EnergyError, match="extracted netlist .*pecan_hv_inv_1.spice "
                                                  "missing"):
-        energy.run_deck("pecan_hv_inv_1", corner(), tmp_path, tmp_path / "run", PDK_ROOT)
+        energy.run_deck("pecan_hv_inv_1", corner(), tmp_path, tmp_path / "run", pdk_root())
 
 
 def test_netlist_with_other_port_order_fails(tmp_path):
     (tmp_path / "pecan_hv_inv_1.spice").write_text(
         ".subckt pecan_hv_inv_1 Y A VDD VSS\n.ends pecan_hv_inv_1\n")
     with pytest.raises(energy.EnergyError, match="has ports Y A VDD VSS"):
-        energy.run_deck("pecan_hv_inv_1", corner(), tmp_path, tmp_path / "run", PDK_ROOT)
+        energy.run_deck("pecan_hv_inv_1", corner(), tmp_path, tmp_path / "run", pdk_root())
 
 
 # ----------------------------------------------------------------------------
