@@ -226,8 +226,7 @@ def channel_columns(stick, template):
     crossing = set()
     for column in stick.columns:
         if column.kind == "diffusion" and column.pmos.kind == column.nmos.kind == "contact" \
-                and column.pmos.net == column.nmos.net and column.pmos.net not in SUPPLY.values() \
-                and not stick.jumped(column.pmos.net, column.index):
+                and joined_in_column(stick, column, template):
             crossing.add(column.index)
     for wire in stick.wires:
         for end in (wire.first, wire.last):
@@ -241,6 +240,17 @@ def channel_columns(stick, template):
             if ("pmos" in bands and below) or ("nmos" in bands and above) or not bands:
                 crossing.add(column.index)
     return crossing
+
+
+def joined_in_column(stick, column, template):
+    """A column's two contacts of one signal net meet through the channel,
+    unless a jumper joins them or another net's wire runs along the channel
+    track over the column. The net then closes through wires elsewhere."""
+    net = column.pmos.net
+    if net != column.nmos.net or net in SUPPLY.values() or stick.jumped(net, column.index):
+        return False
+    return not any(wire.track == template.channel_track and wire.net != net
+                   and wire.first < column.index < wire.last for wire in stick.wires)
 
 
 def reaches(column, length, rules, template):
@@ -535,8 +545,7 @@ def draw_devices(canvas, stick, matched, centres, template, rules):
         x = centres[position]
         upper = strips.get((position, "pmos"))
         lower = strips.get((position, "nmos"))
-        if upper and lower and upper[0] == lower[0] and upper[0] not in SUPPLY.values() \
-                and not stick.jumped(upper[0], column.index):
+        if upper and lower and joined_in_column(stick, column, template):
             canvas.wire(upper[0], x - half, lower[1], x + half, upper[2])
             continue
         for band, strip in (("pmos", upper), ("nmos", lower)):
@@ -716,19 +725,41 @@ def landing_boxes(x, y, rules):
 def reach_on_track(canvas, net, x, y, rules, template, width):
     """Via1 landing at (x, y), joined to the net's metal on that track within a site."""
     boxes = [box for box in canvas.metal[net] if box.bottom <= y <= box.top]
-    for landing in landing_boxes(x, y, rules):
-        for box in sorted(boxes, key=lambda box: (gap_to(box, x), abs(x - box.center().x))):
-            if gap_to(box, x) > template.site_width + 1e-9:
-                break
-            for shapes in joins(landing, box, x, canvas.metal[net], rules, template.grid):
-                inside = all(shape.left >= template.metal_margin - 1e-9
-                             and shape.right <= width - template.metal_margin + 1e-9
-                             for shape in shapes)
-                if inside and not any(crossed_net(shape, net, canvas.metal, rules["M1.b"])
-                                      for shape in shapes) \
-                        and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
-                    return shapes
+
+    # Bridges over a gap to the net's own metal only once no plain landing fits
+    for bridge in (False, True):
+        for landing in landing_boxes(x, y, rules):
+            for box in sorted(boxes, key=lambda box: (gap_to(box, x), abs(x - box.center().x))):
+                if gap_to(box, x) > template.site_width + 1e-9:
+                    break
+                for shapes in joins(landing, box, x, canvas.metal[net], rules, template.grid):
+                    if bridge:
+                        shapes = bridged(shapes, canvas.metal[net], rules["M1.b"])
+                    inside = all(shape.left >= template.metal_margin - 1e-9
+                                 and shape.right <= width - template.metal_margin + 1e-9
+                                 for shape in shapes)
+                    if inside and not any(crossed_net(shape, net, canvas.metal, rules["M1.b"])
+                                          for shape in shapes) \
+                            and notch_free(shapes, net, canvas.metal, rules["M1.b"]):
+                        return shapes
     return None
+
+
+def bridged(shapes, own, spacing):
+    """Shapes stretched along the track over any gap under spacing to the
+    net's own metal beside them, which would otherwise be a notch."""
+    stretched = []
+    for shape in shapes:
+        left, right = shape.left, shape.right
+        for box in own:
+            if box.top < shape.bottom or box.bottom > shape.top:
+                continue
+            if 0 < shape.left - box.right < spacing:
+                left = min(left, box.right)
+            if 0 < box.left - shape.right < spacing:
+                right = max(right, box.left)
+        stretched.append(kdb.DBox(left, shape.bottom, right, shape.top))
+    return stretched
 
 
 def joins(landing, box, x, own, rules, grid):
