@@ -134,15 +134,19 @@ def test_patched_table_moves_contacts(row, patched_table):
 # Buffer and tie cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, booked", [("pecan_hv_buf_1", 5), ("pecan_hv_tiehi", 3),
-                                          ("pecan_hv_tielo", 3)])
+BOOKED = [("pecan_hv_buf_1", 5), ("pecan_hv_tiehi", 3), ("pecan_hv_tielo", 3),
+          ("pecan_hv_inv_2", 5), ("pecan_hv_inv_4", 8), ("pecan_hv_nor2_1", 5),
+          ("pecan_hv_buf_2", 7), ("pecan_hv_buf_4", 10), ("pecan_hv_buf_8", 19)]
+
+
+@pytest.mark.parametrize("name, booked", BOOKED)
 def test_cell_draws_within_its_booked_sites(row, table, name, booked):
     drawn = draw(row, table, name=name)
     assert drawn.sites <= booked
     assert drawn.width == pytest.approx(drawn.sites * row.site_width)
 
 
-@pytest.mark.parametrize("name", ["pecan_hv_buf_1", "pecan_hv_tiehi", "pecan_hv_tielo"])
+@pytest.mark.parametrize("name", [name for name, _ in BOOKED])
 def test_pins_cover_a_track_crossing(row, table, name):
     drawn = draw(row, table, name=name)
     source = cell.load(ROOT / "cells", name)
@@ -355,6 +359,53 @@ def test_jumper_frees_the_channel(row, table):
     assert not across
     assert any(box.left <= x <= box.right and box.bottom <= row.channel_y <= box.top
                for box in drawn.metal["Ab"])
+
+
+def crosses_channel(drawn, net, x, row):
+    return any(box.left <= x <= box.right and box.bottom < row.channel_y < box.top
+               for box in drawn.metal[net])
+
+
+def test_column_under_another_channel_wire_is_joined_by_wires(row, table):
+    drawn = draw(row, table, name="pecan_hv_inv_4")
+    first, middle, last = (drawn.columns[k] for k in (0, 4, 8))
+    assert crosses_channel(drawn, "Y", first, row) and crosses_channel(drawn, "Y", last, row)
+    assert not crosses_channel(drawn, "Y", middle, row)
+    assert any(box.left <= middle <= box.right and box.bottom <= row.channel_y <= box.top
+               for box in drawn.metal["A"])
+
+
+@pytest.mark.parametrize("first, last, joined", [(2, 8, False), (2, 4, True), (6, 8, True)])
+def test_column_joined_unless_a_channel_wire_passes_over_it(row, first, last, joined):
+    text = (ROOT / "cells" / "pecan_hv_inv_4.stick").read_text().replace(
+        "wire    A    5      2      8", f"wire    A    5      {first}      {last}")
+    diagram = stick.parse(text, row, name="pecan_hv_inv_4")
+    assert layout.joined_in_column(diagram, diagram.columns[4], row) is joined
+    assert layout.joined_in_column(diagram, diagram.columns[0], row)
+
+
+def test_pin_landing_bridges_to_its_gate_pads(row, table):
+    drawn = draw(row, table, name="pecan_hv_inv_2")
+    x, y = drawn.crossings["A"]
+    pads = sorted((box for box in drawn.metal["A"] if box.height() > table["M1.a"] + 1e-9
+                   and box.width() < drawn.width / 2), key=lambda box: box.left)
+    region = kdb.Region()
+    for box in drawn.metal["A"]:
+        region.insert(box.to_itype(0.001))
+    merged = region.merged()
+    assert merged.count() == 1
+    assert merged.notch_check(int(round(table["M1.b"] / 0.001))).is_empty()
+    assert pads[0].right < x < pads[-1].left
+
+
+def test_bridge_stops_at_another_net(table):
+    own = [kdb.DBox(0.635, 1.95, 0.935, 2.25)]
+    piece = [kdb.DBox(1.055, 1.995, 1.345, 2.205)]
+    assert layout.bridged(piece, own, table["M1.b"])[0].left == pytest.approx(0.935)
+    far = [kdb.DBox(0.635, 1.95, 0.855, 2.25)]
+    assert layout.bridged(piece, far, table["M1.b"])[0].left == pytest.approx(1.055)
+    above = [kdb.DBox(0.635, 2.30, 0.935, 2.60)]
+    assert layout.bridged(piece, above, table["M1.b"])[0].left == pytest.approx(1.055)
 
 
 def test_wire_reaches_split_head_off_the_channel(row, table):

@@ -27,7 +27,7 @@ A stick diagram holds the lines in the table below. Each device row has one entr
 
 Without a sites line the cell is as many sites wide as its columns need, and the columns are centred in it. A sites line fixes the width at N sites, the columns are centred in that width, and a diagram whose columns need more sites stops the build. A cell with no device has empty pmos and nmos rows and a sites line, and its layout holds the row template alone, N sites wide. A diagram with no columns and no sites line stops the build.
 
-A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
+A gate column whose two entries name different nets is a split gate. Its poly is cut in the channel, and each half has its own contact, the NMOS half's to the left of the column and the PMOS half's to the right, Gat.b apart. The compactor puts a split gate on a site boundary, so that both contacts lie on vertical tracks. A wire that crosses a contact column of another net in a device band removes the contacts of that column on the channel side of the wire, so that a supply contact keeps its path to the rail. A wire that would leave a column no contact stops the build. Metal2 appears only in jumpers, and the LEF lists it as an obstruction. A column that carries one net in both bands is joined across the channel unless it holds a jumper of that net, which then joins the two bands through Metal2 and leaves the channel free, or unless another net's wire runs along the channel track over it. Wires of its own net in each band then join it to a column of that net that does cross, as in the middle output column of pecan_hv_inv_4. A wire that ends at such a column is joined to the column's metal on its own side of the channel when nothing lies between, and otherwise meets one of the jumper's landings on its track. A Via1 landing covers a contact strip that it reaches across its whole width and is stretched along its track until its Metal1 meets the least area M1.d. Where no landing fits without leaving a notch under M1.b beside metal of its own net, such as a gate contact on the same track, the landing is stretched over the gap to that metal. The generator measures Metal1 spacings corner to corner, as the kit's deck does. A device narrower than its band sits against the channel. Its diffusion steps down Gat.d beyond its poly, and a contact beside it moves out until the step keeps Cnt.c from the contact.
 
 Two bench cells, pecan_hv_ring11 and pecan_hv_div2, are assembled from library cells instead of being drawn from a stick diagram. Their Hdl21 module instantiates library cells, and a placement file, cells/CELL.row, gives the order of the cells along one row, with pecan_hv_tap_1 at each end. pecan/assembly.py places the library layouts side by side as instances and joins each signal net with one Metal3 wire on a horizontal track. Every pin of the net reaches that wire by a Metal2 wire on the pin's vertical track, with a Via1 on the pin's landing and a Via2 under the Metal3. A Metal2 wire shorter than the least area Mn.d is stretched at both ends. Each net takes the free track nearest its pins, unless a track line holds it to one. A track is passed over if its Metal3 would come within Mn.b of another net's, or if a Metal2 wire would come within Mn.b of a jumper of a library cell or of another net's Metal2. A net with no such track stops the build, as do two pins on one vertical track. The ports get Metal3 pins, every routed net is labelled on Metal3 in the top cell, so that a bench can reach it, and VDD and VSS are labelled on the rails. A placement file holds the lines in the table below.
 
