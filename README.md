@@ -101,7 +101,7 @@ The views in the table below are generated and committed. signoff's rebuilt chec
 |---|---|---|
 | rules/sg13g2.tsv | build/rules/sg13g2.tsv | the kit's KLayout DRC deck |
 | spice/CELL.spice | build/spice/CELL.spice | Hdl21 module, netlisted with ihp-hdl21 |
-| lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, obstructions) and the site |
+| lef/pecan_hv.lef | build/lef/pecan_hv.lef | layouts (outline, pins, antenna areas, obstructions) and the site |
 | verilog/pecan_hv.v | build/verilog/pecan_hv.v | cell functions and the typical Liberty, lib/pecan_hv_tt_3p30V_25C.lib |
 | lib/pecan_hv_tt_3p30V_25C.lib, lib/pecan_hv_ss_3p00V_125C.lib, lib/pecan_hv_ff_3p60V_m40C.lib | build/lib/ | ngspice runs of pecan/characterise.py on build/extracted/CELL.spice |
 | doc/cells_table.rst | build/doc/cells_table.rst | the three Liberty files, and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, sg13g2_stdcell_slow_1p08V_125C.lib and sg13g2_stdcell_fast_1p32V_m40C.lib |
@@ -115,6 +115,8 @@ The LEF writer gives each macro the class in the table below. A cell whose outpu
 | CORE TIEHIGH | pecan_hv_tiehi | every output's FUNCTION is the constant 1 |
 | CORE TIELOW | pecan_hv_tielo | every output's FUNCTION is the constant 0 |
 | CORE | every other cell | none of the above |
+
+Every input pin carries ANTENNAMODEL OXIDE1 and ANTENNAGATEAREA, and every output pin ANTENNADIFFAREA, in um2 to four decimals, as the kit's LEF does for check_antennas. The writer follows the pin's net from its label through GatPoly, Cont, Metal1, Via1 and Metal2, takes the net's GatPoly over Activ as the gate area and the Activ outside GatPoly that the net's contacts join as the diffusion area, and stops the build on an input that reaches no gate or an output that reaches no diffusion.
 
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
