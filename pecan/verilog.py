@@ -134,6 +134,7 @@ class Timing:
     def __init__(self, liberty):
         self.liberty = liberty
         self.points  = {}          # kind -> (index_1, index_2, table read first)
+        self.loads   = {}          # cell -> (load of its path delays, table read first)
         if liberty.kind != "library":
             raise VerilogError(f"{liberty.source}: begins with {liberty.kind}, not library")
         time_unit = liberty.attributes.get("time_unit")
@@ -153,7 +154,7 @@ class Timing:
                                f"{count} cell {name}, one expected")
         return CellTiming(self, found[0])
 
-    def entry(self, table, kind):
+    def entry(self, table, kind, cell=None):
         position, shape, variables = TABLES[kind]
         where, index_1, index_2, values, template = read_table(table)
         if index_2 is None or (len(index_1), len(index_2)) != shape:
@@ -164,14 +165,26 @@ class Timing:
             raise VerilogError(f"{where}: template {template.name} has variables {named}, "
                                f"{variables} expected")
 
-        # One index point per kind
+        # One index point per kind, but the load of a delay per cell, as its
+        # tables scale with the cell's drive
         row, column = position
         point = (index_1[row], index_2[column])
+        if kind == "delay":
+            first = self.points.setdefault(kind, (point[0], None, where))
+            own = self.loads.setdefault(cell, (point[1], where))
+            if first[0] != point[0] or own[0] != point[1]:
+                raise VerilogError(f"{where}: {table.describe()} has {point} at entry "
+                                   f"{position}, the table at {first[2]} has transition "
+                                   f"{first[0]} and the table at {own[1]} load {own[0]}")
+            return values[row][column]
         first = self.points.setdefault(kind, point + (where,))
         if first[:2] != point:
             raise VerilogError(f"{where}: {table.describe()} has {point} at entry {position}, "
                                f"the table at {first[2]} has {first[:2]}")
         return values[row][column]
+
+    def load(self, cell):
+        return self.loads[cell][0]
 
     def width_entry(self, table):
         where, index_1, index_2, values, template = read_table(table)
@@ -191,9 +204,9 @@ class Timing:
     def notes(self):
         name, lines = self.liberty.name, []
         if "delay" in self.points:
-            transition, load, _ = self.points["delay"]
+            transition = self.points["delay"][0]
             lines.append(f"// Path delays are cell_rise and cell_fall at input transition "
-                         f"{transition:g} ns and load {load:g} pF of {name}.")
+                         f"{transition:g} ns of {name}, into the load that each model names.")
         if "constraint" in self.points:
             constrained, related, _ = self.points["constraint"]
             lines.append(f"// Timing checks are rise_constraint and fall_constraint at "
@@ -246,7 +259,7 @@ class CellTiming:
             related = arc.attributes.get("related_pin")
             raise VerilogError(f"{self.where(arc)} arc from {related} to {arc.parent.name} "
                                f"has {len(found) or 'no'} {table}, one expected")
-        return number(self.timing.entry(found[0], kind))
+        return number(self.timing.entry(found[0], kind, self.group.name))
 
     def width(self, pin, table):
         arc = self.arc(pin, pin.name, "min_pulse_width")
@@ -283,7 +296,8 @@ def specify(source, timing):
     if not paths:
         raise VerilogError(f"{cell.where()} has inputs {', '.join(inputs)} and no path "
                            f"to an output")
-    return ["  specify"] + [f"    {line}" for line in paths + checks] + ["  endspecify"]
+    into = [f"// Path delays into {timing.load(source.name):g} pF"]
+    return ["  specify"] + [f"    {line}" for line in into + paths + checks] + ["  endspecify"]
 
 
 def combinational(cell, output, function, inputs):

@@ -77,8 +77,8 @@ def test_header_names_the_entries(sources, case):
     constrained, related, _ = liberty_reader.table(setup)
     assert (transitions[1], loads[1], constrained[1], related[1]) == (0.1, 0.006, 0.3, 0.3)
     assert text.startswith(HEADER[0] + "\n"
-        "// Path delays are cell_rise and cell_fall at input transition 0.1 ns and load "
-        "0.006 pF of pecan_hv_case.\n"
+        "// Path delays are cell_rise and cell_fall at input transition 0.1 ns of "
+        "pecan_hv_case, into the load that each model names.\n"
         "// Timing checks are rise_constraint and fall_constraint at constrained pin "
         "transition 0.3 ns and related pin transition 0.3 ns of pecan_hv_case.\n"
         "// Pulse widths are the rise_constraint (high pulse) and fall_constraint (low pulse) "
@@ -267,8 +267,12 @@ def test_condition_operators_translated(sources, case):
     (lambda text: text.replace("capacitive_load_unit (1, pf)", "capacitive_load_unit (1, ff)"),
      "capacitive_load_unit is"),
     (lambda text: edit_cell(text, "pecan_hv_nand2_1", lambda part: part.replace(
-        'index_2 ("0.001, 0.006, 0.02, 0.06, 0.2")', 'index_2 ("0.001, 0.007, 0.02, 0.06, 0.2")')),
-     "cell_rise delay_5x5 has \\(0.1, 0.007\\) at entry \\(1, 1\\)"),
+        'index_2 ("0.001, 0.006, 0.02, 0.06, 0.2")', 'index_2 ("0.001, 0.007, 0.02, 0.06, 0.2")',
+        1)),
+     "cell_fall delay_5x5 has \\(0.1, 0.006\\) at entry \\(1, 1\\), .* load 0.007"),
+    (lambda text: edit_cell(text, "pecan_hv_nand2_1", lambda part: part.replace(
+        'index_1 ("0.02, 0.1, 0.3, 0.8, 2")', 'index_1 ("0.02, 0.2, 0.3, 0.8, 2")')),
+     "has \\(0.2, 0.006\\) at entry \\(1, 1\\), the table at .* has transition 0.1"),
     (lambda text: text.replace("variable_1 : constrained_pin_transition",
                                "variable_1 : related_pin_transition"),
      "template constraint_3x3 has variables"),
@@ -276,6 +280,16 @@ def test_condition_operators_translated(sources, case):
 def test_garbled_liberty_refused(sources, edit, message):
     with pytest.raises(verilog.VerilogError, match=message):
         write(sources, parse(edit(CASE.read_text())))
+
+
+def test_each_cell_takes_the_load_of_its_own_tables(sources, case):
+    text = edit_cell(CASE.read_text(), "pecan_hv_nand2_1", lambda part: part.replace(
+        'index_2 ("0.001, 0.006, 0.02, 0.06, 0.2")', 'index_2 ("0.002, 0.012, 0.04, 0.12, 0.4")'))
+    written = write(sources, parse(text))
+    nand2 = written[written.index("module pecan_hv_nand2_1"):]
+    inverter = written[written.index("module pecan_hv_inv_1"):]
+    assert "    // Path delays into 0.012 pF\n" in nand2[:nand2.index("endmodule")]
+    assert "    // Path delays into 0.006 pF\n" in inverter[:inverter.index("endmodule")]
 
 
 def test_table_of_other_shape_refused(sources, case):
