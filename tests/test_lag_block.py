@@ -111,21 +111,21 @@ def test_missing_physical_cell_fails(cell):
     text = PLACED.read_text()
     lines = [line for line in text.splitlines() if f" {cell} " not in line]
     removed = len(text.splitlines()) - len(lines)
-    text = "\n".join(lines).replace("COMPONENTS 16 ;", f"COMPONENTS {16 - removed} ;")
+    text = "\n".join(lines).replace("COMPONENTS 22 ;", f"COMPONENTS {22 - removed} ;")
     assert placed(text) == [f"no {cell} placed"]
 
 
 def test_missing_spare_placement_fails():
     text = PLACED.read_text().replace("    - spare_buf_1 pecan_hv_buf_1 + PLACED ( 36480 20160 ) N ;\n",
-                                      "").replace("COMPONENTS 16 ;", "COMPONENTS 15 ;")
+                                      "").replace("COMPONENTS 22 ;", "COMPONENTS 21 ;")
     assert placed(text) == ["spare_buf_1 (pecan_hv_buf_1) not placed"]
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("COMPONENTS 16 ;", "COMPONENTS 17 ;"), "16 components, 17 declared"),
-    (lambda text: text.replace("COMPONENTS 16 ;", "COMPONENTS many ;"), "does not parse"),
+    (lambda text: text.replace("COMPONENTS 22 ;", "COMPONENTS 23 ;"), "22 components, 23 declared"),
+    (lambda text: text.replace("COMPONENTS 22 ;", "COMPONENTS many ;"), "does not parse"),
     (lambda text: text.replace("END COMPONENTS\n", ""), "not closed"),
-    (lambda text: text.replace("COMPONENTS 16 ;\n", ""), "no COMPONENTS section"),
+    (lambda text: text.replace("COMPONENTS 22 ;\n", ""), "no COMPONENTS section"),
     (lambda text: text.replace("    - spare_inv_1 pecan_hv_inv_1", "    spare_inv_1 pecan_hv_inv_1"),
      "does not parse"),
 ])

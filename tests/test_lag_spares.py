@@ -43,11 +43,11 @@ def test_crafted_netlist_passes():
     text = CASE.read_text()
     assert found(text) == []
     instances, _ = spares.read(text)
-    assert spares.cell_counts(instances)["pecan_hv_dffr_1"] == 4
+    assert spares.cell_counts(instances)["pecan_hv_dffr_1"] == 3
 
 
 @pytest.mark.parametrize("instance", [spare[0] for spare in spares.SPARES]
-                         + [spares.INPUT_TIE[0]])
+                         + [tie[0] for tie in spares.INPUT_TIES])
 def test_missing_spare_fails(instance, capsys, tmp_path):
     text = CASE.read_text()
     block = instance_block(text, instance)
@@ -68,9 +68,19 @@ def test_open_output_fails():
 
 
 def test_untied_input_fails():
-    text = CASE.read_text().replace(".B(spare_low),\n    .X(spare_xor2_1_x)",
+    text = CASE.read_text().replace(".B(spare_gate_low),\n    .X(spare_xor2_1_x)",
                                     ".B(clk),\n    .X(spare_xor2_1_x)")
-    assert found(text) == ["spare_xor2_1.B is not held by spare_input_tielo"]
+    assert found(text) == ["spare_xor2_1.B is not held by spare_gate_tielo"]
+
+
+def test_input_on_the_other_tie_fails():
+    text = CASE.read_text().replace(".A(spare_low),\n    .X(spare_buf_8_x)",
+                                    ".A(spare_gate_low),\n    .X(spare_buf_8_x)")
+    assert found(text) == ["spare_buf_8.A is not held by spare_input_tielo"]
+
+
+def test_spare_register_is_no_spare():
+    assert "pecan_hv_dffr_1" not in {spare[1] for spare in spares.SPARES}
 
 
 def test_escaped_names_read():
@@ -129,9 +139,9 @@ def test_synthesised_netlist_holds_spares(tmp_path):
     instances, outputs = spares.read(text)
     assert spares.problems(instances, outputs) == []
 
-    # Every register a pecan_hv_dffr_1, beside the spare
+    # Every register a pecan_hv_dffr_1, and no spare register
     counts = spares.cell_counts(instances)
-    assert counts["pecan_hv_dffr_1"] == REGISTERS + 1
+    assert counts["pecan_hv_dffr_1"] == REGISTERS
     assert all(cell.startswith("pecan_hv_") for cell in counts)
 
     # Synchroniser registers as lag.sdc names them

@@ -43,5 +43,4 @@ set_false_path -from [get_ports rst_n] \
 # ----------------------------------------------------------------------------
 
 # The spares' inputs are tied low, so their outputs are constant and need no
-# exception. The spare register's CLK is tied too, which check_setup lists as
-# one unclocked register pin and one unconstrained endpoint, spare_dffr_1_q.
+# exception.

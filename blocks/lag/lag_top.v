@@ -22,10 +22,15 @@ module lag_top (
     output wire [7:0] count_m0,
     output wire [7:0] count_mm,
     output wire       spare_inv_1_y,
+    output wire       spare_inv_2_y,
+    output wire       spare_inv_4_y,
     output wire       spare_nand2_1_y,
+    output wire       spare_nor2_1_y,
     output wire       spare_xor2_1_x,
-    output wire       spare_dffr_1_q,
     output wire       spare_buf_1_x,
+    output wire       spare_buf_2_x,
+    output wire       spare_buf_4_x,
+    output wire       spare_buf_8_x,
     output wire       spare_tiehi_l_hi,
     output wire       spare_tielo_l_lo
 );
@@ -61,19 +66,31 @@ module lag_top (
 
     // Each spare drives a port of its own, as a spare with an open output is
     // removed by synthesis and again by the floorplan. The flow marks these
-    // instances dont_touch by name, so the names are fixed.
-    wire spare_low;
+    // instances dont_touch by name, so the names are fixed. Two input ties
+    // keep each tie net within the fanout of eight. The lag's own registers
+    // are pecan_hv_dffr_1, so no spare register is needed, and one with a
+    // tied clock would leave an unclocked register pin.
+    wire spare_low, spare_gate_low;
 
-    // Input tie
+    // Input ties
     pecan_hv_tielo   spare_input_tielo (.L_LO(spare_low));
+    pecan_hv_tielo   spare_gate_tielo  (.L_LO(spare_gate_low));
 
-    // Spares
+    // Inverters and buffers
     pecan_hv_inv_1   spare_inv_1   (.A(spare_low), .Y(spare_inv_1_y));
-    pecan_hv_nand2_1 spare_nand2_1 (.A(spare_low), .B(spare_low), .Y(spare_nand2_1_y));
-    pecan_hv_xor2_1  spare_xor2_1  (.A(spare_low), .B(spare_low), .X(spare_xor2_1_x));
-    pecan_hv_dffr_1  spare_dffr_1  (.CLK(spare_low), .D(spare_low), .RESET_B(spare_low),
-                                    .Q(spare_dffr_1_q));
+    pecan_hv_inv_2   spare_inv_2   (.A(spare_low), .Y(spare_inv_2_y));
+    pecan_hv_inv_4   spare_inv_4   (.A(spare_low), .Y(spare_inv_4_y));
     pecan_hv_buf_1   spare_buf_1   (.A(spare_low), .X(spare_buf_1_x));
+    pecan_hv_buf_2   spare_buf_2   (.A(spare_low), .X(spare_buf_2_x));
+    pecan_hv_buf_4   spare_buf_4   (.A(spare_low), .X(spare_buf_4_x));
+    pecan_hv_buf_8   spare_buf_8   (.A(spare_low), .X(spare_buf_8_x));
+
+    // Two-input gates
+    pecan_hv_nand2_1 spare_nand2_1 (.A(spare_gate_low), .B(spare_gate_low), .Y(spare_nand2_1_y));
+    pecan_hv_nor2_1  spare_nor2_1  (.A(spare_gate_low), .B(spare_gate_low), .Y(spare_nor2_1_y));
+    pecan_hv_xor2_1  spare_xor2_1  (.A(spare_gate_low), .B(spare_gate_low), .X(spare_xor2_1_x));
+
+    // Ties
     pecan_hv_tiehi   spare_tiehi   (.L_HI(spare_tiehi_l_hi));
     pecan_hv_tielo   spare_tielo   (.L_LO(spare_tielo_l_lo));
 

@@ -11,17 +11,27 @@ from pathlib import Path
 
 TOP = "lag_top"
 
-# instance             cell                output   port                inputs
+# instance             cell                output   port                inputs               tie
 SPARES = (
-    ("spare_inv_1",    "pecan_hv_inv_1",   "Y",     "spare_inv_1_y",    ("A",)),
-    ("spare_nand2_1",  "pecan_hv_nand2_1", "Y",     "spare_nand2_1_y",  ("A", "B")),
-    ("spare_xor2_1",   "pecan_hv_xor2_1",  "X",     "spare_xor2_1_x",   ("A", "B")),
-    ("spare_dffr_1",   "pecan_hv_dffr_1",  "Q",     "spare_dffr_1_q",   ("CLK", "D", "RESET_B")),
-    ("spare_buf_1",    "pecan_hv_buf_1",   "X",     "spare_buf_1_x",    ("A",)),
-    ("spare_tiehi",    "pecan_hv_tiehi",   "L_HI",  "spare_tiehi_l_hi", ()),
-    ("spare_tielo",    "pecan_hv_tielo",   "L_LO",  "spare_tielo_l_lo", ()),
+    ("spare_inv_1",    "pecan_hv_inv_1",   "Y",     "spare_inv_1_y",    ("A",),              "spare_input_tielo"),
+    ("spare_inv_2",    "pecan_hv_inv_2",   "Y",     "spare_inv_2_y",    ("A",),              "spare_input_tielo"),
+    ("spare_inv_4",    "pecan_hv_inv_4",   "Y",     "spare_inv_4_y",    ("A",),              "spare_input_tielo"),
+    ("spare_buf_1",    "pecan_hv_buf_1",   "X",     "spare_buf_1_x",    ("A",),              "spare_input_tielo"),
+    ("spare_buf_2",    "pecan_hv_buf_2",   "X",     "spare_buf_2_x",    ("A",),              "spare_input_tielo"),
+    ("spare_buf_4",    "pecan_hv_buf_4",   "X",     "spare_buf_4_x",    ("A",),              "spare_input_tielo"),
+    ("spare_buf_8",    "pecan_hv_buf_8",   "X",     "spare_buf_8_x",    ("A",),              "spare_input_tielo"),
+    ("spare_nand2_1",  "pecan_hv_nand2_1", "Y",     "spare_nand2_1_y",  ("A", "B"),          "spare_gate_tielo"),
+    ("spare_nor2_1",   "pecan_hv_nor2_1",  "Y",     "spare_nor2_1_y",   ("A", "B"),          "spare_gate_tielo"),
+    ("spare_xor2_1",   "pecan_hv_xor2_1",  "X",     "spare_xor2_1_x",   ("A", "B"),          "spare_gate_tielo"),
+    ("spare_tiehi",    "pecan_hv_tiehi",   "L_HI",  "spare_tiehi_l_hi", (),                  None),
+    ("spare_tielo",    "pecan_hv_tielo",   "L_LO",  "spare_tielo_l_lo", (),                  None),
 )
-INPUT_TIE = ("spare_input_tielo", "pecan_hv_tielo", "L_LO")
+
+# instance             cell                output
+INPUT_TIES = (
+    ("spare_input_tielo", "pecan_hv_tielo", "L_LO"),
+    ("spare_gate_tielo",  "pecan_hv_tielo", "L_LO"),
+)
 
 # The flow places these after synthesis and leaves them out of 6_final.v.
 PHYSICAL = ("pecan_hv_tap_1", "pecan_hv_fill_1", "pecan_hv_fill_2")
@@ -161,7 +171,7 @@ def read_def(text, source="<def>"):
 def placed_problems(components):
     """Each spare by name, and each physical-only cell, missing from the DEF."""
     found = []
-    for instance, cell, *_ in SPARES + (INPUT_TIE,):
+    for instance, cell, *_ in SPARES + INPUT_TIES:
         master = components.get(instance)
         if master is None:
             found.append(f"{instance} ({cell}) not placed")
@@ -181,16 +191,16 @@ def placed_problems(components):
 def problems(instances, outputs):
     """Each spare missing, of the wrong cell, or wired other than lag_top.v."""
     found = []
-    tie, tie_cell, tie_pin = INPUT_TIE
-    low = None
-    if tie not in instances:
-        found.append(f"{tie} ({tie_cell}) missing")
-    elif instances[tie].cell != tie_cell:
-        found.append(f"{tie} is a {instances[tie].cell}, not {tie_cell}")
-    else:
-        low = instances[tie].pins.get(tie_pin)
+    low = {}
+    for tie, tie_cell, tie_pin in INPUT_TIES:
+        if tie not in instances:
+            found.append(f"{tie} ({tie_cell}) missing")
+        elif instances[tie].cell != tie_cell:
+            found.append(f"{tie} is a {instances[tie].cell}, not {tie_cell}")
+        else:
+            low[tie] = instances[tie].pins.get(tie_pin)
 
-    for instance, cell, output, port, inputs in SPARES:
+    for instance, cell, output, port, inputs, tie in SPARES:
         if instance not in instances:
             found.append(f"{instance} ({cell}) missing")
             continue
@@ -203,7 +213,7 @@ def problems(instances, outputs):
         if spare.pins.get(output) != port:
             found.append(f"{instance}.{output} drives {spare.pins.get(output)}, not {port}")
         for pin in inputs:
-            if low is None or spare.pins.get(pin) != low:
+            if low.get(tie) is None or spare.pins.get(pin) != low[tie]:
                 found.append(f"{instance}.{pin} is not held by {tie}")
     return found
 
@@ -242,7 +252,7 @@ def main(argv=None):
         counts = Counter(components.values())
     for cell, count in sorted(counts.items()):
         print(f"{cell:<20} {count:>5}")
-    print(f"lag spares: PASS {len(SPARES) + 1} spare instances in {args.netlist}")
+    print(f"lag spares: PASS {len(SPARES) + len(INPUT_TIES)} spare instances in {args.netlist}")
     if args.placed:
         physical = ", ".join(f"{counts[cell]} {cell}" for cell in PHYSICAL)
         print(f"lag spares: PASS {physical} in {args.placed}")

@@ -6,11 +6,17 @@
 # cells, so every spare is held by name before either runs.
 set spares {
     spare_input_tielo
+    spare_gate_tielo
     spare_inv_1
-    spare_nand2_1
-    spare_xor2_1
-    spare_dffr_1
+    spare_inv_2
+    spare_inv_4
     spare_buf_1
+    spare_buf_2
+    spare_buf_4
+    spare_buf_8
+    spare_nand2_1
+    spare_nor2_1
+    spare_xor2_1
     spare_tiehi
     spare_tielo
 }
