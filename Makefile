@@ -26,7 +26,7 @@ SPEED       := build/speed
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing speed energy lag-states lag-synth block \
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing leaf speed energy lag-states lag-synth block \
         lag-fmax lag-path lag-picture block-kit unit area test signoff clean
 
 # ----------------------------------------------------------------------------
@@ -72,6 +72,11 @@ lib: extract
 sizing: $(VENV)/installed
 	$(PYTHON) -m pecan.sizing benches/sizing/pecan_hv_buf_1.sp --pdk-root $(PDK_ROOT) \
 	    --out build/sizing
+
+# Clock leaf of eight registers on pecan_hv_buf_4 and on pecan_hv_buf_8,
+# schematic devices at tt, against the block's clock-pin slew bound
+leaf: $(VENV)/installed
+	$(PYTHON) -m pecan.leaf benches/sizing/clock_leaf.sp --pdk-root $(PDK_ROOT) --out build/leaf
 
 # Committed views are replaced by a fresh build only on request.
 # The Verilog and the datasheet table read the committed Liberty, so they are

@@ -605,6 +605,40 @@ tests/test_lag_path.py simulates this path and also the worst path through logic
 
 signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5402 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
 
+6.6 Clock leaf
+--------------
+
+The clock tree of the block clusters at most eight register pins on one leaf buffer, and the block's clock pins must see a slew of at most 150 ps at tt. benches/sizing/clock_leaf.sp is a pre-layout deck at tt, 3.3 V and 25 C, in which each of pecan_hv_buf_4 and pecan_hv_buf_8 drives the CLK pins of eight pecan_hv_dffr_1 and 30 fF of wire, from the schematic netlists committed in spice/. D is held low and RESET_B high. The buffer's input is a ramp of 150 ps from 20 % to 80 %, a conservative edge for a leaf fed by a trunk buffer. Slews are taken at the CLK pins from 20 % to 80 % of the supply, the thresholds of lib/pecan_hv_tt_3p30V_25C.lib, and delays from 50 % of the input to 50 % of the CLK pins.
+
+The figures of both drivers are given in the table below, in ps. They come from ``make leaf``, which runs the deck in one ngspice process with pecan/leaf.py and writes the table to build/leaf/leaf_report.txt and the ngspice output to build/leaf/clock_leaf/sizing.out. They are not figures of the ``make test`` run of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver
+     - Rise slew
+     - Fall slew
+     - Worst
+     - Margin to 150 ps
+     - Rise delay
+     - Fall delay
+   * - pecan_hv_buf_4
+     - 151.4
+     - 116.7
+     - 151.4
+     - -1.4
+     - 265.2
+     - 292.0
+   * - pecan_hv_buf_8
+     - 89.0
+     - 78.9
+     - 89.0
+     - 61.0
+     - 215.3
+     - 250.4
+
+The clock tree's leaf buffer is therefore pecan_hv_buf_8, whose rising edge leaves a margin of 61.0 ps. pecan_hv_buf_4 misses the bound by 1.4 ps on its rising edge. The deck includes the netlists rather than copies of their devices, so a change of either buffer's input stage changes these figures at the next ``make leaf``. tests/test_leaf.py simulates the pecan_hv_buf_4 leaf a second time, with eight separate register instances that each carry 3.75 fF of the wire, and requires its slews to agree with the deck's within 5 % and its delays within 2 %. It also requires a copy of the deck with the rise and fall slews exchanged to fail that comparison.
+
 7 Test time
 ===========
 
