@@ -25,7 +25,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Spare cells with tied inputs and open outputs are removed by Yosys and by the floorplan's eliminate_dead_logic, so the routed block lacks row cells.
      - high
      - Each spare output drives a block port of its own. A test requires an instance of every row cell in the synthesised and in the final netlist.
-     - blocks/lag/lag_top.v gives each of the seven row cells with signal pins one spare, whose output drives a port of its own and whose inputs are tied by a separate pecan_hv_tielo. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell, and a crafted netlist that lacks any one spare fails. tests/test_lag_block.py finds every spare likewise in the flow's synthesised netlist, 1_2_yosys.v, and in its final netlist, 6_final.v, after ``make block``. signoff's routed item passes with an instance of every row cell.
+     - blocks/lag/lag_top.v gives each of the twelve combinational row cells one spare, whose output drives a port of its own and whose inputs are tied by one of two separate pecan_hv_tielo cells, and the lag's own registers are pecan_hv_dffr_1. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell, and a crafted netlist that lacks any one spare fails. tests/test_lag_block.py finds every spare likewise in the flow's synthesised netlist, 1_2_yosys.v, and in its final netlist, 6_final.v, after ``make block``. signoff's routed item passes with an instance of every row cell.
    * - 2
      - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
      - high
@@ -90,7 +90,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
      - low
      - A step script marks the spares dont_touch before global placement, and the test looks for each spare by its instance name.
-     - blocks/lag/spares.tcl, the flow's PRE_FLOORPLAN_TCL, marks the eight spare instances dont_touch before the floorplan's tie repair and buffer removal and before global placement. The spares have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py and tests/test_lag_block.py find each by name and cell, never by cell alone, in the synthesised and the final netlist. spare_buf_1 is in 6_final.v, driving its own port.
+     - blocks/lag/spares.tcl, the flow's PRE_FLOORPLAN_TCL, marks the fourteen spare instances, the two input ties among them, dont_touch before the floorplan's tie repair and buffer removal and before global placement. The spares have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py and tests/test_lag_block.py find each by name and cell, never by cell alone, in the synthesised and the final netlist. spare_buf_1 is in 6_final.v, driving its own port.
    * - 18
      - The 2-core column of the CI budget summed to 60.5 minutes, and the library run grows with a third corner and six more cells.
      - medium

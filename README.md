@@ -75,6 +75,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make speed` | takes ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, written by the last `signoff run signoff/pecan.toml`, and sets each beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It runs no deck. ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared. The estimate reads the extraction of the bench cells, which the target makes with `signoff extract`, and of the library cells, which `make` leaves in build/extracted. It fails if a figure lies more than 20 % from its estimate, and if the report or an extraction is missing, the report cannot be read, lacks a figure or a corner, holds a bench row that failed or could not run, or was written for other Liberty files or decks |
 | `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
+| `make leaf` | runs benches/sizing/clock_leaf.sp at tt, eight pecan_hv_dffr_1 clock pins and 30 fF of wire on pecan_hv_buf_4 and on pecan_hv_buf_8, and names the smaller drive whose clock-pin slew meets 150 ps |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
