@@ -55,19 +55,34 @@ def register(output, state, inputs):
     if clock not in inputs:
         raise VerilogError(f"{output} is clocked on {clock}, which is no input")
     data = expression(state["next_state"], inputs)
-    events = [f"posedge {clock}"]
+    lines = [f"  reg    {output};"]
     clear = state.get("clear")
-    if clear:
-        inverted, pin = clear_pin(output, clear, inputs)
-        events.append(f"{'negedge' if inverted else 'posedge'} {pin}")
+    if not clear:
+        return lines + [f"  always @(posedge {clock})", f"    {output} <= {data};"]
 
-    lines = [f"  reg    {output};", f"  always @({' or '.join(events)})"]
-    if clear:
-        lines += [f"    if ({expression(clear, inputs)}) {output} <= 1'b0;",
-                  f"    else {output} <= {data};"]
-    else:
-        lines.append(f"    {output} <= {data};")
-    return lines
+    inverted, pin = clear_pin(output, clear, inputs)
+    asserted = expression(clear, inputs)
+    events = f"posedge {clock} or {'negedge' if inverted else 'posedge'} {pin}"
+    uncleared, wake = f"{output}_uncleared", f"{output}_wake"
+
+    # A start state or a deposit made while the clear is held meets no edge of
+    # the clear pin, so simulation also wakes the register while it stays
+    # uncleared. Icarus sees the wire rise at time zero. Verilator takes its
+    # edge history before it settles, so it sees the rise on wake, whose start
+    # value is 0. Synthesis reads the plain list, as Yosys takes each edge in
+    # it for a clock or an asynchronous control of its own.
+    return lines + [
+        "`ifdef SYNTHESIS",
+        f"  always @({events})",
+        "`else",
+        f"  wire   {uncleared} = {asserted} & ({output} !== 1'b0);",
+        f"  reg    {wake} = 1'b0;",
+        f"  always @(*) {wake} = {uncleared};",
+        f"  always @({events} or posedge {wake})",
+        "`endif",
+        f"    if ({asserted}) {output} <= 1'b0;",
+        f"    else {output} <= {data};",
+    ]
 
 
 def clear_pin(output, clear, inputs):

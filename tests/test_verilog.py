@@ -503,3 +503,113 @@ def test_simulated_delays_follow_the_liberty(tmp_path, sources, case):
     assert [(net, level) for net, level, _ in simulated] == [(n, l) for n, l, _ in expected]
     for (_, _, time), (_, _, wanted) in zip(simulated, expected):
         assert time == pytest.approx(wanted, abs=0.0005 + 1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Register clear held as a level
+# ----------------------------------------------------------------------------
+
+RESET_BENCH = CASES / "verilog" / "reset_held.v"
+EDGE_CLEAR  = CASES / "verilog" / "edge_clear.patch"
+ICARUS      = [["-g2012"], ["-g2005", "-gspecify"]]
+
+
+@pytest.fixture(scope="module")
+def register_source():
+    return cell.load(ROOT / "cells", "pecan_hv_dffr_1")
+
+
+def register_model(folder, source, case):
+    path = folder / "verilog" / "pecan_hv.v"
+    path.parent.mkdir(parents=True)
+    path.write_text(write([source], case))
+    return path
+
+
+def reset_bench(folder, model, start, options):
+    icarus(folder, *options, f"-DSTART=1'b{start}", "-o", "reset_held.vvp", str(model),
+           str(RESET_BENCH))
+    assert shutil.which("vvp"), "vvp is not installed"
+    run = subprocess.run(["vvp", "-n", "reset_held.vvp"], cwd=folder, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return [line for line in run.stdout.splitlines() if line.startswith("dffr reset: ")]
+
+
+@pytest.mark.parametrize("options", ICARUS)
+@pytest.mark.parametrize("start", ["1", "x"])
+def test_clear_holds_q_from_time_zero(tmp_path, register_source, case, options, start):
+    model = register_model(tmp_path, register_source, case)
+    assert reset_bench(tmp_path, model, start, options) == [
+        f"dffr reset: PASS start {start}, 10 checks"]
+
+
+def test_edge_clear_patch_says_it_is_a_test_bug():
+    assert EDGE_CLEAR.read_text().lower().startswith("deliberate test bug")
+
+
+# With -gspecify Icarus gives the port RESET_B a falling edge at time zero,
+# so the edge-only copy clears its start state and fails on the deposit alone.
+@pytest.mark.parametrize("options, start, times", [
+    (["-g2012"],              "1", ["1.000", "18.000", "21.000"]),
+    (["-g2012"],              "x", ["1.000", "18.000", "21.000"]),
+    (["-g2005", "-gspecify"], "1", ["18.000", "21.000"]),
+    (["-g2005", "-gspecify"], "x", ["18.000", "21.000"]),
+])
+def test_edge_only_clear_fails_the_bench(tmp_path, register_source, case, options, start,
+                                         times):
+    copy = tmp_path / "copy"
+    model = register_model(copy, register_source, case)
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(EDGE_CLEAR)], cwd=copy, check=True)
+    assert "// Deliberate test bug" in model.read_text()
+    assert reset_bench(tmp_path, model, start, options) == [
+        f"dffr reset: FAIL Q is {start} at {time} ns with RESET_B low, 0 expected"
+        for time in times]
+
+
+def test_synthesis_reads_one_register_with_a_clear(tmp_path, register_source, case):
+    model = register_model(tmp_path, register_source, case)
+    assert shutil.which("yosys"), "yosys is not installed"
+    script = "read_verilog pecan_hv.v; proc; opt_clean; " \
+             "select -assert-count 1 t:*; select -assert-count 1 t:$adff"
+    run = subprocess.run(["yosys", "-q", "-p", script], cwd=model.parent, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+ACTIVE_HIGH_BENCH = """
+`timescale 1ns/1ps
+module testbench;
+  reg  CLK = 1'b0, D = 1'b1, RESET = 1'b1;
+  wire Q;
+  pecan_hv_dffr_1 register (.CLK(CLK), .D(D), .RESET(RESET), .Q(Q));
+  initial begin
+    register.Q = 1'b1;
+    #1 $display("held %b", Q);
+    #1 RESET = 1'b0;
+    #1 $display("released %b", Q);
+    #1 CLK = 1'b1;
+    #1 $display("clocked %b", Q);
+  end
+endmodule
+"""
+
+
+def test_active_high_clear_is_held_as_well(tmp_path):
+    ports = [cell.Port(name, "input") for name in ("CLK", "D", "RESET")] + \
+            [cell.Port("Q", "output")]
+    source = SimpleNamespace(name="pecan_hv_dffr_1", ports=ports, function={}, flipflop={
+        "Q": {"clocked_on": "CLK", "next_state": "D", "clear": "RESET"}})
+    text = verilog.module(source)
+    assert "  always @(posedge CLK or posedge RESET)\n" in text
+    assert "  wire   Q_uncleared = RESET & (Q !== 1'b0);\n" in text
+    assert "  always @(posedge CLK or posedge RESET or posedge Q_wake)\n" in text
+    assert "    if (RESET) Q <= 1'b0;\n" in text
+
+    (tmp_path / "pecan_hv.v").write_text("`timescale 1ns/1ps\n" + text)
+    (tmp_path / "testbench.v").write_text(ACTIVE_HIGH_BENCH)
+    icarus(tmp_path, "-g2012", "-o", "testbench.vvp", "pecan_hv.v", "testbench.v")
+    run = subprocess.run(["vvp", "-n", "testbench.vvp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == ["held 0", "released 0", "clocked 1"]

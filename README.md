@@ -168,7 +168,7 @@ The cells of this release step are listed in the table below. Further cells are 
 
 pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
-pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear.
+pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear that holds Q at 0 for as long as RESET_B is low, whatever state Q starts in or is set to, and Q stays 0 after the release until the first rising edge of CLK. A tool that defines SYNTHESIS, as Yosys does, reads the falling edge of RESET_B alone as the clear, while a simulator also wakes the register whenever Q is not 0 with RESET_B low.
 
 pecan_hv_buf_1 is the block flow's only buffer. It is two inverters, and its Ab wire runs on Metal1 track 8 over the VDD column between them, which keeps its supply contacts above the wire. The output stage has the widest finger of each band, 2.00 um and 1.08 um, over an input stage of 1.00 um and 0.54 um. At ss, benches/sizing/pecan_hv_buf_1.sp finds this stage the fastest of the three candidates into 16 buffer inputs and as fast as a 1.50 um and 0.81 um stage into 4, with no change in input capacitance.
 
