@@ -22,6 +22,8 @@ CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 BENCH_CELLS := $(sort $(basename $(notdir $(wildcard cells/*.row))))
 EXTRACTED   := build/extracted
 SPEED       := build/speed
+SIZED       := buf_1 buf_2 buf_4 buf_8 nor2_1
+SIZING      := $(foreach cell,$(SIZED),benches/sizing/pecan_hv_$(cell).sp)
 
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
@@ -68,10 +70,10 @@ lib: extract
 	$(PYTHON) -m pecan.characterise $(addprefix --corner ,$(CORNERS)) \
 	    --workers $(WORKERS) --pdk-root $(PDK_ROOT)
 
-# Output stage candidates of the buffer, schematic devices at ss
+# Stage candidates of the buffers and the NOR2, schematic devices at ss. Each
+# deck declares the stage it sizes and runs in build/sizing/CELL.
 sizing: $(VENV)/installed
-	$(PYTHON) -m pecan.sizing benches/sizing/pecan_hv_buf_1.sp --pdk-root $(PDK_ROOT) \
-	    --out build/sizing
+	$(PYTHON) -m pecan.sizing $(SIZING) --pdk-root $(PDK_ROOT) --out build/sizing
 
 # Committed views are replaced by a fresh build only on request.
 # The Verilog and the datasheet table read the committed Liberty, so they are

@@ -23,19 +23,25 @@ KIT            = "ihp-sg13g2"
 KIT_SPICEINIT  = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 MARKER         = "@@"
 END            = "@@ end"
+DECLARATION    = "*@"
+STAGES         = ("output", "input", "pull-up")
 FIGURES        = ("wp", "wn", "rise_4", "fall_4", "mean_4",
                   "rise_16", "fall_16", "mean_16", "cin")
+FINGERS        = ("fp", "fn")
 MEAN_TOLERANCE = 1e-4          # relative, ngspice prints six digits
 WIDTH_GRID     = 0.005         # um
+NEAR_BEST      = 0.03          # relative, a smaller stage this close to the best is taken
 
 TROUBLE = re.compile(r"error|timestep too small|singular|aborted|fatal|failed", re.I)
 NUMBER  = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+WHOLE   = re.compile(r"^\d+$")
+PIN     = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 @dataclass(frozen=True)
 class Candidate:
-    wp:      float        # output PMOS, um
-    wn:      float        # output NMOS, um
+    wp:      float        # PMOS of the stage, um over all fingers of one device
+    wn:      float        # NMOS of the stage, um over all fingers of one device
     rise_4:  float        # ps
     fall_4:  float
     mean_4:  float
@@ -43,9 +49,39 @@ class Candidate:
     fall_16: float
     mean_16: float
     cin:     float        # fF
+    fp:      int = 1      # fingers of each PMOS
+    fn:      int = 1      # fingers of each NMOS
+    input:   str = ""     # switching pin, empty for a cell of one input
 
     def widths(self):
         return (self.wp, self.wn)
+
+    def key(self):
+        return (self.input, self.wp, self.wn, self.fp, self.fn)
+
+    def size(self):
+        return self.wp + self.wn
+
+    def label(self):
+        fingers = f", {self.fp}/{self.fn} fingers" if (self.fp, self.fn) != (1, 1) else ""
+        return f"{self.wp:.2f}/{self.wn:.2f} um{fingers}"
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    pmos: tuple           # (um over all fingers, fingers) of each PMOS, or None
+    nmos: tuple           # the same for each NMOS, or None
+
+    def label(self):
+        parts = [f"{kind} {sized(*devices)}"
+                 for kind, devices in (("PMOS", self.pmos), ("NMOS", self.nmos))
+                 if devices is not None]
+        return f"{self.name} stage of {' and '.join(parts)}"
+
+
+def sized(width, fingers):
+    return f"{width:.2f} um in {fingers} finger{'s' if fingers > 1 else ''}"
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +114,41 @@ def run(deck, folder, pdk_root, command="ngspice"):
 
 
 # ----------------------------------------------------------------------------
+# Stage declaration
+# ----------------------------------------------------------------------------
+
+def declared(text, source="<deck>"):
+    """The stage named by the deck's '*@ stage NAME' line."""
+    found = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith(DECLARATION):
+            continue
+        where = f"{source}:{number}"
+        fields = line.split()
+        if fields[0] != DECLARATION or len(fields) != 3 or fields[1] != "stage":
+            raise SizingError(f"{where}: garbled declaration '{line.strip()}'")
+        if fields[2] not in STAGES:
+            raise SizingError(f"{where}: stage '{fields[2]}' is none of {', '.join(STAGES)}")
+        if found is not None:
+            raise SizingError(f"{where}: second stage declaration")
+        found = fields[2]
+    if found is None:
+        raise SizingError(f"{source}: declares no stage, '{DECLARATION} stage NAME'")
+    return found
+
+
+def read_declaration(deck):
+    deck = Path(deck)
+    try:
+        text = deck.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"{deck}: sizing deck missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{deck}: unreadable, {error}") from None
+    return declared(text, source=str(deck))
+
+
+# ----------------------------------------------------------------------------
 # Parser
 # ----------------------------------------------------------------------------
 
@@ -105,9 +176,20 @@ def parse(text, source="<sizing>"):
         raise SizingError(f"{source}: no candidate")
     seen = set()
     for found in candidates:
-        if found.widths() in seen:
-            raise SizingError(f"{source}: candidate {found.wp:.2f}/{found.wn:.2f} um twice")
-        seen.add(found.widths())
+        if found.key() in seen:
+            raise SizingError(f"{source}: candidate {describe(found)} twice")
+        seen.add(found.key())
+
+    # Every switching input sees the same stages
+    pins = inputs(candidates)
+    if "" in pins and len(pins) > 1:
+        raise SizingError(f"{source}: some candidates name their input and some do not")
+    stages = {pin: {found.key()[1:] for found in candidates if found.input == pin}
+              for pin in pins}
+    for pin in pins[1:]:
+        if stages[pin] != stages[pins[0]]:
+            raise SizingError(f"{source}: inputs {pins[0]} and {pin} have different "
+                              "candidates")
     return candidates
 
 
@@ -115,16 +197,11 @@ def candidate(line, where):
     values = {}
     for field in line.split()[1:]:
         name, equals, value = field.partition("=")
-        if not equals or name not in FIGURES:
+        if not equals or name not in FIGURES + FINGERS + ("input",):
             raise SizingError(f"{where}: garbled field '{field}'")
         if name in values:
             raise SizingError(f"{where}: {name} given twice")
-        if not NUMBER.match(value):
-            raise SizingError(f"{where}: {name} is '{value}', not a number")
-        number = float(value)
-        if not math.isfinite(number) or number <= 0:
-            raise SizingError(f"{where}: {name} is {value}")
-        values[name] = number
+        values[name] = number_of(name, value, where)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise SizingError(f"{where}: no {', '.join(missing)}")
@@ -138,70 +215,182 @@ def candidate(line, where):
     return Candidate(**values)
 
 
+def number_of(name, value, where):
+    if name == "input":
+        if not PIN.match(value):
+            raise SizingError(f"{where}: input is '{value}', not a pin name")
+        return value
+    if name in FINGERS:
+        if not WHOLE.match(value) or int(value) < 1:
+            raise SizingError(f"{where}: {name} is '{value}', not a finger count")
+        return int(value)
+    if not NUMBER.match(value):
+        raise SizingError(f"{where}: {name} is '{value}', not a number")
+    number = float(value)
+    if not math.isfinite(number) or number <= 0:
+        raise SizingError(f"{where}: {name} is {value}")
+    return number
+
+
+def describe(found):
+    pin = f"input {found.input}, " if found.input else ""
+    return f"{pin}{found.label()}"
+
+
+def inputs(candidates):
+    """Switching pins in the deck's order, or [''] for a cell of one input."""
+    pins = []
+    for found in candidates:
+        if found.input not in pins:
+            pins.append(found.input)
+    return pins
+
+
 # ----------------------------------------------------------------------------
 # Cell under sizing
 # ----------------------------------------------------------------------------
 
-def output_stage(source):
-    """Widths of the PMOS and NMOS whose drains are the cell's output."""
+def stage(source, name):
+    """Width and fingers of each device kind in the named stage of the cell."""
+    if name not in STAGES:
+        raise SizingError(f"stage '{name}' is none of {', '.join(STAGES)}")
+    if name == "input":
+        pins = {port.name for port in source.ports if port.direction == "input"}
+        devices = [device for device in source.devices if device.gate in pins]
+        needed = ("pmos", "nmos")
+    else:
+        devices = output_gate(source)
+        needed = ("pmos", "nmos")
+        if name == "pull-up":
+            devices = [device for device in devices if device.kind == "pmos"]
+            needed = ("pmos",)
+
+    sizes = {}
+    for kind in ("pmos", "nmos"):
+        found = sorted({(device.width, device.fingers)
+                        for device in devices if device.kind == kind})
+        if len(found) > 1:
+            listed = " and ".join(sized(*pair) for pair in found)
+            raise SizingError(f"{source.path}: {name} stage has {kind.upper()} of {listed}")
+        if not found and kind in needed:
+            raise SizingError(f"{source.path}: {name} stage has no {kind.upper()}")
+        sizes[kind] = found[0] if found else None
+    return Stage(name, sizes["pmos"], sizes["nmos"])
+
+
+def output_gate(source):
+    """Devices joined to an output through diffusion, not through a rail or pin."""
     outputs = {port.name for port in source.ports if port.direction == "output"}
-    found = {}
-    for device in source.devices:
-        if device.drain in outputs or device.source in outputs:
-            if device.kind in found:
-                raise SizingError(f"{source.path}: more than one {device.kind} drives "
-                                  f"{sorted(outputs)}")
-            found[device.kind] = device.finger_width
-    if set(found) != {"pmos", "nmos"}:
-        raise SizingError(f"{source.path}: no output stage of one PMOS and one NMOS")
-    return found["pmos"], found["nmos"]
+    ports = {port.name for port in source.ports} - outputs
+    reached, nets, grown = [], set(outputs), True
+    while grown:
+        grown = False
+        for device in source.devices:
+            if device in reached or not device.diffusion() & nets:
+                continue
+            reached.append(device)
+            nets |= device.diffusion() - ports
+            grown = True
+    return reached
 
 
-def chosen(candidates, widths):
+def matches(found, size):
+    def near(a, b):
+        return abs(a - b) < WIDTH_GRID / 2
+    pmos_ok = size.pmos is None or (near(found.wp, size.pmos[0]) and found.fp == size.pmos[1])
+    nmos_ok = size.nmos is None or (near(found.wn, size.nmos[0]) and found.fn == size.nmos[1])
+    return pmos_ok and nmos_ok
+
+
+def chosen(candidates, size, pin=""):
+    """The candidate that the cell's stage is, with the given input switching."""
     for found in candidates:
-        if all(abs(a - b) < WIDTH_GRID / 2 for a, b in zip(found.widths(), widths)):
+        if found.input == pin and matches(found, size):
             return found
-    raise SizingError(f"output stage {widths[0]:.2f}/{widths[1]:.2f} um is no candidate "
-                      "of the deck")
+    switching = f" with input {pin} switching" if pin else ""
+    raise SizingError(f"{size.label()} is no candidate of the deck{switching}")
+
+
+def pick(candidates, pin=""):
+    """Least mean delay into 16 loads, or a smaller stage within NEAR_BEST of it."""
+    group = [found for found in candidates if found.input == pin]
+    if not group:
+        raise SizingError(f"no candidate with input {pin} switching")
+    best = min(found.mean_16 for found in group)
+    near = [found for found in group if found.mean_16 <= (1 + NEAR_BEST) * best]
+    return min(near, key=lambda found: (found.size(), found.mean_16))
 
 
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
 
-def table(candidates, pick):
-    lines = [f"{'PMOS um':>8} {'NMOS um':>8}   {'into 4 loads, ps':^22}   "
-             f"{'into 16 loads, ps':^22}   {'Cin fF':>6}",
-             f"{'':>8} {'':>8}   {'rise':>6} {'fall':>7} {'mean':>7}   "
+def table(candidates, picks, cells):
+    """One line a candidate, marking the cell's stage and the rule's pick."""
+    pins = inputs(candidates)
+    first = f"{'Input':>5}  " if pins != [""] else ""
+    blank = f"{'':>5}  " if pins != [""] else ""
+    lines = [f"{first}{'PMOS um':>8} {'NMOS um':>8} {'Fingers':>7}   "
+             f"{'into 4 loads, ps':^22}   {'into 16 loads, ps':^22}   {'Cin fF':>6}",
+             f"{blank}{'':>8} {'':>8} {'':>7}   {'rise':>6} {'fall':>7} {'mean':>7}   "
              f"{'rise':>6} {'fall':>7} {'mean':>7}"]
-    for found in candidates:
-        mark = "  cell" if found is pick else ""
-        lines.append(f"{found.wp:>8.2f} {found.wn:>8.2f}   "
+    ordered = sorted(candidates, key=lambda found: pins.index(found.input))
+    for found in ordered:
+        marks = [word for word, group in (("cell", cells), ("rule", picks))
+                 if any(found is other for other in group)]
+        fingers = f"{found.fp}" if found.fp == found.fn else f"{found.fp}/{found.fn}"
+        pin = f"{found.input:>5}  " if pins != [""] else ""
+        lines.append(f"{pin}{found.wp:>8.2f} {found.wn:>8.2f} {fingers:>7}   "
                      f"{found.rise_4:>6.1f} {found.fall_4:>7.1f} {found.mean_4:>7.1f}   "
                      f"{found.rise_16:>6.1f} {found.fall_16:>7.1f} {found.mean_16:>7.1f}   "
-                     f"{found.cin:>6.2f}{mark}")
+                     f"{found.cin:>6.2f}" + (f"  {', '.join(marks)}" if marks else ""))
+    return "\n".join(lines)
+
+
+def report(deck, root, pdk_root, out):
+    """Runs one deck and returns its printed table."""
+    name = Path(deck).stem
+    declaration = read_declaration(deck)
+    source = cell.load(Path(root) / "cells", name)
+    size = stage(source, declaration)
+    output = run(deck, Path(out) / name, pdk_root)
+    candidates = parse(output, source=str(deck))
+    pins = inputs(candidates)
+    cells = [chosen(candidates, size, pin) for pin in pins]
+    picks = [pick(candidates, pin) for pin in pins]
+
+    lines = [f"{name}, {declaration} stage at ss, schematic devices, "
+             "loads of the cell's own input",
+             table(candidates, picks, cells)]
+    for pin, held, rule in zip(pins, cells, picks):
+        switching = f" with input {pin} switching" if pin else ""
+        if held is rule:
+            lines.append(f"The rule takes the cell's stage{switching}.")
+        else:
+            lines.append(f"The rule takes {rule.label()}{switching}, "
+                         f"the cell holds {held.label()}.")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pecan.sizing")
-    parser.add_argument("deck")
+    parser.add_argument("decks", nargs="+")
     parser.add_argument("--root", default=".")
     parser.add_argument("--pdk-root", required=True)
     parser.add_argument("--out", default="build/sizing")
     args = parser.parse_args(argv)
-    name = Path(args.deck).stem
-    try:
-        source = cell.load(Path(args.root) / "cells", name)
-        output = run(args.deck, Path(args.out) / name, args.pdk_root)
-        candidates = parse(output, source=args.deck)
-        pick = chosen(candidates, output_stage(source))
-    except (SizingError, cell.CellError) as error:
-        print(f"pecan.sizing: {error}", file=sys.stderr)
-        return 1
-    print(f"{name} output stage at ss, schematic devices, loads of the buffer's input")
-    print(table(candidates, pick))
-    return 0
+
+    # Every deck runs, and a failed one fails the whole
+    failed = 0
+    for number, deck in enumerate(args.decks):
+        if number:
+            print()
+        try:
+            print(report(deck, args.root, args.pdk_root, args.out))
+        except (SizingError, cell.CellError) as error:
+            print(f"pecan.sizing: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 * ============================================================================
 * pecan_hv_buf_1.sp        buffer output stage sizing at ss
 * ============================================================================
+*@ stage output
 * Runs in a folder holding the kit's .spiceinit, whose sourcepath finds the
 * model files below, with PDK set to ihp-sg13g2.
 
