@@ -21,11 +21,26 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
      - 3
      - 7.2576
      - PMOS 2.00 um, NMOS 1.08 um
+   * - pecan_hv_inv_2
+     - Y = !A
+     - 5
+     - 12.0960
+     - Two fingers of PMOS 2.00 um and NMOS 1.08 um, 4.00 and 2.16 um in all
+   * - pecan_hv_inv_4
+     - Y = !A
+     - 8
+     - 19.3536
+     - Four fingers of PMOS 2.00 um and NMOS 1.08 um, 8.00 and 4.32 um in all
    * - pecan_hv_nand2_1
      - Y = !(A & B)
      - 5
      - 12.0960
      - PMOS 2.00 um, NMOS 1.08 um, each device
+   * - pecan_hv_nor2_1
+     - Y = !(A | B)
+     - 5
+     - 12.0960
+     - Series PMOS 2.00 um each, A at the rail, and parallel NMOS 1.08 um each. The pull-up stack was chosen at ss by benches/sizing/pecan_hv_nor2_1.sp (``make sizing``) from three one-finger candidates, with A switching and B low. The mean of rise and fall delay into 4 and 16 NOR2 A inputs is 372 and 1271 ps for PMOS of 1.00 um, 323 and 1108 ps for 1.50 um, and 309 and 991 ps for 2.00 um, with an input capacitance of 4.74, 5.71 and 6.69 fF. With B switching and A low the means into 16 inputs are 1251, 1085 and 966 ps, and the rule takes the same stack.
    * - pecan_hv_xor2_1
      - X = A ^ B
      - 12
@@ -41,6 +56,21 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
      - 5
      - 12.0960
      - Input stage PMOS 1.00 um and NMOS 0.54 um. Output stage PMOS 2.00 um and NMOS 1.08 um, chosen at ss by benches/sizing/pecan_hv_buf_1.sp (``make sizing``) from three candidates. The mean of rise and fall delay into 4 and 16 buffer inputs is 272 and 688 ps for a 1.00 and 0.54 um stage, 250 and 526 ps for 1.50 and 0.81 um, and 249 and 458 ps for 2.00 and 1.08 um, with an input capacitance of 3.47 to 3.48 fF in each case.
+   * - pecan_hv_buf_2
+     - X = A
+     - 7
+     - 16.9344
+     - Input stage PMOS 1.00 um and NMOS 0.54 um. Output stage two fingers of PMOS 2.00 um and NMOS 1.08 um. The input stage was chosen at ss by benches/sizing/pecan_hv_buf_2.sp (``make sizing``) from three one-finger candidates. The mean of rise and fall delay into 4 and 16 buffer inputs is 336 and 434 ps for a 0.70 and 0.38 um stage, 288 and 406 ps for 1.00 and 0.54 um, and 253 and 411 ps for 1.50 and 0.81 um, with an input capacitance of 2.48, 3.47 and 5.14 fF.
+   * - pecan_hv_buf_4
+     - X = A
+     - 10
+     - 24.1920
+     - Input stage PMOS 2.00 um and NMOS 1.08 um. Output stage four fingers of PMOS 2.00 um and NMOS 1.08 um. The input stage was chosen at ss by benches/sizing/pecan_hv_buf_4.sp (``make sizing``) from three candidates. The mean of rise and fall delay into 4 and 16 buffer inputs is 325 and 423 ps for a 1.50 and 0.81 um stage, 285 and 400 ps for 2.00 and 1.08 um, and 234 and 433 ps for two fingers of 2.00 and 1.08 um, with an input capacitance of 5.14, 6.81 and 13.21 fF. The stick diagram draws one finger, so the two-finger stage is a comparison only.
+   * - pecan_hv_buf_8
+     - X = A
+     - 19
+     - 45.9648
+     - Input stage two fingers of PMOS 2.00 um and NMOS 1.08 um. Output stage eight fingers of the same devices. The input stage was chosen at ss by benches/sizing/pecan_hv_buf_8.sp (``make sizing``) from one, two and four fingers. The mean of rise and fall delay into 4 and 16 buffer inputs is 407 and 488 ps for one finger, 278 and 390 ps for two and 231 and 427 ps for four, with an input capacitance of 6.81, 13.21 and 26.02 fF. The stick diagram draws two fingers, so the other counts are comparisons only.
    * - pecan_hv_tiehi
      - L_HI = 1
      - 3
@@ -66,6 +96,8 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
      - 2
      - 4.8384
      - no device
+
+The sized stages of pecan_hv_nor2_1 and the buffers were chosen before layout, with the schematic devices at ss. Each deck in benches/sizing/ declares the stage that it varies, drives the cell's input with a 0.1 ns ramp from 20 % to 80 % and loads the output with 4 and 16 inputs of the same cell. The stage taken is the candidate of least mean delay into 16 loads, unless a smaller stage lies within 3 % of that mean, in which case the smaller stage is taken for its lower input capacitance. In every deck the rule takes the stage that the cell holds.
 
 2 Characterisation
 ==================
