@@ -59,7 +59,14 @@ module pecan_hv_dffr_1 (CLK, D, RESET_B, Q);
   input  RESET_B;
   output Q;
   reg    Q;
+`ifdef SYNTHESIS
   always @(posedge CLK or negedge RESET_B)
+`else
+  wire   Q_uncleared = ~RESET_B & (Q !== 1'b0);
+  reg    Q_wake = 1'b0;
+  always @(*) Q_wake = Q_uncleared;
+  always @(posedge CLK or negedge RESET_B or posedge Q_wake)
+`endif
     if (~RESET_B) Q <= 1'b0;
     else Q <= D;
   specify
