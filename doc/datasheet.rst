@@ -99,6 +99,8 @@ pecan_hv is a 3.3 V standard-cell library for IHP SG13G2. Every transistor is a 
 
 The sized stages of pecan_hv_nor2_1 and the buffers were chosen before layout, with the schematic devices at ss. Each deck in benches/sizing/ declares the stage that it varies, drives the cell's input with a 0.1 ns ramp from 20 % to 80 % and loads the output with 4 and 16 inputs of the same cell. The stage taken is the candidate of least mean delay into 16 loads, unless a smaller stage lies within 3 % of that mean, in which case the smaller stage is taken for its lower input capacitance. In every deck the rule takes the stage that the cell holds.
 
+Any two row cells abut in any flip. signoff's abutment check lays the row cells side by side in rows of 5.04 um and runs the kit's DRC deck on the array. Sixteen row cells give 528 side-by-side junctions of every pair in every flip. A run outside a release lays at most 500 of them, so the ``make test`` run laid 500 of the 528 in 27 rows and found no violation, and signoff's report does not name the 28 that it left out. Above and below, each cell meets itself and a sample of the others. A release run lays up to 5,000 junctions and so joins every pair.
+
 2 Characterisation
 ==================
 

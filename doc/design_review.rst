@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, finding 18 of the review of the block sign-off, and one case of a second review of the plan. It gives the state at the release step that adds the fast corner ff.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, findings 15 to 18 of the review of the block sign-off, and one case of a second review of the plan. It gives the state at the release step that adds the drives inv_2, inv_4, buf_2, buf_4 and buf_8, the NOR2 and the LEF's antenna data.
 
 2 Findings
 ==========
@@ -91,6 +91,21 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - low
      - A step script marks the spares dont_touch before global placement, and the test looks for each spare by its instance name.
      - blocks/lag/spares.tcl, the flow's PRE_FLOORPLAN_TCL, marks the fourteen spare instances, the two input ties among them, dont_touch before the floorplan's tie repair and buffer removal and before global placement. The spares have fixed instance names, spare_inv_1 to spare_tielo, and tests/test_lag_spares.py and tests/test_lag_block.py find each by name and cell, never by cell alone, in the synthesised and the final netlist. spare_buf_1 is in 6_final.v, driving its own port.
+   * - 15
+     - The kit's Magic rules extract the antenna diode dantenna only from n+ Activ outside ThickGateOx, and the row template covers every cell with ThickGateOx, so a diode drawn in the row extracts as no device.
+     - high
+     - No diode is drawn in this release. The LEF gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA on every input pin and ANTENNADIFFAREA on every output pin, measured on the layout, so that check_antennas can judge every gate, and antenna repair stays off.
+     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. check_antennas of the routed block belongs to the block's own sign-off, which stands in signoff/pending as plan:lag:signoff.
+   * - 16
+     - spare_dffr_1 has CLK, D and RESET_B on the tie net, so the block's constrained check finds an unclocked register pin and an unconstrained endpoint.
+     - high
+     - lag_top keeps spares only for the cells other than the register, whose 81 instances in the lag use it anyway.
+     - blocks/lag/lag_top.v has no spare register. tests/test_lag_spares.py holds the spare list free of pecan_hv_dffr_1 and counts exactly the lag's 81 registers in the synthesised netlist. In the routed block of this release step signoff's routed item finds every row cell, pecan_hv_dffr_1 among them.
+   * - 17
+     - Sixteen row cells give 528 side-by-side junctions, above the 500 that a run outside a release lays, so the check no longer joins every pair in every flip.
+     - low
+     - None is needed for sign-off, as a release run lays up to 5,000 junctions. The datasheet says which junctions a CI run lays.
+     - doc/datasheet.rst, section 1, gives the junctions of the ``make test`` run from signoff's abutment notes: 500 of 528 side by side in 27 rows, and above and below each cell with itself and a sample of the others.
    * - 18
      - The 2-core column of the CI budget summed to 60.5 minutes, and the library run grows with a third corner and six more cells.
      - medium

@@ -74,7 +74,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make speed` | takes ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, written by the last `signoff run signoff/pecan.toml`, and sets each beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It runs no deck. ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared. The estimate reads the extraction of the bench cells, which the target makes with `signoff extract`, and of the library cells, which `make` leaves in build/extracted. It fails if a figure lies more than 20 % from its estimate, and if the report or an extraction is missing, the report cannot be read, lacks a figure or a corner, holds a bench row that failed or could not run, or was written for other Liberty files or decks |
-| `make sizing` | runs benches/sizing/pecan_hv_buf_1.sp at ss with the kit's .spiceinit and prints the delays and input capacitance of each candidate output stage |
+| `make sizing` | runs the sizing decks of benches/sizing/ at ss with the kit's .spiceinit, one for buf_1's output stage, the input stage of buf_2, buf_4 and buf_8 and the pull-up stack of nor2_1, and prints the delays and input capacitance of each candidate and the pick of the sizing rule |
 | `make leaf` | runs benches/sizing/clock_leaf.sp at tt, eight pecan_hv_dffr_1 clock pins and 30 fF of wire on pecan_hv_buf_4 and on pecan_hv_buf_8, and names the smaller drive whose clock-pin slew meets 150 ps |
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
@@ -121,7 +121,7 @@ Every input pin carries ANTENNAMODEL OXIDE1 and ANTENNAGATEAREA, and every outpu
 
 The layouts, build/gds/CELL.gds, and the extracted netlists, build/extracted/CELL.spice, are made on every build and are not committed. signoff's rebuilt check allows Liberty figures to differ by 1 % or 0.5 ps. The characteriser's method, grids and run times are given in doc/datasheet.rst.
 
-Every cell with an input and an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one entry of their tables, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each entry with its transition and load. The Liberty timing groups and attributes become the statements in the table below.
+Every cell with an input and an output has a specify block in verilog/pecan_hv.v, with values in ns from the typical Liberty. All path delays are read at one input transition and at the second load of their cell's tables, which scale with the cell's drive, all timing checks at one entry of theirs and all pulse widths at the centre of theirs. The header of the file names each transition, and each model's specify block names its load. The Liberty timing groups and attributes become the statements in the table below.
 
 | Liberty | Verilog |
 |---|---|
@@ -159,21 +159,31 @@ The cells of this release step are listed in the table below. Further cells are 
 | Cell | Function | Pins | Sites | Area |
 |---|---|---|---|---|
 | pecan_hv_inv_1 | Y = !A | A, Y, VDD, VSS | 3 | 7.2576 um2 |
+| pecan_hv_inv_2 | Y = !A, two fingers | A, Y, VDD, VSS | 5 | 12.0960 um2 |
+| pecan_hv_inv_4 | Y = !A, four fingers | A, Y, VDD, VSS | 8 | 19.3536 um2 |
 | pecan_hv_nand2_1 | Y = !(A & B) | A, B, Y, VDD, VSS | 5 | 12.0960 um2 |
+| pecan_hv_nor2_1 | Y = !(A \| B) | A, B, Y, VDD, VSS | 5 | 12.0960 um2 |
 | pecan_hv_xor2_1 | X = A ^ B | A, B, X, VDD, VSS | 12 | 29.0304 um2 |
 | pecan_hv_dffr_1 | Q = D at the rising edge of CLK, Q = 0 while RESET_B is low | CLK, D, RESET_B, Q, VDD, VSS | 32 | 77.4144 um2 |
 | pecan_hv_buf_1 | X = A | A, X, VDD, VSS | 5 | 12.0960 um2 |
+| pecan_hv_buf_2 | X = A, output stage of two fingers | A, X, VDD, VSS | 7 | 16.9344 um2 |
+| pecan_hv_buf_4 | X = A, output stage of four fingers | A, X, VDD, VSS | 10 | 24.1920 um2 |
+| pecan_hv_buf_8 | X = A, output stage of eight fingers | A, X, VDD, VSS | 19 | 45.9648 um2 |
 | pecan_hv_tiehi | L_HI = 1 | L_HI, VDD, VSS | 3 | 7.2576 um2 |
 | pecan_hv_tielo | L_LO = 0 | L_LO, VDD, VSS | 3 | 7.2576 um2 |
 | pecan_hv_tap_1 | end cap and well tap, no signal | VDD, VSS | 2 | 4.8384 um2 |
 | pecan_hv_fill_1 | fill, no signal | VDD, VSS | 1 | 2.4192 um2 |
 | pecan_hv_fill_2 | fill, no signal | VDD, VSS | 2 | 4.8384 um2 |
 
-pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
+pecan_hv_inv_2 and pecan_hv_inv_4 repeat inv_1's devices in two and four fingers, with Y at both ends and the supply columns between the gates. The gates are joined on the channel track, and the outer Y columns cross the channel. The middle Y column of inv_4 lies under the gate wire, so it is joined to the outer ones by Metal1 on track 7 in the PMOS band and track 3 in the NMOS band.
+
+pecan_hv_nand2_1 stacks its two NMOS devices on uncontacted diffusion and joins its output on Metal1 track 3. pecan_hv_nor2_1 is its dual: the PMOS pair is stacked on uncontacted diffusion, with A at the rail, and the NMOS pair shares its drain in the middle column, whose Metal1 rises between the two gate contacts to track 7 and the PMOS drain. pecan_hv_xor2_1 is built from two input inverters and a mux of two tristate inverters, one of B and one of Bb, enabled by A and Ab through two split gates. It needs no diffusion break. Its output is joined across the bands by a Metal2 jumper, and two more jumpers carry Ab and B over Metal1 wires of other nets.
 
 pecan_hv_dffr_1 is a master-slave flip-flop of 29 devices on 15 gate columns with two diffusion breaks. Two inverters make the clock phases ckb and ck. The master node m1 is driven by one complex gate. A clocked stack of D drives it while CLK is low, and a clocked keeper of m2 holds it while CLK is high. Each stack has an NMOS of RESET_B in series, and a PMOS of RESET_B with two fingers lifts m1 while RESET_B is low. An inverter makes m2 from m1. The slave passes m2 through a transmission gate while CLK is high and holds it with a clocked inverter of s2 while CLK is low, where s2 is a NAND of s1 and RESET_B. Q is the inverse of s2. While RESET_B is low, m1 and s2 are therefore high in either clock phase, Q is low, and no node is driven from both rails. The keeper devices of both latches are half as wide as the others, so that they load the storage nodes less, except the reset NMOS of the master's keeper. The master's two clocked stacks, the transmission gate and the slave's keeper use split gates, as each takes ck in one band and ckb in the other. Eleven Metal2 jumpers join columns across the channel or lift gate contacts to tracks above the clock wires, and the LEF lists the Metal2 as an obstruction. The Verilog model is a register with an asynchronous clear that holds Q at 0 for as long as RESET_B is low, whatever state Q starts in or is set to, and Q stays 0 after the release until the first rising edge of CLK. A tool that defines SYNTHESIS, as Yosys does, reads the falling edge of RESET_B alone as the clear, while a simulator also wakes the register whenever Q is not 0 with RESET_B low.
 
-pecan_hv_buf_1 is the block flow's only buffer. It is two inverters, and its Ab wire runs on Metal1 track 8 over the VDD column between them, which keeps its supply contacts above the wire. The output stage has the widest finger of each band, 2.00 um and 1.08 um, over an input stage of 1.00 um and 0.54 um. At ss, benches/sizing/pecan_hv_buf_1.sp finds this stage the fastest of the three candidates into 16 buffer inputs and as fast as a 1.50 um and 0.81 um stage into 4, with no change in input capacitance.
+pecan_hv_buf_1 is the block flow's smallest buffer. It is two inverters, and its Ab wire runs on Metal1 track 8 over the VDD column between them, which keeps its supply contacts above the wire. The output stage has the widest finger of each band, 2.00 um and 1.08 um, over an input stage of 1.00 um and 0.54 um. At ss, benches/sizing/pecan_hv_buf_1.sp finds this stage the fastest of the three candidates into 16 buffer inputs and as fast as a 1.50 um and 0.81 um stage into 4, with no change in input capacitance.
+
+pecan_hv_buf_2, pecan_hv_buf_4 and pecan_hv_buf_8 share one layout scheme. The input stage, one finger in buf_2 and buf_4 and two fingers in buf_8, shares a supply column with the output stage, whose fingers put X between each pair of gates. The gate wire of Ab runs along the channel track over every X column, so the X columns are joined by Metal1 on tracks 3 and 7 and across the channel by one Metal2 jumper. The input stage of each was chosen at ss by its deck in benches/sizing/ with the rule that doc/datasheet.rst gives. benches/sizing/clock_leaf.sp, run by `make leaf`, drives eight pecan_hv_dffr_1 clock pins and 30 fF of wire at tt from buf_4 and from buf_8, and names the clock tree's leaf buffer.
 
 pecan_hv_tiehi and pecan_hv_tielo take their outputs from a device drain. The gate of that device is held by a diode-connected device of the other type, whose drain joins the gate pad on the channel track, so no gate of either cell meets a rail.
 
@@ -208,26 +218,28 @@ The files of the block are listed in the table below.
 | File | Contents |
 |---|---|
 | blocks/lag/lag.v | module lag |
-| blocks/lag/lag_top.v | module lag_top, the lag with one spare of each row cell that has signal pins |
+| blocks/lag/lag_top.v | module lag_top, the lag with one spare of each row cell that has signal pins, the register aside |
 | blocks/lag/lag.sdc | clock of 4.0 ns, port delays in ns, driving cell and load, and rst_n a false path only into the synchroniser |
 | blocks/lag/lag_tb.v | Icarus testbench driven by a stimulus file, printing the counters at each checkpoint |
 | blocks/lag/states.py | stimulus stream, model of the state table and comparison of the counters |
 | blocks/lag/synth.ys, blocks/lag/spares.py | Yosys synthesis of lag_top and the search for its spares |
 | tests/cases/lag_states.csv | the state of each of the 16 sample codes, written from equations 2.2 and 2.4 of *Components for wide bandwidth signal processing in radio astronomy*, Chapter 2.1.1 |
 
-`make lag-synth` maps lag_top onto the typical Liberty with Yosys and writes its statistics to build/lag/synth_stat.txt. The run at this release step gave the cell counts in the table below, 659 cells and 12,125 um2 in all, of which the registers take 52 %. One pecan_hv_tiehi beside the spare gives the constant D of rst_meta_n and of valid.
+`make lag-synth` maps lag_top onto the typical Liberty with Yosys and writes its statistics to build/lag/synth_stat.txt. The run at this release step gave the cell counts in the table below, 495 cells and 11,150 um2 in all, of which the registers take 56 %. One pecan_hv_tiehi beside the spare gives the constant D of rst_meta_n and of valid.
 
 | Cell | Count |
 |---|---|
-| pecan_hv_dffr_1 | 82, of which 81 registers and one spare |
-| pecan_hv_inv_1 | 283 |
-| pecan_hv_nand2_1 | 278 |
+| pecan_hv_dffr_1 | 81 |
+| pecan_hv_inv_1 | 72 |
+| pecan_hv_inv_2, pecan_hv_inv_4 | 1 each, the spares |
+| pecan_hv_nand2_1 | 146 |
+| pecan_hv_nor2_1 | 174 |
 | pecan_hv_xor2_1 | 11 |
-| pecan_hv_buf_1 | 1 |
+| pecan_hv_buf_1, pecan_hv_buf_2, pecan_hv_buf_4, pecan_hv_buf_8 | 1 each, the spares |
 | pecan_hv_tiehi | 2 |
-| pecan_hv_tielo | 2 |
+| pecan_hv_tielo | 3 |
 
-In lag_top each spare drives an output port of its own and has its inputs held low by a separate pecan_hv_tielo, spare_input_tielo. The spares are named spare_inv_1, spare_nand2_1, spare_xor2_1, spare_dffr_1, spare_buf_1, spare_tiehi and spare_tielo, and tests/test_lag_spares.py finds each by name and cell in the synthesised netlist.
+In lag_top each spare drives an output port of its own. The inverters and buffers have their inputs held low by spare_input_tielo, and the three two-input gates by spare_gate_tielo, so that neither tie net drives more than eight inputs. The spares are named spare_inv_1, spare_inv_2, spare_inv_4, spare_buf_1, spare_buf_2, spare_buf_4, spare_buf_8, spare_nand2_1, spare_nor2_1, spare_xor2_1, spare_tiehi and spare_tielo, and tests/test_lag_spares.py finds each by name and cell in the synthesised netlist. The register has no spare, as one with a tied clock would leave an unclocked register pin, and the lag's own 81 registers are pecan_hv_dffr_1.
 
 The state-table test, `make lag-states`, draws a stream from a fixed seed, runs it through the testbench and compares each counter and the product at every checkpoint with the model. The stream starts every release of reset with non-zero samples, releases rst_n at five offsets from the clock edge, asserts rst_n and clear mid-stream, counts every one of the 16 codes and takes one state past a counter wrap. A mismatch prints a line beginning `lag states: FAIL` and the test exits non-zero. On the RTL it prints the line below.
 
@@ -255,7 +267,7 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | Test | Passes when |
 |---|---|
 | flow settings | `make print-VARIABLE` in blocks/lag (blocks/lag/settings.py) gives the library's value of every replaced variable, and a copy of config.mk with any one override made a plain export fails |
-| spares | blocks/lag/spares.py finds all eight spare instances by name and cell in the flow's 1_2_yosys.v and 6_final.v |
+| spares | blocks/lag/spares.py finds all fourteen spare instances, the two input ties among them, by name and cell in the flow's 1_2_yosys.v and 6_final.v |
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
 | gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
 
