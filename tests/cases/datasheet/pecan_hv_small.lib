@@ -2,8 +2,8 @@
  * pecan_hv_small.lib        hand-written pecan_hv Liberty for the datasheet tests
  * ============================================================================ */
 
-// Made-up values. The datasheet's point of 0.1 ns and 0.006 pF is the first
-// entry of every delay table, and the leakage unit is 1pW.
+/* Made-up values. The datasheet's point of 0.1 ns and 0.01 pF is the first
+   entry of every delay table, and the leakage unit is 1pW. */
 library (pecan_hv_small) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -17,7 +17,7 @@ library (pecan_hv_small) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.3");
-    index_2 ("0.006, 0.015");
+    index_2 ("0.01, 0.015");
   }
 
   cell (pecan_hv_inv_1) {
@@ -37,8 +37,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.075, 0.11", "0.12, 0.17");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.053, 0.08", "0.06, 0.11");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -65,8 +71,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.07, 0.1", "0.11, 0.16");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.09, 0.12", "0.1, 0.15");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -76,8 +88,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.2, 0.3", "0.4, 0.5");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.2, 0.3", "0.4, 0.5");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -105,8 +123,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.3, 0.4", "0.5, 0.6");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.3, 0.4", "0.5, 0.6");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -117,8 +141,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.31, 0.4", "0.5, 0.6");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.31, 0.4", "0.5, 0.6");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -128,8 +158,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.17, 0.2", "0.25, 0.3");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.16, 0.2", "0.25, 0.3");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -166,8 +202,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.35, 0.4", "0.45, 0.5");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.37, 0.4", "0.45, 0.5");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -176,6 +218,9 @@ library (pecan_hv_small) {
         timing_type : clear;
         cell_fall (delay_2x2) {
           values ("0.6, 0.7", "0.8, 0.9");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -198,8 +243,14 @@ library (pecan_hv_small) {
         cell_rise (delay_2x2) {
           values ("0.14, 0.2", "0.22, 0.3");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.15, 0.21", "0.23, 0.31");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }

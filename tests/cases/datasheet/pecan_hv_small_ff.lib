@@ -2,9 +2,9 @@
  * pecan_hv_small_ff.lib        hand-written pecan_hv Liberty of a fast corner
  * ============================================================================ */
 
-// Made-up values, faster and leakier than pecan_hv_small.lib. The datasheet's
-// point of 0.1 ns and 0.006 pF is the first entry of every delay table, and
-// the leakage unit is 1pW.
+/* Made-up values, faster and leakier than pecan_hv_small.lib. The datasheet's
+   point of 0.1 ns and 0.01 pF is the first entry of every delay table, and
+   the leakage unit is 1pW. */
 library (pecan_hv_small_ff) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -18,7 +18,7 @@ library (pecan_hv_small_ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.1, 0.3");
-    index_2 ("0.006, 0.015");
+    index_2 ("0.01, 0.015");
   }
 
   cell (pecan_hv_inv_1) {
@@ -38,8 +38,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.048, 0.07", "0.08, 0.11");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.036, 0.05", "0.04, 0.07");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -66,8 +72,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.045, 0.07", "0.07, 0.1");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.058, 0.08", "0.07, 0.1");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -77,8 +89,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.13, 0.2", "0.25, 0.3");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.13, 0.2", "0.25, 0.3");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -106,8 +124,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.2, 0.27", "0.33, 0.4");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.2, 0.27", "0.33, 0.4");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -118,8 +142,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.21, 0.27", "0.33, 0.4");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.21, 0.27", "0.33, 0.4");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -129,8 +159,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.11, 0.13", "0.16, 0.2");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.105, 0.13", "0.16, 0.2");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -167,8 +203,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.24, 0.27", "0.3, 0.33");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.25, 0.27", "0.3, 0.33");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -177,6 +219,9 @@ library (pecan_hv_small_ff) {
         timing_type : clear;
         cell_fall (delay_2x2) {
           values ("0.4, 0.47", "0.53, 0.6");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -199,8 +244,14 @@ library (pecan_hv_small_ff) {
         cell_rise (delay_2x2) {
           values ("0.092, 0.13", "0.15, 0.2");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.097, 0.14", "0.15, 0.21");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }

@@ -2,9 +2,9 @@
  * sg13g2_small.lib        hand-written kit Liberty for the datasheet tests
  * ============================================================================ */
 
-// Made-up values in the layout of the kit's Liberty. The datasheet's point of
-// 0.1 ns and 0.006 pF lies a third of the way along index_1 and halfway along
-// index_2, and the leakage unit is 1nW.
+/* Made-up values in the layout of the kit's Liberty. The datasheet's point of
+   0.1 ns and 0.01 pF lies a third of the way along index_1 and halfway along
+   index_2, and the leakage unit is 1nW. */
 library (sg13g2_small) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -18,7 +18,7 @@ library (sg13g2_small) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.05, 0.2");
-    index_2 ("0.002, 0.01");
+    index_2 ("0.002, 0.018");
   }
 
   cell (sg13g2_inv_1) {
@@ -34,8 +34,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.03, 0.07", "0.06, 0.12");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.02, 0.05", "0.05, 0.08");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -58,8 +64,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.04, 0.08", "0.07, 0.13");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.05, 0.09", "0.08, 0.14");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -69,8 +81,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.2, 0.3", "0.4, 0.5");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.2, 0.3", "0.4, 0.5");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -98,8 +116,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.3, 0.4", "0.5, 0.6");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.3, 0.4", "0.5, 0.6");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
       timing () {
@@ -109,8 +133,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.09, 0.13", "0.12, 0.18");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.07, 0.1", "0.1, 0.14");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -127,6 +157,11 @@ library (sg13g2_small) {
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     cell_leakage_power : 0.567;
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
     pin (Q) {
       direction : "output";
       function : "IQ";
@@ -137,8 +172,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.22, 0.26", "0.25, 0.31");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.2, 0.24", "0.23, 0.28");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -152,8 +193,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.5, 0.6", "0.7, 0.8");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.5, 0.6", "0.7, 0.8");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
@@ -185,8 +232,14 @@ library (sg13g2_small) {
         cell_rise (delay_2x2) {
           values ("0.06, 0.09", "0.09, 0.12");
         }
+        rise_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
+        }
         cell_fall (delay_2x2) {
           values ("0.05, 0.08", "0.08, 0.11");
+        }
+        fall_transition (delay_2x2) {
+          values ("0.05, 0.08", "0.07, 0.1");
         }
       }
     }
