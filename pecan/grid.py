@@ -15,3 +15,10 @@ NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 def drive(name):
     found = re.search(r"_(\d+)$", name)
     return int(found.group(1)) if found else 1
+
+
+def loads(name):
+    """Output loads of a cell's tables. The smallest stays at its drive-1
+    value, so that the table of a strong cell still covers a short net."""
+    scale = drive(name)
+    return (LOADS[0],) + tuple(load * scale for load in LOADS[1:])

@@ -78,10 +78,11 @@ class Text:
         self.close()
 
 
-def indices(drive=1):
-    """Transition, load and constraint indices in ns and pF."""
+def indices(cell=None):
+    """Transition, load and constraint indices in ns and pF, of a cell or of
+    the templates."""
     slews = [slew * grid.NS for slew in grid.SLEWS]
-    loads = [load * grid.PF * drive for load in grid.LOADS]
+    loads = [load * grid.PF for load in (grid.loads(cell) if cell else grid.LOADS)]
     constraint = [slew * grid.NS for slew in grid.CONSTRAINT_SLEWS]
     return slews, loads, constraint
 
@@ -149,7 +150,7 @@ def header(text, corner):
 # ----------------------------------------------------------------------------
 
 def write_cell(text, cell_result):
-    slews, loads, constraint = indices(grid.drive(cell_result["cell"]))
+    slews, loads, constraint = indices(cell_result["cell"])
     text.open("cell", cell_result["cell"])
     text.attribute("area", number(cell_result["area"]))
     if cell_result.get("physical"):

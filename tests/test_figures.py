@@ -50,11 +50,12 @@ def leakage(cell_name, when):
 # ----------------------------------------------------------------------------
 
 def test_inverter_specify_delays_match_a_second_simulation(tmp_path):
-    """The header says path delays sit at 0.1 ns input transition and 6 fF."""
+    """The header and the model say path delays sit at 0.1 ns input
+    transition and 6 fF."""
     text = VERILOG.read_text()
-    assert "input transition 0.1 ns and load 0.006 pF" in text
-    path = re.search(r"module pecan_hv_inv_1 .*?\(A -=> Y\) = \(([\d.]+), ([\d.]+)\);",
-                     text, re.S)
+    assert "input transition 0.1 ns of pecan_hv_tt_3p30V_25C" in text
+    path = re.search(r"module pecan_hv_inv_1 .*?// Path delays into 0.006 pF\n"
+                     r"\s*\(A -=> Y\) = \(([\d.]+), ([\d.]+)\);", text, re.S)
     rise, fall = float(path.group(1)) * 1e-9, float(path.group(2)) * 1e-9
 
     # 20 % to 80 % in 0.1 ns is a full ramp of 0.1 / 0.6 ns

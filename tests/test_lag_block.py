@@ -140,13 +140,13 @@ def test_garbled_def_fails(edit, message):
 
 def test_synthesised_block_holds_spares(capsys):
     assert spares.main([str(result("1_2_yosys.v"))]) == 0
-    assert "lag spares: PASS 8 spare instances" in capsys.readouterr().out
+    assert "lag spares: PASS 14 spare instances" in capsys.readouterr().out
 
 
 def test_final_block_holds_spares_taps_and_fill(capsys):
     assert spares.main([str(result("6_final.v")), "--def", str(result("6_final.def"))]) == 0
     out = capsys.readouterr().out
-    assert "lag spares: PASS 8 spare instances" in out
+    assert "lag spares: PASS 14 spare instances" in out
     assert all(cell in out.splitlines()[-1] for cell in spares.PHYSICAL)
 
 

@@ -5,6 +5,7 @@
 import pytest
 
 from pecan import liberty, liberty_reader, ngspice
+from pecan.grid import loads as table_loads
 
 CORNER = ngspice.Corner("tt", "tt", 3.3, 25.0)
 
@@ -116,3 +117,25 @@ def test_output_energy_of_an_edge_no_arc_makes_refused():
         del cell["timing"][0]["tables"][key]
     with pytest.raises(liberty.LibertyError, match="its arcs need fall_power$"):
         liberty.library(CORNER, [cell])
+
+
+# ----------------------------------------------------------------------------
+# Load indices
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, first, second, last", [
+    ("pecan_hv_inv_1", 2e-15, 6e-15, 80e-15),
+    ("pecan_hv_inv_4", 2e-15, 24e-15, 320e-15),
+    ("pecan_hv_buf_8", 2e-15, 48e-15, 640e-15),
+])
+def test_strong_cell_keeps_the_smallest_load(cell, first, second, last):
+    found = table_loads(cell)
+    assert found[0] == pytest.approx(first) and found[1] == pytest.approx(second)
+    assert found[-1] == pytest.approx(last)
+    assert list(found) == sorted(found)
+
+
+def test_cell_indices_cover_ten_femtofarads():
+    _, loads, _ = liberty.indices("pecan_hv_buf_8")
+    assert loads[0] <= 0.010 <= loads[1]
+    assert liberty.indices()[1] == liberty.indices("pecan_hv_inv_1")[1]
