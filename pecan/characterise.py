@@ -14,7 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pecan import area, cell, liberty, ngspice
-from pecan.grid import CONSTRAINT_SLEWS, LOADS, NS, PF, PJ, PW, SLEWS, loads
+from pecan.grid import CONSTRAINT_SLEWS, LOADS, NS, PF, PJ, PW, SLEWS
+from pecan.grid import loads as table_loads
 
 
 class CharacterisationError(Exception):
@@ -352,7 +353,7 @@ def combinational_point(session, bench, arc, state, slew, load):
 
 
 def combinational_table(session, bench, arc, state):
-    loads = list(loads(bench.source.name))
+    loads = list(table_loads(bench.source.name))
     table = {key: [[None] * len(loads) for _ in SLEWS] for key in (
         "cell_rise", "rise_transition", "rise_power",
         "cell_fall", "fall_transition", "fall_power")}
@@ -373,7 +374,7 @@ def quiet_table(session, bench, pin, state):
     """Energy and charge of an input edge that moves no output."""
     vdd = bench.vdd
     rise, fall, charges = [], [], []
-    load = loads(bench.source.name)[0]
+    load = table_loads(bench.source.name)[0]
     for slew in SLEWS:
         full = ramp(slew)
         hold = settle(slew, load)
@@ -580,7 +581,7 @@ def clock_to_output_point(session, bench, reg, slew, load):
 
 
 def clock_to_output_table(session, bench, reg):
-    loads = list(loads(bench.source.name))
+    loads = list(table_loads(bench.source.name))
     keys = ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition",
             "fall_power")
     table = {key: [[None] * len(loads) for _ in SLEWS] for key in keys}
@@ -597,7 +598,7 @@ def clock_to_output_table(session, bench, reg):
 def clock_power(session, bench, reg):
     """Energy and charge of clock edges that leave the output where it is."""
     vdd = bench.vdd
-    load = loads(bench.source.name)[0]
+    load = table_loads(bench.source.name)[0]
     found = {"rise_held": [], "fall_held": [], "rise_low": [], "fall_low": []}
     charges = []
     for slew in SLEWS:
@@ -685,7 +686,7 @@ def clear_point(session, bench, reg, slew, load, clock_level, data_level):
 
 
 def clear_table(session, bench, reg, clock_level, data_level):
-    loads = list(loads(bench.source.name))
+    loads = list(table_loads(bench.source.name))
     table = {key: [[None] * len(loads) for _ in SLEWS]
              for key in ("cell_fall", "fall_transition", "fall_power")}
     release = []
@@ -707,7 +708,7 @@ def clear_table(session, bench, reg, clock_level, data_level):
 def clear_still_point(session, bench, reg, slew, clock_level, data_level):
     """Clear pulsed with the output already low, in one side state of clock and data."""
     full = ramp(slew)
-    load = loads(bench.source.name)[0]
+    load = table_loads(bench.source.name)[0]
     seq, assert_at, release_at, stop = clear_pulse(bench, reg, slew, load, clock_level,
                                                    data_level, stored=0)
 
@@ -730,7 +731,7 @@ def clear_still_table(session, bench, reg, clock_level, data_level):
 def data_power(session, bench, reg):
     """Energy and charge of data edges with the clock low and the output still."""
     vdd = bench.vdd
-    load = loads(bench.source.name)[0]
+    load = table_loads(bench.source.name)[0]
     rise, fall, charges = [], [], []
     for slew in SLEWS:
         full = ramp(slew)

@@ -70,7 +70,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt, ss and ff with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
-| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from the three Liberty files and the kit's typical, slow and fast Liberty files |
+| `make datasheet` | writes the datasheet's cell table, build/doc/cells_table.rst, from the three Liberty files and the kit's typical, slow and fast Liberty files, with each delay from OpenSTA at 0.1 ns and 10 fF in build/datasheet |
 | `make layouts` | builds the GDS, SPICE netlists and LEF without the Verilog view, which needs every cell in the committed Liberty, so that a new cell can be extracted and characterised |
 | `make gds` | draws the layouts alone into build/gds, as the build of a fault does |
 | `make speed` | takes ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, written by the last `signoff run signoff/pecan.toml`, and sets each beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It runs no deck. ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared. The estimate reads the extraction of the bench cells, which the target makes with `signoff extract`, and of the library cells, which `make` leaves in build/extracted. It fails if a figure lies more than 20 % from its estimate, and if the report or an extraction is missing, the report cannot be read, lacks a figure or a corner, holds a bench row that failed or could not run, or was written for other Liberty files or decks |
@@ -147,7 +147,7 @@ The project relies on the tools in the table below.
 | pytest, numpy | PyPI, in .venv | tests and tables |
 | ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
 | OpenROAD-flow-scripts, Yosys | machine, the flow under $FLOW_HOME | synthesis, placement and routing |
-| OpenSTA (sta) | machine | timing of the routed block |
+| OpenSTA (sta) | machine | timing of the routed block, and the delays of the datasheet's cell table |
 | Icarus Verilog | machine | RTL testbench, and compiling the Verilog view in the unit tests |
 | Magic, netgen | machine | extraction and LVS within signoff |
 | signoff | machine | sign-off |
