@@ -23,11 +23,8 @@ BOUND_PS = 150.0
 
 DRIVERS  = ("pecan_hv_buf_4", "pecan_hv_buf_8")      # smallest drive first
 FIGURES  = ("slew_rise", "slew_fall", "delay_rise", "delay_fall")
-MARKER   = "@@"
-END      = "@@ end"
 REPORT   = "leaf_report.txt"
 
-TROUBLE = re.compile(r"error|timestep too small|singular|aborted|fatal|failed", re.I)
 NUMBER  = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -60,25 +57,8 @@ class Leaf:
 
 def parse(text, source="<leaf>"):
     """Leaves of the deck's output, smallest drive first."""
-    leaves = []
-    ended = False
-    for number, line in enumerate(text.splitlines(), start=1):
-        where = f"{source}:{number}"
-        if line.strip() == END:
-            if ended:
-                raise LeafError(f"{where}: second end line")
-            ended = True
-            continue
-        if line.startswith(f"{MARKER} "):
-            if ended:
-                raise LeafError(f"{where}: driver after the end line")
-            leaves.append(leaf(line, where))
-            continue
-        if TROUBLE.search(line):
-            raise LeafError(f"{where}: ngspice says '{line.strip()}'")
-
-    if not ended:
-        raise LeafError(f"{source}: output stops before '{END}'")
+    leaves = [leaf(line, where)
+              for line, where in sizing.marked(text, source, "driver", LeafError)]
     found = {}
     for entry in leaves:
         if entry.driver in found:

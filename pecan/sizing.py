@@ -152,26 +152,32 @@ def read_declaration(deck):
 # Parser
 # ----------------------------------------------------------------------------
 
-def parse(text, source="<sizing>"):
-    candidates = []
+def marked(text, source, what, error=SizingError):
+    """Marker lines of a deck's output with their places, up to its end line."""
+    lines = []
     ended = False
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{source}:{number}"
         if line.strip() == END:
             if ended:
-                raise SizingError(f"{where}: second end line")
+                raise error(f"{where}: second end line")
             ended = True
             continue
         if line.startswith(f"{MARKER} "):
             if ended:
-                raise SizingError(f"{where}: candidate after the end line")
-            candidates.append(candidate(line, where))
+                raise error(f"{where}: {what} after the end line")
+            lines.append((line, where))
             continue
         if TROUBLE.search(line):
-            raise SizingError(f"{where}: ngspice says '{line.strip()}'")
+            raise error(f"{where}: ngspice says '{line.strip()}'")
 
     if not ended:
-        raise SizingError(f"{source}: output stops before '{END}'")
+        raise error(f"{source}: output stops before '{END}'")
+    return lines
+
+
+def parse(text, source="<sizing>"):
+    candidates = [candidate(line, where) for line, where in marked(text, source, "candidate")]
     if not candidates:
         raise SizingError(f"{source}: no candidate")
     seen = set()
