@@ -138,7 +138,7 @@ Every Liberty file sets default_max_fanout to 8 and default_fanout_load to 1 in 
 2.2 Method
 ----------
 
-pecan/characterise.py runs ngspice on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes, with the model lines that signoff uses. Each worker keeps one ngspice process in pipe mode in its own folder under build/characterise, with num_threads = 1, and sends it one alter, tran and meas sequence per run. Inputs are straight ramps, and a ramp whose 20 % to 80 % time is the table's transition runs from rail to rail in that time over 0.6. Delays are taken at 50 % of VDD and transitions between 20 % and 80 %. The largest time step is 10 ps in table runs and 20 ps in bisections. A run whose output has not settled within 2 % of its rail before the next edge stops the characterisation.
+pecan/characterise.py runs ngspice on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes, with the model lines that signoff uses. Each worker keeps one ngspice process in pipe mode in its own folder under build/characterise, with num_threads = 1, and sends it one alter, tran and meas sequence per run. Inputs are straight ramps, and a ramp whose 20 % to 80 % time is the table's transition runs from rail to rail in that time over 0.6. Delays are taken at 50 % of VDD and transitions between 20 % and 80 %. The largest time step is 10 ps in table runs and 20 ps in bisections. In a gate's table runs below its second load the step shrinks in proportion to the load, to no less than 1 ps, as a strong cell on 2 fF switches in about 30 ps and a 10 ps step put 2.4 ps on pecan_hv_inv_2's rise transition there. A run whose output has not settled within 2 % of its rail before the next edge stops the characterisation.
 
 The table indices are listed below. Every load but the smallest scales with the drive strength in the cell's name, so that pecan_hv_buf_8's table runs from 0.002 pF through 0.048 pF to 0.64 pF and still covers a short net.
 

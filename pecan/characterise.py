@@ -37,6 +37,7 @@ HELD_SHARE       = 0.1         # of the supply, from the rail
 PUSHOUT          = 1.1         # clock to Q at a constraint, over its reference
 
 STEP_TABLE       = 10e-12      # largest time step, tables
+STEP_FLOOR       = 1e-12       # least of the largest time steps
 STEP_SEARCH      = 20e-12      # largest time step, bisections
 RESOLUTION       = 1e-12
 FIRST_BRACKET    = 4e-9
@@ -308,6 +309,14 @@ def settled(values, name, level, bench, what, share=SETTLED_SHARE):
 # Combinational tables
 # ----------------------------------------------------------------------------
 
+def table_step(name, load):
+    """Largest time step of a gate's table run. Below the cell's nominal load
+    the step shrinks with the load, as a strong cell on a light load switches
+    in a few tens of ps and a 10 ps step skews its transition by several ps."""
+    nominal = table_loads(name)[1]
+    return max(STEP_FLOOR, STEP_TABLE * min(1.0, load / nominal))
+
+
 def combinational_point(session, bench, arc, state, slew, load):
     vdd = bench.vdd
     output = arc.output
@@ -330,7 +339,8 @@ def combinational_point(session, bench, arc, state, slew, load):
     measures["one_end"] = f"find v({bench.node(output)}) at={second - full / 2:.6g}"
     measures["two_end"] = f"find v({bench.node(output)}) at={stop:.6g}"
 
-    values = session.transient(sources, {bench.load(output): load}, stop, STEP_TABLE, measures)
+    values = session.transient(sources, {bench.load(output): load}, stop,
+                               table_step(bench.source.name, load), measures)
     what = f"{bench.source.name} {arc.pin} {condition(state) or '-'} {slew:.3g} {load:.3g}"
     levels = (vdd, 0.0) if rise_first else (0.0, vdd)
     settled(values, "one_end", levels[0], bench, what)

@@ -521,3 +521,19 @@ def test_clear_energy_has_a_group_for_each_state_of_clock_and_data(tmp_path):
         assert clearing[when].find("rise_power") == []
         fall = liberty_reader.table(clearing[when].one("fall_power"))[2]
         assert fall[1][1] == pytest.approx((400 + 10 * k) * 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Time step of table runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, load, step", [
+    ("pecan_hv_inv_1", 6e-15,   10e-12),
+    ("pecan_hv_inv_1", 80e-15,  10e-12),
+    ("pecan_hv_inv_1", 2e-15,   10e-12 / 3),
+    ("pecan_hv_inv_2", 2e-15,   10e-12 / 6),
+    ("pecan_hv_buf_8", 2e-15,   1e-12),
+    ("pecan_hv_buf_8", 48e-15,  10e-12),
+])
+def test_table_step_shrinks_below_the_nominal_load(cell, load, step):
+    assert ch.table_step(cell, load) == pytest.approx(step)
