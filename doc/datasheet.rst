@@ -477,12 +477,12 @@ In both divider estimates the loop with Q falling is the slower, 596.95 ps at tt
 6 Lag block
 ===========
 
-The pecan_hv figures of this section come from the ``make test`` run of ``.ci/run`` on a clean clone at commit 692bbba, and from ``make lag-path`` on the build of that run. The sg13g2_stdcell figures of sections 6.3 and 6.4 come from an earlier run of ``make block-kit``, which is run by hand, and were not made again.
+The pecan_hv figures of this section come from the ``make test`` run of ``.ci/run`` on a clean clone at commit 0642f9a, and from ``make lag-path`` on the build of that run. The sg13g2_stdcell figures of sections 6.3 and 6.4 come from an earlier run of ``make block-kit``, which is run by hand, and were not made again.
 
 6.1 Design
 ----------
 
-The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
+The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins, the register aside. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
 
 .. figure:: lag_block.png
    :width: 100 %
@@ -492,7 +492,7 @@ The lag block is lag_top of blocks/lag, one lag of a three-level correlator with
 6.2 Cells
 ---------
 
-The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 203 buffers are named by the flow step that inserted them. One is the spare, 31 belong to the clock tree, 80 buffer the input and output ports, 37 repair hold, and 54 were placed in global placement, whose repair found slew and fanout violations on two nets.
+The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 154 buffers are named by the flow step that inserted them. Four are spares. The clock tree has 17 pecan_hv_buf_8 and 15 pecan_hv_buf_4 as dummy loads that balance its leaves. 80 pecan_hv_buf_1 buffer the input and output ports and 13 repair hold. Global placement's repair placed 24, of pecan_hv_buf_1, pecan_hv_buf_2 and pecan_hv_buf_4, and one pecan_hv_buf_4, max_cap180, repairs the load capacitance of the synchronised reset.
 
 .. list-table::
    :header-rows: 1
@@ -500,25 +500,37 @@ The routed block holds the cells in the table below. The counts are those of the
    * - Cell
      - Count
    * - pecan_hv_dffr_1
-     - 82
+     - 81
    * - pecan_hv_inv_1
-     - 223
+     - 60
+   * - pecan_hv_inv_2
+     - 1
+   * - pecan_hv_inv_4
+     - 1
    * - pecan_hv_nand2_1
-     - 217
+     - 91
+   * - pecan_hv_nor2_1
+     - 135
    * - pecan_hv_xor2_1
      - 74
    * - pecan_hv_buf_1
-     - 203
+     - 104
+   * - pecan_hv_buf_2
+     - 6
+   * - pecan_hv_buf_4
+     - 26
+   * - pecan_hv_buf_8
+     - 18
    * - pecan_hv_tiehi
      - 3
    * - pecan_hv_tielo
-     - 2
+     - 3
    * - pecan_hv_tap_1
      - 62
    * - pecan_hv_fill_1
-     - 234
+     - 193
    * - pecan_hv_fill_2
-     - 1664
+     - 1840
 
 6.3 Area, wiring and speed beside the kit
 -----------------------------------------
@@ -546,32 +558,32 @@ The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell c
      - 12,418 um2
      - logs/ihp-sg13g2/lag/base/6_report.json
    * - Cell area and utilisation
-     - 15,531 um2, 64 %
+     - 14,779 um2, 61 %
      - 8,201 um2, 66 %
      - logs/ihp-sg13g2/lag/base/6_report.log, "Design area"
    * - Registers, logic cells, buffers and inverters
-     - 82, 291, 426
+     - 81, 300, 216
      - 81, 270, 168
      - logs/ihp-sg13g2/lag/base/6_report.json
    * - Total wire length
-     - 14,741 um
+     - 14,367 um
      - 11,530 um
      - logs/ihp-sg13g2/lag/base/5_2_route.log
    * - fmax, typical corner
-     - 367.94 MHz (tt)
+     - 434.54 MHz (tt)
      - 510.02 MHz (typ)
      - build/lag_fmax/tt, build/block_kit/fmax/typ, fmax_report.txt
    * - fmax, slow corner
-     - 276.63 MHz (ss)
+     - 281.14 MHz (ss)
      - 396.83 MHz (slow)
      - build/lag_fmax/ss, build/block_kit/fmax/slow, fmax_report.txt
 
-The pecan_hv counts include the eight spare instances. The flow counts the pecan_hv tie cells apart from the logic cells, but it counts the kit's two sg13g2_tiehi as logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
+The pecan_hv counts include ten of the fourteen spare instances, and the other four are tie cells. The flow counts the pecan_hv tie cells apart from the logic cells, but it counts the kit's two sg13g2_tiehi as logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
 
 6.4 Speed
 ---------
 
-The speed of the lag block is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs benches/lag/judge.py on signoff/lag.limits.toml, the block's own limits file, which gives a 4.0 ns clock. judge.py runs the bench at ss and tt and prints the two figures as lag_fmax_ss_mhz and lag_fmax_tt_mhz. It fails unless lag_fmax_ss_mhz reaches 250 MHz, and it records lag_fmax_tt_mhz without a bound. This check stands in for the block's own sign-off, signoff/lag.toml, which is not built yet. The kit's figures come from the same fmax.py in ``make block-kit``. The limiting check of each run is given in the table below, from fmax_report.txt of build/lag_fmax/tt and build/lag_fmax/ss for pecan_hv and of build/block_kit/fmax/typ and build/block_kit/fmax/slow for the kit. At the retimed period the worst slack was 0.0000 ns in both kit runs and at tt, and -0.0001 ns at ss, which lies within the 0.0361 ns of zero that the bench allows there. No hold or removal slack was negative.
+The speed of the lag block is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs benches/lag/judge.py on signoff/lag.limits.toml, the block's own limits file, which gives a 4.0 ns clock. judge.py runs the bench at ss and tt and prints the two figures as lag_fmax_ss_mhz and lag_fmax_tt_mhz. It fails unless lag_fmax_ss_mhz reaches 250 MHz, and it records lag_fmax_tt_mhz without a bound. This check stands in for the block's own sign-off, signoff/lag.toml, which is not built yet. The kit's figures come from the same fmax.py in ``make block-kit``. The limiting check of each run is given in the table below, from fmax_report.txt of build/lag_fmax/tt and build/lag_fmax/ss for pecan_hv and of build/block_kit/fmax/typ and build/block_kit/fmax/slow for the kit. At the retimed period the worst slack was 0.0000 ns in both kit runs and in both pecan_hv runs, which the bench allows within 0.0230 ns of zero at tt and 0.0356 ns at ss. No hold or removal slack was negative.
 
 .. list-table::
    :header-rows: 1
@@ -586,18 +598,18 @@ The speed of the lag block is the highest clock at which the routed block meets 
      - fmax, MHz
    * - pecan_hv
      - tt
-     - 1.2822 ns
-     - output setup
-     - core.count_mp[2] to the port count_mp[2]
-     - 0.0608 ns
-     - 367.94
+     - 1.6987 ns
+     - setup
+     - core.valid to core.count_pm[4]
+     - 0.0598 ns
+     - 434.54
    * - pecan_hv
      - ss
-     - 0.3850 ns
-     - output setup
-     - core.count_mp[2] to the port count_mp[2]
-     - 0.0146 ns
-     - 276.63
+     - 0.4431 ns
+     - setup
+     - core.valid to core.count_pm[4]
+     - 0.0469 ns
+     - 281.14
    * - sg13g2_stdcell
      - typ
      - 2.0393 ns
@@ -613,7 +625,7 @@ The speed of the lag block is the highest clock at which the routed block meets 
      - 0.2112 ns
      - 396.83
 
-lag_fmax_ss_mhz exceeds that bound by 10.7 %. lag_fmax_tt_mhz falls short of 500 MHz, the stretch figure for tt, which is not a row of the limits file. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
+lag_fmax_ss_mhz exceeds that bound by 12.5 %. lag_fmax_tt_mhz falls short of 500 MHz, the stretch figure for tt, which is not a row of the limits file. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
 
 The path delay that OpenSTA reports is checked by a second simulation. ``make lag-path`` (benches/lag/path.py) takes the worst register-to-register path at tt, builds it in ngspice from the extracted cells with each net's wire capacitance from 6_final.spef and the Liberty capacitance of its other loads, and drives the launching register's clock with OpenSTA's slew. The path that it simulated in this run is given in the table below. Wire resistance is left out of the ngspice deck.
 
@@ -626,18 +638,18 @@ The path delay that OpenSTA reports is checked by a second simulation. ``make la
      - OpenSTA
      - ngspice
      - Ratio
-   * - core.rst_sync_n to core.count_mm[6]/RESET_B, recovery
-     - pecan_hv_dffr_1 and five pecan_hv_buf_1
-     - 2160.2 ps
-     - 2169.6 ps
-     - 1.004
+   * - core.valid to core.count_pm[4]/D, setup
+     - pecan_hv_dffr_1, three pecan_hv_nand2_1, three pecan_hv_nor2_1 and pecan_hv_xor2_1
+     - 2151.2 ps
+     - 2153.2 ps
+     - 1.001
 
-tests/test_lag_path.py simulates this path and also the worst path through logic in the clock group clk. Both passed within 10 % in the ``make test`` run, but pytest does not print their delays, so the figures of the second path are not given here.
+tests/test_lag_path.py simulates the worst path and the worst path in the clock group clk. In this build both are the path above, which lies in group clk, and both runs passed within 10 % in the ``make test`` run.
 
 6.5 Sign-off of the block
 -------------------------
 
-signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 5402 devices. The flow's detailed router left no violation. Antenna rules are not judged, as the library has no antenna diode cell and the flow's antenna repair is off.
+signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 4893 devices. The flow's detailed router left no violation. signoff's routed item does not judge antennas. The flow's route step ran check_antennas on the LEF's antenna data and found no net or pin violation, as 5_2_route.log records. Antenna repair is off, as the library has no antenna diode cell.
 
 6.6 Clock leaf
 --------------

@@ -25,7 +25,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Spare cells with tied inputs and open outputs are removed by Yosys and by the floorplan's eliminate_dead_logic, so the routed block lacks row cells.
      - high
      - Each spare output drives a block port of its own. A test requires an instance of every row cell in the synthesised and in the final netlist.
-     - blocks/lag/lag_top.v gives each of the twelve combinational row cells one spare, whose output drives a port of its own and whose inputs are tied by one of two separate pecan_hv_tielo cells, and the lag's own registers are pecan_hv_dffr_1. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell, and a crafted netlist that lacks any one spare fails. tests/test_lag_block.py finds every spare likewise in the flow's synthesised netlist, 1_2_yosys.v, and in its final netlist, 6_final.v, after ``make block``. signoff's routed item passes with an instance of every row cell.
+     - blocks/lag/lag_top.v gives each of the twelve row cells with signal pins other than the register one spare, whose output drives a port of its own and whose inputs are tied by one of two separate pecan_hv_tielo cells, and the lag's own registers are pecan_hv_dffr_1. tests/test_lag_spares.py synthesises lag_top with Yosys (blocks/lag/synth.ys) on the typical Liberty and finds every spare by its instance name and cell, and a crafted netlist that lacks any one spare fails. tests/test_lag_block.py finds every spare likewise in the flow's synthesised netlist, 1_2_yosys.v, and in its final netlist, 6_final.v, after ``make block``. signoff's routed item passes with an instance of every row cell.
    * - 2
      - The bench cells pecan_hv_ring11 and pecan_hv_div2 are judged as row cells once listed for extraction, and drawn alone they break pSD.c at their open ends.
      - high
@@ -95,12 +95,12 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The kit's Magic rules extract the antenna diode dantenna only from n+ Activ outside ThickGateOx, and the row template covers every cell with ThickGateOx, so a diode drawn in the row extracts as no device.
      - high
      - No diode is drawn in this release. The LEF gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA on every input pin and ANTENNADIFFAREA on every output pin, measured on the layout, so that check_antennas can judge every gate, and antenna repair stays off.
-     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. check_antennas of the routed block belongs to the block's own sign-off, which stands in signoff/pending as plan:lag:signoff.
+     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. In the ``make test`` run at commit 0642f9a the flow's route step ran check_antennas on this data and found no net or pin violation. signoff's judgement of the block's antennas belongs to the block's own sign-off, which stands in signoff/pending as plan:lag:signoff.
    * - 16
      - spare_dffr_1 has CLK, D and RESET_B on the tie net, so the block's constrained check finds an unclocked register pin and an unconstrained endpoint.
      - high
      - lag_top keeps spares only for the cells other than the register, whose 81 instances in the lag use it anyway.
-     - blocks/lag/lag_top.v has no spare register. tests/test_lag_spares.py holds the spare list free of pecan_hv_dffr_1 and counts exactly the lag's 81 registers in the synthesised netlist. In the routed block of this release step signoff's routed item finds every row cell, pecan_hv_dffr_1 among them.
+     - blocks/lag/lag_top.v has no spare register. tests/test_lag_spares.py holds the spare list free of pecan_hv_dffr_1 and counts exactly the lag's 81 registers in the synthesised netlist. In the ``make test`` run at commit 0642f9a signoff's routed item found every row cell, pecan_hv_dffr_1 among them, in the routed block.
    * - 17
      - Sixteen row cells give 528 side-by-side junctions, above the 500 that a run outside a release lays, so the check no longer joins every pair in every flip.
      - low
