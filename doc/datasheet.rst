@@ -345,7 +345,7 @@ tests/test_energy.py runs the same decks and also requires each compared group w
 4 Characterisation time
 =======================
 
-The time to characterise the three corners is given in the table below for the seven cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss --corner ff`` printed in the ``make lib`` step of ``.ci/run`` on a clean clone. The eight-worker run was made on this 8-core machine at commit 692bbba. The two-worker run was made at commit 9699bfb held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote Liberty files equal to the committed ones, as signoff's rebuilt check found.
+The time to characterise the three corners is given in the table below for the thirteen cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss --corner ff`` printed in the ``make lib`` step of ``.ci/run`` on a clean clone at commit 0642f9a. The eight-worker run was made on this 8-core machine, and the two-worker run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote Liberty files equal to the committed ones, as signoff's rebuilt check found.
 
 .. list-table::
    :header-rows: 1
@@ -356,14 +356,14 @@ The time to characterise the three corners is given in the table below for the s
      - Time
    * - 8
      - 8
-     - 3087
-     - 262 s
+     - 3684
+     - 228 s
    * - 2
      - 2
-     - 3087
-     - 932 s
+     - 3684
+     - 900 s
 
-The fast corner adds 1074 simulations to the 2013 of tt and ss. The characteriser also prints its eight longest jobs. In both runs these are bisections of the flip-flop's setup and hold tables, each of 82 to 96 simulations taking 47 to 78 s. With eight workers the constraint tables of the three corners, 27 jobs that wait for the clock to Q tables, set the time.
+The six cells of this release step add 597 simulations to the 3087 of the ten cells before. With eight workers the flip-flop's constraint tables of the three corners, 27 bisection jobs that wait for its clock to Q tables, still set the time.
 
 5 Toggle rate
 =============
@@ -688,7 +688,7 @@ The clock tree's leaf buffer is therefore pecan_hv_buf_8, whose rising edge leav
 7 Test time
 ===========
 
-The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Each run had HOME an empty folder and CI=true. The 8-core run was made at commit 692bbba and the 2-core run at 9699bfb, which adds the shared characterisation of the two clear runs, with the same Liberty files, and documentation. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag fmax figures and the same sign-off verdict, and both lie within the 60 minutes that CI must end within. The 2-core run takes 46 % of that time.
+The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs were made at commit 0642f9a with a read-only copy of the shared lock beside the clone, HOME an empty folder and CI=true. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag fmax figures and the same sign-off verdict, and both lie within the 60 minutes that CI must end within. The 2-core run takes 44 % of that time.
 
 .. list-table::
    :header-rows: 1
@@ -699,14 +699,14 @@ The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given i
      - Place and route
      - Unit tests
    * - 8
-     - 669 s
-     - 262 s
-     - 117 s
-     - 72 s
+     - 642 s
+     - 228 s
+     - 80 s
+     - 144 s
    * - 2
-     - 1653 s
-     - 932 s
-     - 214 s
-     - 92 s
+     - 1585 s
+     - 900 s
+     - 117 s
+     - 161 s
 
-The CI run of commit d1d7c34, with two corners and the deck runs of the toggle-rate comparison outside signoff, printed 659 s on the same 8-core machine.
+The runs before the six new cells, at commits 692bbba and 9699bfb, printed 669 s on 8 cores and 1653 s on 2. Their characterisation took 262 s and 932 s, their place and route 117 s and 214 s, and their unit tests 72 s and 92 s. The unit tests now run the sizing and clock leaf decks.
