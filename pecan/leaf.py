@@ -3,8 +3,6 @@
 # ============================================================================
 
 import argparse
-import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,8 +22,6 @@ BOUND_PS = 150.0
 DRIVERS  = ("pecan_hv_buf_4", "pecan_hv_buf_8")      # smallest drive first
 FIGURES  = ("slew_rise", "slew_fall", "delay_rise", "delay_fall")
 REPORT   = "leaf_report.txt"
-
-NUMBER  = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 @dataclass(frozen=True)
@@ -71,25 +67,12 @@ def parse(text, source="<leaf>"):
 
 
 def leaf(line, where):
-    values = {}
-    for field in line.split()[1:]:
-        name, equals, value = field.partition("=")
-        if not equals or name not in ("driver",) + FIGURES:
-            raise LeafError(f"{where}: garbled field '{field}'")
-        if name in values:
-            raise LeafError(f"{where}: {name} given twice")
-        if name == "driver":
-            if value not in DRIVERS:
-                raise LeafError(f"{where}: driver '{value}' is not one of "
-                                f"{', '.join(DRIVERS)}")
-            values[name] = value
-            continue
-        if not NUMBER.match(value):
-            raise LeafError(f"{where}: {name} is '{value}', not a number")
-        figure = float(value)
-        if not math.isfinite(figure) or figure <= 0:
-            raise LeafError(f"{where}: {name} is {value}")
-        values[name] = figure
+    values = sizing.fields(line, where, ("driver",) + FIGURES, LeafError)
+    for name, value in values.items():
+        if name != "driver":
+            values[name] = sizing.positive(name, value, where, LeafError)
+        elif value not in DRIVERS:
+            raise LeafError(f"{where}: driver '{value}' is not one of {', '.join(DRIVERS)}")
     missing = [name for name in ("driver",) + FIGURES if name not in values]
     if missing:
         raise LeafError(f"{where}: no {', '.join(missing)}")

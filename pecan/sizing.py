@@ -199,15 +199,32 @@ def parse(text, source="<sizing>"):
     return candidates
 
 
-def candidate(line, where):
-    values = {}
+def fields(line, where, names, error=SizingError):
+    """The name=value texts of a marker line, each name known and given once."""
+    texts = {}
     for field in line.split()[1:]:
         name, equals, value = field.partition("=")
-        if not equals or name not in FIGURES + FINGERS + ("input",):
-            raise SizingError(f"{where}: garbled field '{field}'")
-        if name in values:
-            raise SizingError(f"{where}: {name} given twice")
-        values[name] = number_of(name, value, where)
+        if not equals or name not in names:
+            raise error(f"{where}: garbled field '{field}'")
+        if name in texts:
+            raise error(f"{where}: {name} given twice")
+        texts[name] = value
+    return texts
+
+
+def positive(name, value, where, error=SizingError):
+    """A finite figure above zero."""
+    if not NUMBER.match(value):
+        raise error(f"{where}: {name} is '{value}', not a number")
+    number = float(value)
+    if not math.isfinite(number) or number <= 0:
+        raise error(f"{where}: {name} is {value}")
+    return number
+
+
+def candidate(line, where):
+    values = {name: number_of(name, value, where)
+              for name, value in fields(line, where, FIGURES + FINGERS + ("input",)).items()}
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise SizingError(f"{where}: no {', '.join(missing)}")
@@ -230,12 +247,7 @@ def number_of(name, value, where):
         if not WHOLE.match(value) or int(value) < 1:
             raise SizingError(f"{where}: {name} is '{value}', not a finger count")
         return int(value)
-    if not NUMBER.match(value):
-        raise SizingError(f"{where}: {name} is '{value}', not a number")
-    number = float(value)
-    if not math.isfinite(number) or number <= 0:
-        raise SizingError(f"{where}: {name} is {value}")
-    return number
+    return positive(name, value, where)
 
 
 def describe(found):
