@@ -11,23 +11,23 @@ from pathlib import Path
 
 TOP = "lag_top"
 
-# instance             cell                output   port                inputs               tie
+#    instance         cell                output  port                inputs      tie
 SPARES = (
-    ("spare_inv_1",    "pecan_hv_inv_1",   "Y",     "spare_inv_1_y",    ("A",),              "spare_input_tielo"),
-    ("spare_inv_2",    "pecan_hv_inv_2",   "Y",     "spare_inv_2_y",    ("A",),              "spare_input_tielo"),
-    ("spare_inv_4",    "pecan_hv_inv_4",   "Y",     "spare_inv_4_y",    ("A",),              "spare_input_tielo"),
-    ("spare_buf_1",    "pecan_hv_buf_1",   "X",     "spare_buf_1_x",    ("A",),              "spare_input_tielo"),
-    ("spare_buf_2",    "pecan_hv_buf_2",   "X",     "spare_buf_2_x",    ("A",),              "spare_input_tielo"),
-    ("spare_buf_4",    "pecan_hv_buf_4",   "X",     "spare_buf_4_x",    ("A",),              "spare_input_tielo"),
-    ("spare_buf_8",    "pecan_hv_buf_8",   "X",     "spare_buf_8_x",    ("A",),              "spare_input_tielo"),
-    ("spare_nand2_1",  "pecan_hv_nand2_1", "Y",     "spare_nand2_1_y",  ("A", "B"),          "spare_gate_tielo"),
-    ("spare_nor2_1",   "pecan_hv_nor2_1",  "Y",     "spare_nor2_1_y",   ("A", "B"),          "spare_gate_tielo"),
-    ("spare_xor2_1",   "pecan_hv_xor2_1",  "X",     "spare_xor2_1_x",   ("A", "B"),          "spare_gate_tielo"),
-    ("spare_tiehi",    "pecan_hv_tiehi",   "L_HI",  "spare_tiehi_l_hi", (),                  None),
-    ("spare_tielo",    "pecan_hv_tielo",   "L_LO",  "spare_tielo_l_lo", (),                  None),
+    ("spare_inv_1",   "pecan_hv_inv_1",   "Y",    "spare_inv_1_y",    ("A",),     "spare_input_tielo"),
+    ("spare_inv_2",   "pecan_hv_inv_2",   "Y",    "spare_inv_2_y",    ("A",),     "spare_input_tielo"),
+    ("spare_inv_4",   "pecan_hv_inv_4",   "Y",    "spare_inv_4_y",    ("A",),     "spare_input_tielo"),
+    ("spare_buf_1",   "pecan_hv_buf_1",   "X",    "spare_buf_1_x",    ("A",),     "spare_input_tielo"),
+    ("spare_buf_2",   "pecan_hv_buf_2",   "X",    "spare_buf_2_x",    ("A",),     "spare_input_tielo"),
+    ("spare_buf_4",   "pecan_hv_buf_4",   "X",    "spare_buf_4_x",    ("A",),     "spare_input_tielo"),
+    ("spare_buf_8",   "pecan_hv_buf_8",   "X",    "spare_buf_8_x",    ("A",),     "spare_input_tielo"),
+    ("spare_nand2_1", "pecan_hv_nand2_1", "Y",    "spare_nand2_1_y",  ("A", "B"), "spare_gate_tielo"),
+    ("spare_nor2_1",  "pecan_hv_nor2_1",  "Y",    "spare_nor2_1_y",   ("A", "B"), "spare_gate_tielo"),
+    ("spare_xor2_1",  "pecan_hv_xor2_1",  "X",    "spare_xor2_1_x",   ("A", "B"), "spare_gate_tielo"),
+    ("spare_tiehi",   "pecan_hv_tiehi",   "L_HI", "spare_tiehi_l_hi", (),         None),
+    ("spare_tielo",   "pecan_hv_tielo",   "L_LO", "spare_tielo_l_lo", (),         None),
 )
 
-# instance             cell                output
+#    instance             cell              output
 INPUT_TIES = (
     ("spare_input_tielo", "pecan_hv_tielo", "L_LO"),
     ("spare_gate_tielo",  "pecan_hv_tielo", "L_LO"),
