@@ -138,7 +138,7 @@ Every Liberty file sets default_max_fanout to 8 and default_fanout_load to 1 in 
 2.2 Method
 ----------
 
-pecan/characterise.py runs ngspice on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes, with the model lines that signoff uses. Each worker keeps one ngspice process in pipe mode in its own folder under build/characterise, with num_threads = 1, and sends it one alter, tran and meas sequence per run. Inputs are straight ramps, and a ramp whose 20 % to 80 % time is the table's transition runs from rail to rail in that time over 0.6. Delays are taken at 50 % of VDD and transitions between 20 % and 80 %. The largest time step is 10 ps in table runs and 20 ps in bisections. In a gate's table runs below its second load the step shrinks in proportion to the load, to no less than 1 ps, as a strong cell on 2 fF switches in about 30 ps and a 10 ps step put 2.4 ps on pecan_hv_inv_2's rise transition there. A run whose output has not settled within 2 % of its rail before the next edge stops the characterisation.
+pecan/characterise.py runs ngspice on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes, with the model lines that signoff uses. Each worker keeps one ngspice process in pipe mode in its own folder under build/characterise, with num_threads = 1, and sends it one alter, tran and meas sequence per run. Inputs are straight ramps, and a ramp whose 20 % to 80 % time is the table's transition runs from rail to rail in that time over 0.6. Delays are taken at 50 % of VDD and transitions between 20 % and 80 %. The largest time step is 10 ps in table runs and 20 ps in bisections. In the table runs that move an output, those of the gates and the register's clock to Q and clear tables, the step shrinks in proportion to the load below the cell's second load, to no less than 1 ps, as a strong cell on 2 fF switches in about 30 ps and a 10 ps step put 2.4 ps on pecan_hv_inv_2's rise transition there. A run whose output has not settled within 2 % of its rail before the next edge stops the characterisation.
 
 The table indices are listed below. Every load but the smallest scales with the drive strength in the cell's name, so that pecan_hv_buf_8's table runs from 0.002 pF through 0.048 pF to 0.64 pF and still covers a short net.
 
@@ -223,11 +223,11 @@ The reset energies at tt are given in the table below, at a RESET_B transition o
      - RESET_B falling, Q low (fJ)
    * - !CLK&!D
      - 297.4
-     - -117.3
+     - -117.2
      - 122.1
    * - !CLK&D
      - 467.9
-     - 56.8
+     - 56.6
      - 292.5
    * - CLK&!D
      - 458.9
@@ -327,15 +327,15 @@ The five edges are given in the table below, from ``make energy`` on the committ
    * - pecan_hv_dffr_1, RESET_B rising, Q low
      - RESET_B, when !CLK&!D&!Q, rise_power
      - -117.33
-     - -117.34
-     - 1.000
+     - -117.22
+     - 1.001
    * - pecan_hv_dffr_1, RESET_B falling, Q low
      - RESET_B, when !CLK&!D&!Q, fall_power
      - 122.19
      - 122.13
      - 1.000
 
-tests/test_energy.py runs the same decks and also requires each compared group with its rise and fall tables exchanged, and a copy with one entry doubled, to fail. The exchange moves the inverter's figures by 61.7 fJ and 62.0 fJ and the RESET_B group's by 239.5 fJ, against bounds of 2.5 to 6.1 fJ, and the clear group, which holds a fall table alone, then has no fall table.
+tests/test_energy.py runs the same decks and also requires each compared group with its rise and fall tables exchanged, and a copy with one entry doubled, to fail. The exchange moves the inverter's figures by 61.7 fJ and 62.0 fJ and the RESET_B group's by 239.4 fJ, against bounds of 2.5 to 6.1 fJ, and the clear group, which holds a fall table alone, then has no fall table.
 
 3 Timing and power beside the kit
 =================================

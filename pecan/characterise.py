@@ -65,6 +65,15 @@ def settle(slew, load):
     return 1.0e-9 + 1.2 * ramp(slew) + load * 4.0e4
 
 
+def table_step(name, load):
+    """Largest time step of a table run that moves the output. Below the
+    cell's nominal load the step shrinks with the load, as a strong cell on a
+    light load switches in a few tens of ps and a 10 ps step skews its
+    transition by several ps."""
+    nominal = table_loads(name)[1]
+    return max(STEP_FLOOR, STEP_TABLE * min(1.0, load / nominal))
+
+
 # ----------------------------------------------------------------------------
 # Logic of a cell
 # ----------------------------------------------------------------------------
@@ -308,14 +317,6 @@ def settled(values, name, level, bench, what, share=SETTLED_SHARE):
 # ----------------------------------------------------------------------------
 # Combinational tables
 # ----------------------------------------------------------------------------
-
-def table_step(name, load):
-    """Largest time step of a gate's table run. Below the cell's nominal load
-    the step shrinks with the load, as a strong cell on a light load switches
-    in a few tens of ps and a 10 ps step skews its transition by several ps."""
-    nominal = table_loads(name)[1]
-    return max(STEP_FLOOR, STEP_TABLE * min(1.0, load / nominal))
-
 
 def combinational_point(session, bench, arc, state, slew, load):
     vdd = bench.vdd
@@ -574,7 +575,7 @@ def clock_to_output_point(session, bench, reg, slew, load):
     seq.measures.update(edge_measures("q_fall", bench, reg.output, "fall", fall_at - full / 2))
     seq.measures["held"] = f"find v({bench.node(reg.output)}) at={data_at:.6g}"
 
-    values = seq.run(session, load, stop, STEP_TABLE)
+    values = seq.run(session, load, stop, table_step(bench.source.name, load))
     what = f"{bench.source.name} clock {slew:.3g} {load:.3g}"
     settled(values, "rise_end", vdd, bench, what)
     settled(values, "held", vdd, bench, what)
@@ -679,7 +680,7 @@ def clear_point(session, bench, reg, slew, load, clock_level, data_level):
     seq.measures["asserted"] = f"find v({bench.node(reg.output)}) at={end_one:.6g}"
     seq.measures["released"] = f"find v({bench.node(reg.output)}) at={stop:.6g}"
 
-    values = seq.run(session, load, stop, STEP_TABLE)
+    values = seq.run(session, load, stop, table_step(bench.source.name, load))
     what = f"{bench.source.name} clear {slew:.3g} {load:.3g} clock {clock_level} data {data_level}"
     settled(values, "before", vdd, bench, what)
     settled(values, "asserted", 0.0, bench, what)
