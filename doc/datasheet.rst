@@ -363,7 +363,7 @@ The time to characterise the three corners is given in the table below for the t
      - 3684
      - 900 s
 
-The six cells of this release step add 597 simulations to the 3087 of the ten cells before. With eight workers the flip-flop's constraint tables of the three corners, 27 bisection jobs that wait for its clock to Q tables, still set the time.
+At commit 3a921a4, where the register's clock to Q and clear tables take the finer time step of section 2.2 as well, the eight-worker run took 292 s for the same 3684 simulations. The 2-core run was not repeated there. The six cells of this release step add 597 simulations to the 3087 of the ten cells before. With eight workers the flip-flop's constraint tables of the three corners, 27 bisection jobs that wait for its clock to Q tables, still set the time.
 
 5 Toggle rate
 =============
@@ -709,4 +709,4 @@ The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given i
      - 117 s
      - 161 s
 
-The runs before the six new cells, at commits 692bbba and 9699bfb, printed 669 s on 8 cores and 1653 s on 2. Their characterisation took 262 s and 932 s, their place and route 117 s and 214 s, and their unit tests 72 s and 92 s. The unit tests now run the sizing and clock leaf decks.
+At commit 3a921a4, with the finer time step in the register's tables, the 8-core run printed 762 s, of which characterisation took 292 s. The runs before the six new cells, at commits 692bbba and 9699bfb, printed 669 s on 8 cores and 1653 s on 2. Their characterisation took 262 s and 932 s, their place and route 117 s and 214 s, and their unit tests 72 s and 92 s. The unit tests now run the sizing and clock leaf decks.
