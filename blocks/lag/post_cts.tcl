@@ -1,0 +1,18 @@
+# ============================================================================
+# post_cts.tcl        timing repair on the built clock tree
+# ============================================================================
+
+# Port budgets
+
+# at_mean_arrival in the SDC gives reference-pin delays only once the tree
+# is marked built, so the constraints are read again here.
+set ::clock_tree_built 1
+source $::env(LAG_SDC)
+
+# Setup and hold repair
+estimate_parasitics -placement
+repair_timing_helper
+
+# Legal placement
+detailed_placement
+check_placement -verbose
