@@ -7,6 +7,7 @@ KIT         := ihp-sg13g2
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     := signoff/pecan.toml
+SIGNOFF_LAG := signoff/lag.toml
 LIBERTY     := lib/pecan_hv_tt_3p30V_25C.lib
 CELLS_TABLE := build/doc/cells_table.rst
 LAG         := blocks/lag
@@ -28,8 +29,8 @@ SIZING      := $(foreach cell,$(SIZED),benches/sizing/pecan_hv_$(cell).sp)
 export PIP_NO_CACHE_DIR = 1
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: all rules cells layouts datasheet gds extract lib views sizing leaf speed energy lag-states lag-synth block \
-        lag-fmax lag-path lag-picture block-kit unit area test signoff clean
+.PHONY: all rules cells layouts datasheet gds extract lib views sizing leaf speed energy lag-synth block \
+        lag-path lag-picture block-kit unit area test signoff signoff-library signoff-block clean
 
 # ----------------------------------------------------------------------------
 # Views
@@ -117,10 +118,6 @@ speed: $(VENV)/installed
 # Lag block
 # ----------------------------------------------------------------------------
 
-# Standard library only, so a fault's copy of the project needs no .venv.
-lag-states:
-	python3 $(LAG)/states.py
-
 lag-synth:
 	mkdir -p build/lag
 	yosys -q -l build/lag/synth.log -s $(LAG)/synth.ys
@@ -132,10 +129,6 @@ lag-synth:
 block: layouts
 	rm -rf $(BLOCK)
 	$(MAKE) -C $(LAG) WORK_HOME=$(abspath $(BLOCK))
-
-# Holds the routed lag to its clock period until signoff/lag.toml exists.
-lag-fmax:
-	python3 benches/lag/judge.py signoff/lag.limits.toml
 
 # The datasheet's picture, drawn from the last make block
 lag-picture:
@@ -184,14 +177,20 @@ unit: $(VENV)/installed
 area: all
 	$(PYTHON) -m pecan.area signoff/pecan.limits.toml build/lef/pecan_hv.lef
 
-signoff: all
+signoff: signoff-library signoff-block
+
+signoff-library: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(SIGNOFF)
 
+signoff-block: all
+	signoff run $(SIGNOFF_LAG)
+
 # The unit tests follow the build and the block, whose netlists some of them
-# simulate.
-test: all block unit area lag-states lag-fmax signoff speed
+# read. The toggle rate reads the library's sign-off, and the block's sign-off
+# comes last.
+test: all block unit area signoff-library speed signoff-block
 
 clean:
 	rm -rf build
