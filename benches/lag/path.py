@@ -1,11 +1,10 @@
 # ============================================================================
-# path.py        lag critical path, OpenSTA against ngspice
+# path.py        lag timing paths, signoff's report against ngspice
 # ============================================================================
 
 import argparse
 import math
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -25,18 +24,20 @@ class PathError(Exception):
 
 TOP          = "lag_top"
 CORNER       = "tt"
-TOLERANCE    = 0.10        # ngspice against OpenSTA, relative
-PS, FF, PF   = 1e-12, 1e-15, 1e-12
-DIGITS       = 2           # of ps and fF in the report
+MODE         = "func"
+CLOCK_GROUP  = "clk"
+FIGURE       = "lag_fmax_tt_mhz"
+TOLERANCE    = 0.10        # ngspice against signoff, relative, at every stage
+NS, PS, FF   = 1e-9, 1e-12, 1e-15
+PF           = 1e-12
+DIGITS       = 4           # of ns in the report
 STEP         = 10e-12      # largest time step
 FIRST_EDGE   = 1e-9
 DATA_SLEW    = characterise.DEFAULT_SLEW
 HELD_SHARE   = 0.1         # of the supply, from the rail
-LOAD_SHARE   = 0.02        # modelled net load against OpenSTA's, relative
-LOAD_FLOOR   = 0.1 * FF    # and absolute, for the report's rounding
-REPORT_START = "@@ report"
-REPORT_END   = "@@ end"
-RESULTS      = "build/block/results/ihp-sg13g2/lag/base"
+LOAD_SHARE   = 0.02        # modelled net load against the report's, relative
+LOAD_FLOOR   = 0.1 * FF    # and absolute
+SIGNOFF_RUN  = "build/signoff/lag"
 
 # Liberty thresholds, in %, that the deck's ramps and measures assume
 DELAY_PCT = characterise.DELAY_SHARE * 100
@@ -55,76 +56,39 @@ THRESHOLDS = {
 }
 
 
-# ----------------------------------------------------------------------------
-# OpenSTA
-# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Run:
+    """Files of one signoff run that the bench reads."""
+    report:  Path
+    sdc:     Path
+    netlist: Path
+    spef:    Path
 
-def sta_script(netlist, liberty, sdc, spef):
-    return "\n".join([
-        f"read_liberty {{{liberty}}}",
-        f"read_verilog {{{netlist}}}",
-        f"link_design {TOP}",
-        f"read_sdc {{{sdc}}}",
-        "set_propagated_clock [all_clocks]",
-        f"read_spef {{{spef}}}",
-        "set_cmd_units -time ps -capacitance fF",
-        f'puts "{REPORT_START}"',
-        "report_checks -path_delay max -group_path_count 1"
-        " -from [all_registers -clock_pins]"
-        " -to [concat [all_registers -data_pins] [all_registers -async_pins]]"
-        " -fields {capacitance slew input_pins net fanout}"
-        f" -format full_clock_expanded -digits {DIGITS}",
-        f'puts "{REPORT_END}"',
-        "exit",
-    ]) + "\n"
+    @classmethod
+    def of(cls, folder, label):
+        folder = Path(folder)
+        timing = folder / "timing" / MODE / label
+        return cls(timing / "setup.rpt", timing / "effective.sdc",
+                   folder / "layout" / "final.v", folder / "parasitics" / f"{label}.spef")
 
-
-def run_sta(folder, netlist, liberty, sdc, spef, command="sta"):
-    """Worst setup and recovery paths between registers, as report text."""
-    for path in (netlist, liberty, sdc, spef):
-        if not Path(path).exists():
-            raise PathError(f"{path} missing")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / "sta.tcl"
-    script.write_text(sta_script(*(Path(path).resolve() for path in
-                                   (netlist, liberty, sdc, spef))))
-    try:
-        result = subprocess.run([command, "-no_init", "-no_splash", str(script.resolve())],
-                                cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise PathError(f"cannot start {command}: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / "sta.out").write_text(output)
-    if result.returncode != 0:
-        raise PathError(f"{command} ended with code {result.returncode}")
-    return report_text(output, str(folder / "sta.out"))
-
-
-def report_text(output, source):
-    """The report between the markers; any warning or error fails."""
-    for number, line in enumerate(output.splitlines(), start=1):
-        if re.match(r"^\s*(Warning|Error)\b", line):
-            raise PathError(f"{source}:{number}: OpenSTA says '{line.strip()}'")
-    lines = output.splitlines()
-    if lines.count(REPORT_START) != 1 or lines.count(REPORT_END) != 1:
-        raise PathError(f"{source}: report markers missing")
-    first, last = lines.index(REPORT_START), lines.index(REPORT_END)
-    if last < first:
-        raise PathError(f"{source}: report markers out of order")
-    return "\n".join(lines[first + 1:last]) + "\n"
+    def check(self):
+        for name, path in (("timing report", self.report), ("constraints", self.sdc),
+                           ("netlist", self.netlist), ("parasitics", self.spef)):
+            if not path.is_file():
+                raise PathError(f"{path} missing, the {name} of a signoff run "
+                                "(signoff run signoff/lag.toml)")
 
 
 # ----------------------------------------------------------------------------
-# Path report
+# Timing report
 # ----------------------------------------------------------------------------
 
 NUMBER    = r"-?\d+(?:\.\d+)?"
 PIN_ROW   = re.compile(rf"^\s*((?:{NUMBER}\s+)+)([\^v])\s+(\S+)\s+\(([^()\s]+)\)\s*$")
-NET_ROW   = re.compile(r"^\s+(\S+) \(net\)\s*$")
-CLOCK_ROW = re.compile(rf"^\s*{NUMBER}\s+{NUMBER}\s+(clock \S+ \((rise|fall) edge\)"
+SPECIAL   = re.compile(rf"^\s*{NUMBER}\s+{NUMBER}\s+(?:[\^v]\s+)?(clock \S+ \((rise|fall) edge\)"
                        r"|clock source latency|clock network delay \((propagated|ideal)\)"
                        r"|clock reconvergence pessimism|clock uncertainty"
+                       r"|input external delay|output external delay|max_delay"
                        r"|library (setup|recovery) time)\s*$")
 TOTAL_ROW = re.compile(rf"^\s*({NUMBER})\s+data (arrival|required) time\s*$")
 SLACK_ROW = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
@@ -132,25 +96,29 @@ HEADER    = re.compile(r"^Fanout\s+Cap\s+Slew\s+Delay\s+Time\s+Description\s*$")
 RULE      = re.compile(r"^-+$")
 POINT     = re.compile(r"^(Startpoint|Endpoint): (\S+)(?: \((.+)\))?\s*$")
 DETAIL    = re.compile(r"^\s+\((.+)\)\s*$")
-GROUP     = re.compile(r"^Path Group: (\S+)\s*$")
+GROUP     = re.compile(r"^Path Group: (.+?)\s*$")
 KIND      = re.compile(r"^Path Type: (max|min)\s*$")
 NO_PATHS  = "No paths found."
 
-LAUNCH  = re.compile(r"^rising edge-triggered flip-flop clocked by \S+$")
-CAPTURE = re.compile(r"^(rising edge-triggered flip-flop clocked by"
-                     r"|recovery check against rising-edge clock) \S+$")
-EDGES   = {"^": "rise", "v": "fall"}
+LAUNCH   = re.compile(r"^rising edge-triggered flip-flop clocked by \S+$")
+REGISTER = re.compile(r"^(rising|falling) edge-triggered flip-flop clocked by \S+$")
+PORT     = re.compile(r"^input port clocked by \S+$")
+CAPTURE  = re.compile(r"^(rising edge-triggered flip-flop clocked by"
+                      r"|recovery check against rising-edge clock) \S+$")
+EDGES    = {"^": "rise", "v": "fall"}
+MARKS    = {"rise": "^", "fall": "v"}
+OTHER    = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass
 class Row:
     pin:         str
-    cell:        str
+    cell:        str          # a cell, or in and out for a port
     edge:        str          # rise or fall
-    time:        float        # s
+    time:        float        # s, derated as reported
     slew:        float        # s
     capacitance: float = None # F, on a driving pin
-    net:         str = None
+    fanout:      int = None
 
     @property
     def instance(self):
@@ -159,6 +127,10 @@ class Row:
     @property
     def port(self):
         return self.pin.rpartition("/")[2]
+
+    @property
+    def drives(self):
+        return self.capacitance is not None
 
 
 @dataclass
@@ -200,6 +172,8 @@ def parse_path(lines, offset, source):
         position += 1
         if not line.strip() or RULE.match(line) or HEADER.match(line):
             continue
+
+        # Start, end, group and type
         if section == "head":
             point = POINT.match(line)
             if point:
@@ -217,25 +191,20 @@ def parse_path(lines, offset, source):
                 continue
             if KIND.match(line):
                 if KIND.match(line).group(1) != "max":
-                    raise PathError(f"{where}: a min path, setup and recovery are timed")
+                    raise PathError(f"{where}: a min path, setup and recovery are compared")
                 found["kind"] = "max"
                 section = "data"
                 continue
             raise PathError(f"{where}: unparsed line '{line.strip()}'")
 
+        # Data arrival, then the required time and the slack
         total = TOTAL_ROW.match(line)
         if section == "data":
             if total and total.group(2) == "arrival":
-                arrival = float(total.group(1)) * PS
+                arrival = float(total.group(1)) * NS
                 section = "required"
                 continue
-            if CLOCK_ROW.match(line):
-                continue
-            net = NET_ROW.match(line)
-            if net:
-                if not rows or rows[-1].capacitance is None or rows[-1].net is not None:
-                    raise PathError(f"{where}: net {net.group(1)} follows no driving pin")
-                rows[-1].net = net.group(1)
+            if SPECIAL.match(line):
                 continue
             rows.append(pin_row(line, where))
             continue
@@ -243,16 +212,15 @@ def parse_path(lines, offset, source):
             if total and total.group(2) == "required":
                 section = "summary"
                 continue
-            if CLOCK_ROW.match(line) or NET_ROW.match(line):
-                continue
-            pin_row(line, where)
+            if not SPECIAL.match(line):
+                pin_row(line, where)
             continue
         if section == "summary":
             if total:
                 continue
             found_slack = SLACK_ROW.match(line)
             if found_slack:
-                slack = float(found_slack.group(1)) * PS
+                slack = float(found_slack.group(1)) * NS
                 section = "done"
                 continue
             raise PathError(f"{where}: unparsed line '{line.strip()}'")
@@ -276,19 +244,208 @@ def pin_row(line, where):
     edge, pin, cell_name = EDGES[row.group(2)], row.group(3), row.group(4)
     if len(numbers) == 3:
         slew, _, at = numbers
-        return Row(pin, cell_name, edge, at * PS, slew * PS)
+        return Row(pin, cell_name, edge, at * NS, slew * NS)
     if len(numbers) == 5:
-        _, capacitance, slew, _, at = numbers
-        return Row(pin, cell_name, edge, at * PS, slew * PS, capacitance * FF)
+        fanout, capacitance, slew, _, at = numbers
+        if fanout != int(fanout) or fanout < 0:
+            raise PathError(f"{where}: fanout {fanout:g} is not a count")
+        return Row(pin, cell_name, edge, at * NS, slew * NS, capacitance * FF, int(fanout))
     raise PathError(f"{where}: {len(numbers)} figures in a pin row, 3 or 5 expected")
 
 
-def worst(paths, group=None):
-    """Least slack of all paths, or of one path group."""
-    chosen = [path for path in paths if group is None or path.group == group]
+def worst(paths, group):
+    """Least slack of one path group."""
+    chosen = [path for path in paths if path.group == group]
     if not chosen:
-        raise PathError(f"no path in group {group}" if group else "no path")
+        raise PathError(f"no path in group {group}")
     return min(chosen, key=lambda path: path.slack)
+
+
+def worst_launched(paths):
+    """Least slack of the paths that start at a register."""
+    chosen = [path for path in paths if REGISTER.match(path.start_detail)]
+    if not chosen:
+        raise PathError("no path in the report starts at a register")
+    return min(chosen, key=lambda path: path.slack)
+
+
+# ----------------------------------------------------------------------------
+# Derate
+# ----------------------------------------------------------------------------
+
+DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay"}
+
+
+def late_derate(text, source="effective.sdc"):
+    """The one late derate on every cell and net delay."""
+    values, covered = set(), set()
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if words[:1] != ["set_timing_derate"]:
+            continue
+        where = f"{source}:{number}"
+        flags = [word for word in words[1:] if word.startswith("-")]
+        rest = [word for word in words[1:] if not word.startswith("-")]
+        unknown = [flag for flag in flags if flag not in DERATE_FLAGS]
+        if unknown or len(rest) != 1:
+            raise PathError(f"{where}: derate '{line.strip()}' not read, the bench takes one "
+                            "late derate for every cell and net")
+        try:
+            value = float(rest[0])
+        except ValueError:
+            raise PathError(f"{where}: derate '{rest[0]}' is not a number") from None
+        if "-early" in flags and "-late" not in flags:
+            continue
+        if not math.isfinite(value) or value <= 0:
+            raise PathError(f"{where}: derate {rest[0]}")
+        kinds = {flag[1:].split("_")[0] for flag in flags if flag.endswith("_delay")}
+        covered |= kinds or {"cell", "net"}
+        values.add(value)
+    if not values:
+        raise PathError(f"{source}: no late derate (set_timing_derate -late)")
+    if len(values) > 1:
+        raise PathError(f"{source}: late derates {', '.join(f'{v:g}' for v in sorted(values))} "
+                        "differ, and the report does not split cell from net delay")
+    if covered != {"cell", "net"}:
+        raise PathError(f"{source}: the late derate covers {' and '.join(sorted(covered))} "
+                        "delays alone")
+    return values.pop()
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+TOKEN   = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|\S")
+COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", re.DOTALL)
+DIRECTIONS = ("input", "output", "inout")
+
+
+def identifier(token):
+    return token[1:] if token.startswith("\\") else token
+
+
+@dataclass
+class Netlist:
+    cells: dict               # instance to cell
+    pins:  dict               # instance to {pin: net}
+    ports: dict               # port bit to direction
+    nets:  dict = field(default_factory=dict)     # net to [(instance, pin)]
+
+    def net_of(self, instance, pin):
+        if not instance:
+            if self.ports.get(pin) != "input":
+                raise PathError(f"{pin} is no input port of the netlist")
+            return pin
+        if pin not in self.pins.get(instance, {}):
+            raise PathError(f"the netlist has no pin {instance}/{pin}")
+        return self.pins[instance][pin]
+
+    def loads(self, net, driver):
+        found = [link for link in self.nets.get(net, []) if link != driver]
+        if self.ports.get(net) == "output":
+            found.append(("", net))
+        return found
+
+
+def read_netlist(text, top=TOP, source="netlist"):
+    tokens = TOKEN.findall(COMMENT.sub(" ", text))
+    body = None
+    for index in range(len(tokens) - 1):
+        if tokens[index] == "module" and identifier(tokens[index + 1]) == top:
+            if "endmodule" not in tokens[index:]:
+                raise PathError(f"{source}: module {top} has no endmodule")
+            body = tokens[index + 2:tokens.index("endmodule", index)]
+            break
+    if body is None:
+        raise PathError(f"{source}: no module {top}")
+
+    cells, pins, ports = {}, {}, {}
+    statement = []
+    statements = []
+    for token in body:
+        if token == ";":
+            statements.append(statement)
+            statement = []
+        else:
+            statement.append(token)
+    if statement:
+        raise PathError(f"{source}: module {top} ends without ';'")
+
+    for number, words in enumerate(statements):
+        if not words:
+            continue
+        where = f"{source}: statement {number + 1} '{' '.join(words[:4])}'"
+
+        # Header, declarations and instances
+        if number == 0 and words[0] == "(":
+            continue
+        if words[0] in DIRECTIONS or words[0] == "wire":
+            names, bits = declared(words[1:], where)
+            if words[0] in DIRECTIONS:
+                for name in names:
+                    for bit in bits:
+                        ports[name if bit is None else f"{name}[{bit}]"] = words[0]
+            continue
+        if words[0] == "assign":
+            raise PathError(f"{where}: an assign joins two nets, which the bench does not follow")
+        if len(words) < 4 or words[2] != "(" or words[-1] != ")":
+            raise PathError(f"{where}: does not parse")
+        instance = identifier(words[1])
+        if instance in cells:
+            raise PathError(f"{where}: instance {instance} appears twice")
+        cells[instance] = identifier(words[0])
+        pins[instance] = connections(words[3:-1], where)
+
+    nets = {}
+    for instance, connected in pins.items():
+        for pin, net in connected.items():
+            nets.setdefault(net, []).append((instance, pin))
+    return Netlist(cells, pins, ports, nets)
+
+
+def declared(words, where):
+    """Names of a declaration and its bits, None for a scalar."""
+    bits = [None]
+    if words[:1] == ["["]:
+        if len(words) < 5 or words[4] != "]" or words[2] != ":" \
+                or not (words[1].isdigit() and words[3].isdigit()):
+            raise PathError(f"{where}: range does not parse")
+        high, low = int(words[1]), int(words[3])
+        bits = list(range(min(high, low), max(high, low) + 1))
+        words = words[5:]
+    names = [identifier(word) for word in words if word != ","]
+    if not names or any(not re.match(r"^[^\[\](),;:]+$", name) for name in names):
+        raise PathError(f"{where}: declaration does not parse")
+    return names, bits
+
+
+def connections(words, where):
+    """Pin to net of a named port list."""
+    found, index = {}, 0
+    while index < len(words):
+        if words[index] == ",":
+            index += 1
+            continue
+        if words[index] != "." or index + 2 >= len(words) or words[index + 2] != "(":
+            raise PathError(f"{where}: connection list does not parse")
+        pin, depth, net = words[index + 1], 1, []
+        index += 3
+        while index < len(words) and depth:
+            depth += {"(": 1, ")": -1}.get(words[index], 0)
+            if depth:
+                net.append(identifier(words[index]))
+            index += 1
+        if depth:
+            raise PathError(f"{where}: connection of {pin} is not closed")
+        if pin in found:
+            raise PathError(f"{where}: pin {pin} connected twice")
+        if not net:
+            continue
+        if "{" in net or "," in net:
+            raise PathError(f"{where}: pin {pin} takes a concatenation")
+        found[pin] = "".join(net)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -303,60 +460,121 @@ class Stage:
     input_edge:  str
     output:      str
     output_edge: str
-    net:         str
-    arrival:     float        # s, at the output pin
-    load:        float        # F, the net as OpenSTA sees it
+    net:         str          # driven by the output
+    time:        float        # s, at the output pin, derated as reported
+    load:        float        # F, the net as the report gives it
 
 
 @dataclass
 class Route:
-    clock:   Row              # launching register's clock pin
-    stages:  list             # launching register first
-    capture: Row              # capturing register's pin
+    start:   Row              # launching register's clock pin, or the input port
+    stages:  list             # launching register first, if there is one
+    capture: Row              # endpoint pin
     path:    TimingPath
+    derate:  float
+
+    @property
+    def launched(self):
+        return bool(self.start.instance)
+
+    @property
+    def start_node(self):
+        return "clock" if self.launched else "port"
+
+    def arrival(self, row_time):
+        """Underated arrival after the start point."""
+        return (row_time - self.start.time) / self.derate
 
     @property
     def delay(self):
-        return self.path.arrival - self.clock.time
+        return self.arrival(self.capture.time)
 
 
-def route(path):
-    """The launching register's clock pin, every stage and the captured pin."""
-    if not LAUNCH.match(path.start_detail):
-        raise PathError(f"path starts at {path.start} ({path.start_detail}), not at a "
-                        "rising-edge register")
+def route(path, netlist, derate):
+    """The start point, every stage and the endpoint pin, with pins from the netlist."""
     if not CAPTURE.match(path.end_detail):
         raise PathError(f"path ends at {path.end} ({path.end_detail}), not at a register pin")
-    clocks = [index for index, row in enumerate(path.rows)
-              if row.instance == path.start and row.capacitance is None]
-    if not clocks:
-        raise PathError(f"path holds no input pin of {path.start}")
-    first = clocks[0]
-    clock = path.rows[first]
-    if clock.edge != "rise":
-        raise PathError(f"{clock.pin} falls at the launch")
 
+    # Start point
+    if LAUNCH.match(path.start_detail):
+        clocks = [index for index, row in enumerate(path.rows)
+                  if row.instance == path.start and not row.drives]
+        if not clocks:
+            raise PathError(f"path holds no input pin of {path.start}")
+        first = clocks[0]
+        if path.rows[first].edge != "rise":
+            raise PathError(f"{path.rows[first].pin} falls at the launch")
+    elif PORT.match(path.start_detail):
+        ports = [index for index, row in enumerate(path.rows)
+                 if row.pin == path.start and row.cell == "in"]
+        if len(ports) != 1 or not path.rows[ports[0]].drives:
+            raise PathError(f"path holds {len(ports)} driving rows of port {path.start}, "
+                            "one expected")
+        first = ports[0]
+    else:
+        raise PathError(f"path starts at {path.start} ({path.start_detail}), neither a "
+                        "rising-edge register nor an input port")
+    start = path.rows[first]
+    rows = path.rows[first + 1:]
+    if len(rows) < 2:
+        raise PathError(f"path from {start.pin} holds no stage")
+
+    # Stages, each entered on the net of the one before
     stages = []
-    rows = path.rows[first:]
-    if len(rows) < 3 or len(rows) % 2 == 0:
-        raise PathError(f"path from {clock.pin} holds {len(rows)} pins, an odd number of "
-                        "at least three expected")
-    for taken, given in zip(rows[0:-1:2], rows[1:-1:2]):
-        if given.instance != taken.instance or given.capacitance is None:
-            raise PathError(f"{given.pin} does not drive out of {taken.pin}")
-        if taken.capacitance is not None:
-            raise PathError(f"{taken.pin} is reported as a driving pin")
-        if given.net is None:
-            raise PathError(f"{given.pin} has no net in the report")
-        stages.append(Stage(taken.instance, taken.cell, taken.port, taken.edge, given.port,
-                            given.edge, given.net, given.time, given.capacitance))
+    driver = (start.instance, start.port)
+    edge = start.edge
+    for index, row in enumerate(rows[:-1]):
+        if not row.drives:
+            raise PathError(f"{row.pin} is an input pin inside the path")
+        if netlist.cells.get(row.instance) != row.cell:
+            raise PathError(f"{row.pin}: the netlist has {row.instance} as "
+                            f"{netlist.cells.get(row.instance, 'no instance')}, the report "
+                            f"as {row.cell}")
+        if index == 0 and start.instance:
+            if row.instance != start.instance:
+                raise PathError(f"{row.pin} does not drive out of {start.pin}")
+            entry = start.port
+        else:
+            entry = entry_pin(netlist, netlist.net_of(*driver), row.instance, row.port)
+        stages.append(Stage(row.instance, row.cell, entry, edge, row.port, row.edge,
+                            netlist.net_of(row.instance, row.port), row.time, row.capacitance))
+        driver, edge = (row.instance, row.port), row.edge
+
+    # Fanout of each stage's net
+    for stage, row in zip(stages, rows):
+        loads = netlist.loads(stage.net, (stage.instance, stage.output))
+        if len(loads) != row.fanout:
+            raise PathError(f"{row.pin}: fanout {row.fanout} in the report, {len(loads)} "
+                            f"pins on net {stage.net} in the netlist")
+
+    # Endpoint
     capture = rows[-1]
-    if capture.instance != path.end or capture.capacitance is not None:
+    if capture.instance != path.end or capture.drives:
         raise PathError(f"path's last pin {capture.pin} is no input of {path.end}")
-    if abs(capture.time - path.arrival) > 0.5 * 10 ** -DIGITS * PS:
-        raise PathError(f"{capture.pin} arrives at {capture.time / PS:.2f} ps, the data "
-                        f"arrival time is {path.arrival / PS:.2f} ps")
-    return Route(clock, stages, capture, path)
+    if netlist.cells.get(capture.instance) != capture.cell:
+        raise PathError(f"{capture.pin}: the netlist has no {capture.cell} {capture.instance}")
+    if netlist.net_of(capture.instance, capture.port) != stages[-1].net:
+        raise PathError(f"{capture.pin} is not on net {stages[-1].net} of "
+                        f"{stages[-1].instance}/{stages[-1].output}")
+    if capture.edge != stages[-1].output_edge:
+        raise PathError(f"{capture.pin} has {MARKS[capture.edge]} on the net that "
+                        f"{stages[-1].instance}/{stages[-1].output} drives "
+                        f"{MARKS[stages[-1].output_edge]}")
+    if abs(capture.time - path.arrival) > 0.5 * 10 ** -DIGITS * NS:
+        raise PathError(f"{capture.pin} arrives at {capture.time / NS:.4f} ns, the data "
+                        f"arrival time is {path.arrival / NS:.4f} ns")
+    return Route(start, stages, capture, path, derate)
+
+
+def entry_pin(netlist, net, instance, output):
+    """The one pin by which an instance takes a net."""
+    pins = [pin for owner, pin in netlist.nets.get(net, [])
+            if owner == instance and pin != output]
+    if len(pins) != 1:
+        found = ", ".join(sorted(pins)) or "none"
+        raise PathError(f"the input of {instance} on net {net} cannot be found uniquely "
+                        f"in the netlist (pins: {found})")
+    return pins[0]
 
 
 # ----------------------------------------------------------------------------
@@ -547,9 +765,8 @@ class Deck:
     parts:    list
     nets:     list            # parasitics of each stage's net
     loads:    list            # F on each stage's net, less the next cell's own pin
-    clock:    list            # PWL points of the launching register's clock
-    data:     list            # PWL points of its data
-    edge_at:  float           # s, 50 % of the measured clock edge
+    sources:  dict            # PWL points of each voltage source
+    edge_at:  float           # s, 50 % of the start point's measured edge
     stop:     float           # s
     text:     str
 
@@ -619,6 +836,27 @@ def net_load(stage, following, parasitics, library):
     return net.wire + side
 
 
+def start_sources(route, vdd):
+    """The launching clock and data, or the port's one ramp."""
+    full = characterise.ramp(route.start.slew)
+    if not route.launched:
+        edge_at = FIRST_EDGE + full / 2
+        final = vdd if route.start.edge == "rise" else 0.0
+        port = characterise.Wave(vdd - final).to(final, edge_at, route.start.slew).points
+        return {"vport": port}, edge_at
+
+    # A first clock edge stores the level opposite to the launched one
+    gap = 2e-9 + 2 * route.delay
+    rise_at = FIRST_EDGE + full / 2
+    edge_at = rise_at + gap
+    clock = [(0.0, 0.0), (rise_at - full / 2, 0.0), (rise_at + full / 2, vdd),
+             (rise_at + gap / 2 - full / 2, vdd), (rise_at + gap / 2 + full / 2, 0.0),
+             (edge_at - full / 2, 0.0), (edge_at + full / 2, vdd)]
+    final = vdd if route.stages[0].output_edge == "rise" else 0.0
+    data = characterise.Wave(vdd - final).to(final, rise_at + gap / 4, DATA_SLEW).points
+    return {"vclock": clock, "vdata": data}, edge_at
+
+
 def build(route, parasitics, library, sources, netlists, corner, pdk_root):
     """Deck of the path's cells, nets and sources."""
     parts, nets, loads = [], [], []
@@ -628,18 +866,18 @@ def build(route, parasitics, library, sources, netlists, corner, pdk_root):
     # Launching register and logic stages
     for index, stage in enumerate(route.stages):
         source = sources[stage.cell]
-        if index == 0:
+        if index == 0 and route.launched:
             nodes = launch_nodes(source, stage)
         else:
             state = side_state(source, stage.input, stage.input_edge, stage.output,
                                stage.output_edge)
             nodes = {pin: "vdd" if level else "vss" for pin, level in state.items()}
-            nodes[stage.input] = node(index - 1)
+            nodes[stage.input] = node(index - 1) if index else route.start_node
             nodes[stage.output] = node(index)
         parts.append(Part(stage.instance, stage.cell, nodes))
 
         # Net load against the report. The wire is lumped, so the deck leaves out
-        # the nets' resistance, to which OpenSTA gives 1 to 5 ps a net on the lag.
+        # the nets' resistance, whose delay is a few ps a net on the lag.
         following = followers[index]
         following_cell = route.stages[index + 1].cell if index + 1 < len(route.stages) \
             else route.capture.cell
@@ -648,7 +886,7 @@ def build(route, parasitics, library, sources, netlists, corner, pdk_root):
                                           stage.output_edge)
         if abs(modelled - stage.load) > LOAD_SHARE * stage.load + LOAD_FLOOR:
             raise PathError(f"net {stage.net}: modelled load {modelled / FF:.2f} fF, "
-                            f"OpenSTA's {stage.load / FF:.2f} fF")
+                            f"the report's {stage.load / FF:.2f} fF")
         nets.append(parasitics.net(stage.net))
         loads.append(load)
 
@@ -659,26 +897,15 @@ def build(route, parasitics, library, sources, netlists, corner, pdk_root):
                                     node(len(route.stages) - 1))))
 
     # Sources
-    first = route.stages[0]
-    vdd = corner.vdd
-    full = characterise.ramp(route.clock.slew)
-    gap = 2e-9 + 2 * route.delay
-    rise_at = FIRST_EDGE + full / 2
-    edge_at = rise_at + gap
-    clock = [(0.0, 0.0), (rise_at - full / 2, 0.0), (rise_at + full / 2, vdd),
-             (rise_at + gap / 2 - full / 2, vdd), (rise_at + gap / 2 + full / 2, 0.0),
-             (edge_at - full / 2, 0.0), (edge_at + full / 2, vdd)]
-    final = vdd if first.output_edge == "rise" else 0.0
-    data = characterise.Wave(vdd - final).to(final, rise_at + gap / 4, DATA_SLEW).points
+    waves, edge_at = start_sources(route, corner.vdd)
     stop = edge_at + 2 * route.delay + 1e-9
-
-    lines = [f"* lag path {route.clock.pin} to {capture.pin} at {corner.name}, "
+    lines = [f"* lag path {route.start.pin} to {capture.pin} at {corner.name}, "
              "written by benches/lag/path.py"]
     lines += corner.model_lines(pdk_root)
     for name in sorted({part.cell for part in parts}):
         lines.append(f".include {Path(netlists[name]).resolve()}")
-    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0",
-              "vclock clock 0 pwl(0 0 1 0)", "vdata data 0 pwl(0 0 1 0)"]
+    lines += ["vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [f"{name} {name[1:]} 0 pwl(0 0 1 0)" for name in waves]
     for index, part in enumerate(parts):
         ports = characterise.subcircuit_ports(netlists[part.cell], part.cell)
         supplies = {"VDD": "vdd", "VSS": "vss"}
@@ -695,7 +922,7 @@ def build(route, parasitics, library, sources, netlists, corner, pdk_root):
     for index, load in enumerate(loads):
         lines.append(f"c{index} {node(index)} 0 {load:.6g}")
     lines += [ngspice.OPTIONS, ".end"]
-    return Deck(parts, nets, loads, clock, data, edge_at, stop, "\n".join(lines) + "\n")
+    return Deck(parts, nets, loads, waves, edge_at, stop, "\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -703,46 +930,81 @@ def build(route, parasitics, library, sources, netlists, corner, pdk_root):
 # ----------------------------------------------------------------------------
 
 def measures(route, deck, vdd):
-    before = deck.edge_at - characterise.ramp(route.clock.slew) / 2
-    found = {"clock_mid": characterise.crossing("clock", vdd / 2, "rise", before)}
-    for index, stage in enumerate(route.stages):
-        found[f"{node(index)}_mid"] = characterise.crossing(node(index), vdd / 2,
-                                                            stage.output_edge, before)
+    before = deck.edge_at - characterise.ramp(route.start.slew) / 2
+    found = {"start_mid": characterise.crossing(route.start_node, vdd / 2, route.start.edge,
+                                                before)}
+    for index in range(len(route.stages)):
+        for edge in ("rise", "fall"):
+            found[f"{node(index)}_{edge}"] = characterise.crossing(node(index), vdd / 2,
+                                                                   edge, before)
         found[f"{node(index)}_held"] = f"find v({node(index)}) at={before:.6g}"
     return found
 
 
 def arrivals(route, values, vdd):
-    """Arrival of each stage's output after the clock, in s."""
-    clock = values.get("clock_mid")
-    if clock is None:
-        raise PathError("the clock edge was not found")
+    """Arrival of each stage's output after the start point's edge, in s."""
+    start = values.get("start_mid")
+    if start is None:
+        raise PathError(f"the edge of {route.start.pin} was not found")
     found = []
     for index, stage in enumerate(route.stages):
+        edge, other = stage.output_edge, OTHER[stage.output_edge]
+        crossed, crossed_other = values.get(f"{node(index)}_{edge}"), \
+            values.get(f"{node(index)}_{other}")
+        if crossed is None and crossed_other is None:
+            raise PathError(f"net {stage.net} does not switch after the edge")
+        if crossed is None or (crossed_other is not None and crossed_other < crossed):
+            raise PathError(f"{stage.instance}/{stage.output} {other}s first in ngspice, "
+                            f"the report has it {edge} ({MARKS[edge]})")
         held = values.get(f"{node(index)}_held")
-        level = 0.0 if stage.output_edge == "rise" else vdd
+        level = 0.0 if edge == "rise" else vdd
         if held is None or abs(held - level) > HELD_SHARE * vdd:
             raise PathError(f"net {stage.net} is not at {level:g} V before the edge")
-        crossed = values.get(f"{node(index)}_mid")
-        if crossed is None:
-            raise PathError(f"net {stage.net} does not {stage.output_edge} after the edge")
-        found.append(crossed - clock)
+        found.append(crossed - start)
     return found
 
 
-def compare(sta, spice, tolerance=TOLERANCE):
-    """Ratio of ngspice's delay to OpenSTA's, and whether it lies within the tolerance."""
-    for name, value in (("OpenSTA", sta), ("ngspice", spice)):
-        if not math.isfinite(value) or value <= 0:
-            raise PathError(f"{name} path delay is {value:g} s")
-    ratio = spice / sta
-    return ratio, abs(ratio - 1) <= tolerance
+@dataclass
+class Comparison:
+    label:   str
+    cell:    str
+    edge:    str
+    signoff: float            # s, underated, after the start point
+    spice:   float            # s, after the start point
+
+    @property
+    def ratio(self):
+        return self.spice / self.signoff
+
+    @property
+    def within(self):
+        return abs(self.ratio - 1) <= TOLERANCE
+
+
+def comparisons(route, spice):
+    """Every stage's arrival and the endpoint's, signoff's against ngspice's."""
+    if len(spice) != len(route.stages):
+        raise PathError(f"{len(spice)} ngspice arrivals for {len(route.stages)} stages")
+    found = []
+    for stage, value in zip(route.stages, spice):
+        found.append(Comparison(f"{stage.instance}/{stage.output}", stage.cell,
+                                stage.output_edge, route.arrival(stage.time), value))
+
+    # The deck lumps the last net, so the endpoint pin switches with its driver.
+    capture = route.capture
+    found.append(Comparison(capture.pin, capture.cell, capture.edge,
+                            route.arrival(capture.time), spice[-1]))
+    for item in found:
+        for name, value in (("signoff", item.signoff), ("ngspice", item.spice)):
+            if not math.isfinite(value) or value <= 0:
+                raise PathError(f"{item.label}: {name} arrival is {value:g} s")
+    return found
 
 
 def simulate(route, deck, corner, folder, pdk_root):
     with ngspice.Session(folder, deck.text, pdk_root) as session:
-        values = session.transient({"vclock": deck.clock, "vdata": deck.data}, {},
-                                   deck.stop, STEP, measures(route, deck, corner.vdd))
+        values = session.transient(deck.sources, {}, deck.stop, STEP,
+                                   measures(route, deck, corner.vdd))
     return arrivals(route, values, corner.vdd)
 
 
@@ -750,76 +1012,88 @@ def simulate(route, deck, corner, folder, pdk_root):
 # Bench
 # ----------------------------------------------------------------------------
 
-def table(route, deck, spice):
-    lines = [f"{'stage':<5} {'instance':<32} {'cell':<16} {'arc':<12} {'net':<18} "
-             f"{'wire fF':>7} {'wire ohm':>8} {'load fF':>7} {'OpenSTA ps':>10} "
-             f"{'ngspice ps':>10}"]
-    for index, stage in enumerate(route.stages):
-        net, load, found = deck.nets[index], deck.loads[index], spice[index]
-        arc = f"{stage.input} {stage.input_edge[0]} {stage.output} {stage.output_edge[0]}"
-        lines.append(f"{index:<5} {stage.instance:<32} {stage.cell:<16} {arc:<12} "
-                     f"{stage.net:<18} {net.wire / FF:>7.2f} {net.resistance:>8.0f} "
-                     f"{load / FF:>7.2f} {(stage.arrival - route.clock.time) / PS:>10.1f} "
-                     f"{found / PS:>10.1f}")
+def table(route, found):
+    lines = [f"{'stage':<5} {'pin':<40} {'cell':<16} {'edge':<4} "
+             f"{'signoff ps':>10} {'ngspice ps':>10} {'ratio':>6}"]
+    for index, item in enumerate(found):
+        stage = str(index) if index < len(route.stages) else "end"
+        lines.append(f"{stage:<5} {item.label:<40} {item.cell:<16} {MARKS[item.edge]:<4} "
+                     f"{item.signoff / PS:>10.1f} {item.spice / PS:>10.1f} "
+                     f"{item.ratio:>6.3f}{'' if item.within else '  beyond'}")
     return "\n".join(lines)
 
 
+def compare_path(name, chosen, inputs, folder):
+    """Deck, simulation and comparison of one path; True if every arrival agrees."""
+    parasitics, library, netlists, corner, pdk_root = inputs
+    names = {stage.cell for stage in chosen.stages} | {chosen.capture.cell}
+    sources = {cell_name: cell.load(ROOT / "cells", cell_name) for cell_name in sorted(names)}
+    for cell_name in names:
+        if not netlists[cell_name].exists():
+            raise PathError(f"extracted netlist {netlists[cell_name]} missing")
+    deck = build(chosen, parasitics, library, sources, netlists, corner, pdk_root)
+    found = comparisons(chosen, simulate(chosen, deck, corner, folder / name, pdk_root))
+
+    start = chosen.start
+    print(f"lag path {name}: {start.pin} {MARKS[start.edge]} to {chosen.capture.pin} "
+          f"{MARKS[chosen.capture.edge]}, group {chosen.path.group}, slack "
+          f"{chosen.path.slack / NS:.4f} ns, {len(chosen.stages)} stages, from "
+          f"{start.pin} at {start.time / NS:.4f} ns with a {start.slew / PS:.1f} ps ramp")
+    print(table(chosen, found))
+    return all(item.within for item in found)
+
+
 def run(args):
-    results = Path(args.results)
-    netlist, spef = results / "6_final.v", results / "6_final.spef"
     corner = ngspice.corners(Path(args.root) / "signoff" / "pecan.limits.toml").get(CORNER)
     if corner is None:
         raise PathError(f"no corner {CORNER} in the limits file")
+    files = Run.of(args.signoff, corner.label)
+    files.check()
     library = liberty_reader.read(args.liberty)
     check_library(library, corner, args.liberty)
 
-    text = run_sta(Path(args.out), netlist, args.liberty, args.sdc, spef)
-    paths = parse_report(text, str(Path(args.out) / "sta.out"))
-    chosen = route(worst(paths, args.group))
-    parasitics = parse_spef(spef.read_text(), str(spef))
+    derate = late_derate(files.sdc.read_text(), str(files.sdc))
+    paths = parse_report(files.report.read_text(), str(files.report))
+    netlist = read_netlist(files.netlist.read_text(), TOP, str(files.netlist))
+    chosen = {"clk": route(worst(paths, CLOCK_GROUP), netlist, derate),
+              "register": route(worst_launched(paths), netlist, derate)}
+    parasitics = parse_spef(files.spef.read_text(), str(files.spef))
 
-    names = {stage.cell for stage in chosen.stages} | {chosen.capture.cell}
-    sources = {name: cell.load(Path(args.root) / "cells", name) for name in sorted(names)}
+    names = {stage.cell for each in chosen.values() for stage in each.stages} \
+        | {each.capture.cell for each in chosen.values()}
     netlists = {name: Path(args.extracted) / f"{name}.spice" for name in names}
-    for path in netlists.values():
-        if not path.exists():
-            raise PathError(f"extracted netlist {path} missing")
-    deck = build(chosen, parasitics, library, sources, netlists, corner, args.pdk_root)
-    spice = simulate(chosen, deck, corner, Path(args.out) / "ngspice", args.pdk_root)
+    inputs = (parasitics, library, netlists, corner, args.pdk_root)
 
-    start, end = chosen.clock, chosen.capture
-    print(f"lag path: {start.pin} {start.edge} to {end.pin} {end.edge}, group "
-          f"{chosen.path.group}, slack {chosen.path.slack / PS:.2f} ps, "
-          f"{len(chosen.stages)} stages")
-    print(table(chosen, deck, spice))
-    return chosen.delay, spice[-1]
+    print(f"lag path: {files.report}, arrivals after each path's start point, signoff's "
+          f"divided by the late derate {derate:g} of {files.sdc.name}")
+    print(f"lag path: the worst path of group {CLOCK_GROUP} sets {FIGURE}")
+    agree = True
+    for name, each in chosen.items():
+        agree &= compare_path(name, each, inputs, Path(args.out))
+    return agree
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/lag/path.py")
     parser.add_argument("--root", default=str(ROOT))
-    parser.add_argument("--results", default=str(ROOT / RESULTS))
+    parser.add_argument("--signoff", default=str(ROOT / SIGNOFF_RUN))
     parser.add_argument("--liberty", default=str(ROOT / "lib" / "pecan_hv_tt_3p30V_25C.lib"))
-    parser.add_argument("--sdc", default=str(ROOT / "blocks" / "lag" / "lag.sdc"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lag" / "path"))
-    parser.add_argument("--group", help="path group to take the worst path of")
     parser.add_argument("--pdk-root", required=True)
     args = parser.parse_args(argv)
     begun = time.perf_counter()
     try:
-        sta, spice = run(args)
-        ratio, within = compare(sta, spice)
+        agree = run(args)
     except (PathError, ngspice.SimulationError, characterise.CharacterisationError,
             liberty_reader.LibertyError, cell.CellError, OSError) as error:
         print(f"lag path: FAIL {error}")
         return 1
-    print(f"lag path: OpenSTA {sta / PS:.1f} ps, ngspice {spice / PS:.1f} ps, "
-          f"ratio {ratio:.3f}, in {time.perf_counter() - begun:.0f} s")
-    if not within:
-        print(f"lag path: FAIL ratio {ratio:.3f} lies beyond {TOLERANCE * 100:g} %")
+    if not agree:
+        print(f"lag path: FAIL an arrival lies beyond {TOLERANCE * 100:g} % of signoff's")
         return 1
-    print(f"lag path: PASS within {TOLERANCE * 100:g} %")
+    print(f"lag path: PASS every arrival within {TOLERANCE * 100:g} % of signoff's, in "
+          f"{time.perf_counter() - begun:.0f} s")
     return 0
 
 

@@ -12,3 +12,5 @@
 .ends
 .subckt pecan_hv_buf_1 A X VDD VSS
 .ends
+.subckt pecan_hv_nor2_1 A B Y VDD VSS
+.ends

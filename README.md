@@ -53,7 +53,7 @@ The repository is arranged as in the table below.
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the three corners |
 | blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
-| benches/ | the ring and divider decks, ring.sp and div2.sp, which signoff runs, the lag bench in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
+| benches/ | the ring and divider decks, ring.sp and div2.sp, which signoff runs, the lag's path simulation in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
@@ -66,7 +66,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises the three corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, places and routes the lag block, runs the unit tests, the lag's state-table test and the lag bench, then `signoff run signoff/pecan.toml`, and ends with the toggle-rate comparison on that run's report |
+| `make test` | builds everything, places and routes the lag block, runs the unit tests and the lag's state-table test, then `signoff run signoff/pecan.toml`, and ends with the toggle-rate comparison on that run's report |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt, ss and ff with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
@@ -79,10 +79,9 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
-| `make lag-fmax` | runs the lag bench at tt and ss on the routed block, fails unless the ss figure meets the clock period of signoff/lag.limits.toml, and prints the tt figure |
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
 | `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
-| `make lag-path` | simulates the routed lag's worst register-to-register path in ngspice at tt, from the extracted cells and the SPEF's net capacitance, and compares its delay with OpenSTA's |
+| `make lag-path` | simulates two paths of the last `signoff run signoff/lag.toml` in ngspice at tt, from the extracted cells and that run's typical SPEF, and compares every stage's arrival with the run's timing report within 10 % |
 | `make energy` | simulates the supply energy of pecan_hv_inv_1's output edges and pecan_hv_dffr_1's reset edges in ngspice at tt, from the extracted cells, and compares each with the internal power of the typical Liberty, within 5 % or 2 fJ |
 | `make clean` | removes build/ |
 
@@ -90,7 +89,7 @@ The unit tests include tests/test_energy.py, which runs the decks of `make energ
 
 ## 4 Sign-off
 
-The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.limits.toml is the locked specification of the lag block, which signoff/lag.toml will sign off as a design of its own. Both limits files are kept equal to the shared lock, which `signoff run` compares.
+The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.limits.toml is the locked specification of the lag block, which signoff/lag.toml signs off as a design of its own. Both limits files are kept equal to the shared lock, which `signoff run` compares.
 
 Only a last line SIGNOFF PASS of `signoff run` is signed off. Any other last line is not. In `make test` the toggle-rate comparison runs after `signoff run`, since it reads that run's report, so the verdict stands a few lines above the end of the output. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
 
@@ -147,7 +146,7 @@ The project relies on the tools in the table below.
 | pytest, numpy | PyPI, in .venv | tests and tables |
 | ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
 | OpenROAD-flow-scripts, Yosys | machine, the flow under $FLOW_HOME | synthesis, placement and routing |
-| OpenSTA (sta) | machine | timing of the routed block, and the delays of the datasheet's cell table |
+| OpenSTA (sta) | machine | the delays of the datasheet's cell table |
 | Icarus Verilog | machine | RTL testbench, and compiling the Verilog view in the unit tests |
 | Magic, netgen | machine | extraction and LVS within signoff |
 | signoff | machine | sign-off |
@@ -271,4 +270,13 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
 | gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
 
-The lag bench, benches/lag/fmax.py, runs OpenSTA on 6_final.v with a corner's Liberty, 6_final.spef and blocks/lag/lag.sdc, with propagated clocks and recovery and removal checks on. Its first estimate is 1 / (period - worst slack) over setup and recovery. It then times the block again at that period and requires the worst slack to lie within 1 % of the period of zero. It fails on negative hold or removal slack, on a report with no path and on any line it cannot read. It prints `fmax_mhz = N` and writes build/lag_fmax/CORNER/fmax_report.txt. The lag's own sign-off, signoff/lag.toml, is not built yet (see signoff/pending). Until it is, `make lag-fmax` runs the bench at tt and ss, fails unless the ss figure reaches 1 / period of the clock in signoff/lag.limits.toml (250 MHz for 4.0 ns), and prints the tt figure, which that file records as a goal without a bound. The block's figures are given in doc/datasheet.rst, section 6.
+The routed block is signed off by `signoff run signoff/lag.toml`, whose timing check holds it to the clock period of signoff/lag.limits.toml at every corner and records lag_fmax_ss_mhz and lag_fmax_tt_mhz as goals without a bound. The block's figures are given in doc/datasheet.rst, section 6.
+
+benches/lag/path.py, run by `make lag-path`, simulates two paths of that run's typical corner again in ngspice. It reads the timing report build/signoff/lag/timing/func/tt_3p30V_25C/setup.rpt, the constraints effective.sdc beside it, the netlist that signoff timed, build/signoff/lag/layout/final.v, and the run's parasitics of the corner, build/signoff/lag/parasitics/tt_3p30V_25C.spef. The report gives no input pins, so each stage's input is the one pin of its instance on the net that the stage before drives in final.v. The two paths are listed in the table below.
+
+| Path | Chosen as | Start of the deck |
+|---|---|---|
+| clk | least slack of group clk, the path that sets lag_fmax_tt_mhz | a ramp of the reported slew on the input port's net, or the clock ramp of a register |
+| register | least slack of the paths that start at a register, in any group | a ramp of the reported slew on the register's CLK pin, after a first edge that stores the opposite level |
+
+Each stage of a deck is the extracted cell, its other inputs held at the levels that pass the reported edge. Its net is the SPEF's wire capacitance, lumped, with the typical Liberty's capacitance of the pins off the path, and a net whose load differs from the report's by more than 2 % and 0.1 fF stops the bench. The arrival of every stage's output and of the endpoint, counted from the start point, must lie within 10 % of the report's divided by the late derate of effective.sdc, and every output must switch first in the reported sense. The bench prints a table of the arrivals of each path. It fails on a missing report, constraints file, netlist or SPEF, on a missing derate, on a report line it cannot read, on a report with no register-launched path and on a stage whose input is not unique.
