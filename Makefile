@@ -135,10 +135,12 @@ lag-picture:
 	klayout -zz -r $(LAG)/picture.py -rd gds=$(RESULTS)/6_final.gds -rd png=doc/lag_block.png \
 	    -rd lyp=$(PDK_ROOT)/$(KIT)/libs.tech/klayout/tech/sg13g2.lyp
 
-# Worst register-to-register path of the routed block, OpenSTA against the
-# extracted cells in ngspice at tt. It reads the block and the extraction and
-# rebuilds neither.
+# The worst path of group clk and the worst register-launched path of the
+# routed block at tt, simulated in ngspice from the extracted cells and
+# signoff's parasitics and compared stage by stage with signoff's timing
+# report. A timing-only sign-off run writes that report first.
 lag-path: $(VENV)/installed
+	signoff run $(SIGNOFF_LAG) --only timing
 	$(PYTHON) benches/lag/path.py --pdk-root $(PDK_ROOT)
 
 # Internal energy of the typical Liberty against ngspice at tt, on the
@@ -187,10 +189,10 @@ signoff-library: all
 signoff-block: all
 	signoff run $(SIGNOFF_LAG)
 
-# The unit tests follow the build and the block, whose netlists some of them
-# read. The toggle rate reads the library's sign-off, and the block's sign-off
-# comes last.
-test: all block unit area signoff-library speed signoff-block
+# The unit tests follow the build, the block and its timing report, which some
+# of them read. The toggle rate reads the library's sign-off, and the block's
+# sign-off comes last.
+test: all block lag-path unit area signoff-library speed signoff-block
 
 clean:
 	rm -rf build
