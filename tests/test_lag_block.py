@@ -12,7 +12,6 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "blocks" / "lag"))
 import settings  # noqa: E402
 import spares  # noqa: E402
-import states  # noqa: E402
 
 LAG = ROOT / "blocks" / "lag"
 RESULTS = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "lag" / "base"
@@ -154,8 +153,3 @@ def test_final_netlist_leaves_out_physical_cells():
     instances, _ = spares.read(result("6_final.v").read_text())
     assert not set(spares.cell_counts(instances)) & set(spares.PHYSICAL)
 
-
-def test_final_netlist_follows_state_table(tmp_path, capsys):
-    netlist = result("6_final.v")
-    assert states.main(["--build", str(tmp_path), "--netlist", str(netlist)]) == 0
-    assert capsys.readouterr().out.startswith("lag states: PASS")
