@@ -66,7 +66,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | Command | Action |
 |---|---|
 | `make` | builds every view into build/: rule table, GDS, SPICE netlists, LEF and Verilog, the last with the timing of lib/pecan_hv_tt_3p30V_25C.lib, then extracts the cells, characterises the three corners into build/lib and writes the datasheet's cell table |
-| `make test` | builds everything, places and routes the lag block, runs the unit tests and the lag's state-table test, then `signoff run signoff/pecan.toml`, and ends with the toggle-rate comparison on that run's report |
+| `make test` | builds everything, places and routes the lag block, runs the lag's path simulation and the unit tests, then `signoff run signoff/pecan.toml` and the toggle-rate comparison on that run's report, and ends with `signoff run signoff/lag.toml` |
 | `make extract` | extracts every cell with `signoff extract` into build/extracted |
 | `make lib` | characterises the extracted cells at tt, ss and ff with `WORKERS` ngspice processes (default: all cores) and writes build/lib |
 | `make views` | characterises, copies the fresh Liberty files over the committed ones, builds every other view from them and copies those too |
@@ -76,12 +76,12 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make speed` | takes ring.stage_ps and div2.fmax_mhz at tt and ss from build/signoff/pecan/report.json, written by the last `signoff run signoff/pecan.toml`, and sets each beside the Liberty estimate of pecan/speed.py in build/speed/speed_report.txt. It runs no deck. ring.freq_mhz is 1 / (22 x ring.stage_ps) and is not compared. The estimate reads the extraction of the bench cells, which the target makes with `signoff extract`, and of the library cells, which `make` leaves in build/extracted. It fails if a figure lies more than 20 % from its estimate, and if the report or an extraction is missing, the report cannot be read, lacks a figure or a corner, holds a bench row that failed or could not run, or was written for other Liberty files or decks |
 | `make sizing` | runs the sizing decks of benches/sizing/ at ss with the kit's .spiceinit, one for buf_1's output stage, the input stage of buf_2, buf_4 and buf_8 and the pull-up stack of nor2_1, and prints the delays and input capacitance of each candidate and the pick of the sizing rule |
 | `make leaf` | runs benches/sizing/clock_leaf.sp at tt, eight pecan_hv_dffr_1 clock pins and 30 fF of wire on pecan_hv_buf_4 and on pecan_hv_buf_8, and names the smaller drive whose clock-pin slew meets 150 ps |
-| `make lag-states` | runs the lag's state-table test, blocks/lag/states.py, with Icarus Verilog |
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
 | `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
-| `make lag-path` | simulates two paths of the last `signoff run signoff/lag.toml` in ngspice at tt, from the extracted cells and that run's typical SPEF, and compares every stage's arrival with the run's timing report within 10 % |
+| `make signoff` | runs `signoff run signoff/pecan.toml` and then `signoff run signoff/lag.toml`, and fails when either fails |
+| `make lag-path` | writes the lag's timing report with `signoff run signoff/lag.toml --only timing`, simulates two of its paths in ngspice at tt, from the extracted cells and that run's typical SPEF, and compares every stage's arrival with the run's timing report within 10 % |
 | `make energy` | simulates the supply energy of pecan_hv_inv_1's output edges and pecan_hv_dffr_1's reset edges in ngspice at tt, from the extracted cells, and compares each with the internal power of the typical Liberty, within 5 % or 2 fJ |
 | `make clean` | removes build/ |
 
@@ -89,9 +89,9 @@ The unit tests include tests/test_energy.py, which runs the decks of `make energ
 
 ## 4 Sign-off
 
-The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.limits.toml is the locked specification of the lag block, which signoff/lag.toml signs off as a design of its own. Both limits files are kept equal to the shared lock, which `signoff run` compares.
+The project relies on `signoff`, a tool installed on the machine and not held in the repository. It judges the built views against the kit and the specification, and the project writes none of its checks. signoff/pecan.toml configures the run and includes signoff/pecan.limits.toml, the specification's locked part. signoff/lag.toml signs off the lag block as a design of kind block. It includes signoff/lag.limits.toml, the block's locked specification, and reads designs/lag.json, which names the block's RTL, clock, reset, testbench and flow files. Both limits files are kept equal to the shared lock, which `signoff run` compares.
 
-Only a last line SIGNOFF PASS of `signoff run` is signed off. Any other last line is not. In `make test` the toggle-rate comparison runs after `signoff run`, since it reads that run's report, so the verdict stands a few lines above the end of the output. Open items stand in signoff/pending, one row each with its reason, and CI prints that file.
+Only a last line SIGNOFF PASS of `signoff run` is signed off. Any other last line is not. `make test` runs the library's sign-off and then the block's, and fails when either fails. The toggle-rate comparison reads the library's report and runs between the two, so the library's verdict stands a few lines above the comparison and the block's verdict is the last line of the output. Open items of both stand in signoff/pending, one row each with its reason, and CI prints that file.
 
 ## 5 Committed views
 
@@ -147,7 +147,8 @@ The project relies on the tools in the table below.
 | ngspice 45 with the kit's OSDI models | machine | characterisation and benches |
 | OpenROAD-flow-scripts, Yosys | machine, the flow under $FLOW_HOME | synthesis, placement and routing |
 | OpenSTA (sta) | machine | the delays of the datasheet's cell table |
-| Icarus Verilog | machine | RTL testbench, and compiling the Verilog view in the unit tests |
+| Icarus Verilog | machine | compiling the Verilog view in the unit tests |
+| Verilator | machine | the lag's testbench, within signoff and in the unit tests |
 | Magic, netgen | machine | extraction and LVS within signoff |
 | signoff | machine | sign-off |
 
@@ -218,9 +219,8 @@ The files of the block are listed in the table below.
 |---|---|
 | blocks/lag/lag.v | module lag |
 | blocks/lag/lag_top.v | module lag_top, the lag with one spare of each row cell that has signal pins, the register aside |
-| blocks/lag/lag.sdc | clock of 4.0 ns, port delays in ns, driving cell and load, and rst_n a false path only into the synchroniser |
-| blocks/lag/lag_tb.v | Icarus testbench driven by a stimulus file, printing the counters at each checkpoint |
-| blocks/lag/states.py | stimulus stream, model of the state table and comparison of the counters |
+| blocks/lag/lag.sdc | clock, uncertainty, derates, driving cell and load, port delays from the mean clock arrival, and the bound on rst_n |
+| blocks/lag/lag_tb.sv | self-checking SystemVerilog testbench, which reads the state table and holds every output to its own model |
 | blocks/lag/synth.ys, blocks/lag/spares.py | Yosys synthesis of lag_top and the search for its spares |
 | tests/cases/lag_states.csv | the state of each of the 16 sample codes, written from equations 2.2 and 2.4 of *Components for wide bandwidth signal processing in radio astronomy*, Chapter 2.1.1 |
 
@@ -240,11 +240,18 @@ The files of the block are listed in the table below.
 
 In lag_top each spare drives an output port of its own. The inverters and buffers have their inputs held low by spare_input_tielo, and the three two-input gates by spare_gate_tielo, so that neither tie net drives more than eight inputs. The spares are named spare_inv_1, spare_inv_2, spare_inv_4, spare_buf_1, spare_buf_2, spare_buf_4, spare_buf_8, spare_nand2_1, spare_nor2_1, spare_xor2_1, spare_tiehi and spare_tielo, and tests/test_lag_spares.py finds each by name and cell in the synthesised netlist. The register has no spare, as one with a tied clock would leave an unclocked register pin, and the lag's own 81 registers are pecan_hv_dffr_1.
 
-The state-table test, `make lag-states`, draws a stream from a fixed seed, runs it through the testbench and compares each counter and the product at every checkpoint with the model. The stream starts every release of reset with non-zero samples, releases rst_n at five offsets from the clock edge, asserts rst_n and clear mid-stream, counts every one of the 16 codes and takes one state past a counter wrap. A mismatch prints a line beginning `lag states: FAIL` and the test exits non-zero. On the RTL it prints the line below.
+The testbench, blocks/lag/lag_tb.sv, is built by Verilator and run by signoff on the RTL, on the synthesised netlist and on the final netlist. It reads tests/cases/lag_states.csv as a data file, refuses a table with a garbled line or a missing or repeated code, and keeps its own model of the counters, the product, the valid flag and the two-edge synchroniser. At every falling clock edge it compares each counter, the product and the twelve spare outputs with the model, and the first mismatch prints `BENCH FAIL` with the signal, its value and the expected one. A watchdog ends a run that exceeds 40,000 periods. Each run starts its releases of reset with x = y = +1, so a false (0, 0) count shows in count_00. The runs are listed in the table below, each named by its plusargs entry in designs/lag.json.
 
-    lag states: PASS 3704 samples, 88 checkpoints, 792 counter comparisons, 124 product comparisons, seed 2101
+| Run | Stimulus |
+|---|---|
+| +test=states | each of the 16 codes three times in turn, both codes of every zero among them, then 640 codes in a fixed order |
+| +test=wrap | each of the nine counters 300 times in turn, past its wrap, then a clear |
+| +test=reset | rst_n released at five offsets inside the cycle and asserted four times mid-stream |
+| +test=early_reset | rst_n asserted again one, two and three edges after a release |
+| +test=clear | clear for one and for three cycles mid-stream, and held across a release up to and past the first counting edge |
+| +test=workload | 20,000 random codes from seed 2101 at the clock's period, the activity of signoff's power check |
 
-The lag_state fault, tests/faults/lag_state.patch, swaps the enables of count_p0 and count_0p, and signoff's faults check requires the state-table test to fail on it with `lag states: FAIL count_p0`.
+The stream's codes come from a xorshift generator of the bench's own, so a run does not depend on the simulator's generator. tests/test_lag_states.py builds the bench with Verilator and shows that the RTL passes every run, that a copy with the lag_state patch, one with a counter that steps by 2 and one with a spare's input inverted each fail with the signal named, and that a garbled, missing or reordered state table fails. The lag_state fault, tests/faults/lag_state.patch, swaps the enables of count_p0 and count_0p, and signoff's faults check requires the bench to fail on it.
 
 ## 9 Routed lag block
 
@@ -268,7 +275,6 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | flow settings | `make print-VARIABLE` in blocks/lag (blocks/lag/settings.py) gives the library's value of every replaced variable, and a copy of config.mk with any one override made a plain export fails |
 | spares | blocks/lag/spares.py finds all fourteen spare instances, the two input ties among them, by name and cell in the flow's 1_2_yosys.v and 6_final.v |
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
-| gate-level states | the state-table test passes on 6_final.v with verilog/pecan_hv.v in place of the RTL |
 
 The routed block is signed off by `signoff run signoff/lag.toml`, whose timing check holds it to the clock period of signoff/lag.limits.toml at every corner and records lag_fmax_ss_mhz and lag_fmax_tt_mhz as goals without a bound. The block's figures are given in doc/datasheet.rst, section 6.
 
