@@ -2,6 +2,7 @@
 # test_lag_spares.py        spare cells in the synthesised lag_top
 # ============================================================================
 
+import fnmatch
 import re
 import shutil
 import subprocess
@@ -144,10 +145,14 @@ def test_synthesised_netlist_holds_spares(tmp_path):
     assert counts["pecan_hv_dffr_1"] == REGISTERS
     assert all(cell.startswith("pecan_hv_") for cell in counts)
 
-    # Synchroniser registers as lag.sdc names them
+    # Synchroniser registers as lag.sdc names them, one register a pattern
     sdc = (ROOT / "blocks" / "lag" / "lag.sdc").read_text()
     for register in SYNCHRONISER:
-        assert f"{register}*/RESET_B" in sdc
+        pattern = f"*{register.split('.')[-1]}*"
+        assert f"{pattern}/RESET_B" in sdc
+        matched = [name for name in instances
+                   if fnmatch.fnmatchcase(name, pattern) and instances[name].pins.get("RESET_B")]
+        assert len(matched) == 1
         named = [name for name in instances if name.startswith(register)]
         assert len(named) == 1 and instances[named[0]].cell == "pecan_hv_dffr_1"
         assert instances[named[0]].pins["RESET_B"] == "rst_n"
