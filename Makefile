@@ -15,8 +15,8 @@ BLOCK       := build/block
 RESULTS     := $(BLOCK)/results/$(KIT)/lag/base
 FLOW_HOME   ?= /opt/orfs/flow
 KIT_BLOCK   := build/block_kit
-KIT_LIB     := $(FLOW_HOME)/platforms/$(KIT)/lib
-KIT_RESULTS := $(KIT_BLOCK)/results/$(KIT)/lag/base
+KIT_SIGNOFF := signoff/lag_kit.toml
+KIT_CHECKS  ?=
 WORKERS     ?= $(shell nproc)
 CELLS       := $(sort $(basename $(notdir $(wildcard cells/*.stick))))
 BENCH_CELLS := $(sort $(basename $(notdir $(wildcard cells/*.row))))
@@ -154,24 +154,15 @@ lag-path: $(VENV)/installed
 energy: $(VENV)/installed
 	$(PYTHON) benches/energy/energy.py --liberty $(LIBERTY) --pdk-root $(PDK_ROOT)
 
-# Run by hand for the datasheet, and not part of make test. The same lag on
-# the kit's sg13g2_stdcell cells with the platform's defaults and the typical
-# Liberty, then timed at the kit's typical and slow corners. Its SDC is
-# lag.sdc with the kit's driving cell and the flat lag's register names.
+# Run by hand for the datasheet, and not part of make test. The lag alone on
+# the kit's sg13g2_stdcell cells, from an empty folder, then signed off at the
+# kit's three corners with the same limits as the pecan block. Groups or
+# checks in KIT_CHECKS narrow the sign-off run to them.
 block-kit:
 	rm -rf $(KIT_BLOCK)
-	mkdir -p $(KIT_BLOCK)
-	sed -e 's/pecan_hv_buf_1/sg13g2_buf_1/' -e 's/core\.//g' $(LAG)/lag.sdc > $(KIT_BLOCK)/lag.sdc
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(LAG)/kit/config.mk) \
 	    WORK_HOME=$(abspath $(KIT_BLOCK))
-	python3 benches/lag/fmax.py --corner typ \
-	    --liberty $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
-	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
-	    --sdc $(KIT_BLOCK)/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/typ
-	python3 benches/lag/fmax.py --corner slow \
-	    --liberty $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib \
-	    --netlist $(KIT_RESULTS)/6_final.v --spef $(KIT_RESULTS)/6_final.spef \
-	    --sdc $(KIT_BLOCK)/lag.sdc --top lag --work $(KIT_BLOCK)/fmax/slow
+	signoff run $(KIT_SIGNOFF) $(if $(KIT_CHECKS),--only $(KIT_CHECKS))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

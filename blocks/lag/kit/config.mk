@@ -10,13 +10,23 @@ ROOT_DIR := $(abspath $(LAG_DIR)/../..)
 # Design
 # ----------------------------------------------------------------------------
 
-# The lag alone, as the spares of lag_top are pecan_hv cells. make block-kit
-# writes the SDC from blocks/lag/lag.sdc.
+# The lag alone, as the spares of lag_top are pecan_hv cells. The SDC is the
+# pecan block's own, which takes the input driver from LAG_DRIVER.
 export PLATFORM        = ihp-sg13g2
 export DESIGN_NAME     = lag
 export DESIGN_NICKNAME = lag
 export VERILOG_FILES   = $(LAG_DIR)/lag.v
-export SDC_FILE        = $(ROOT_DIR)/build/block_kit/lag.sdc
+export SDC_FILE        = $(LAG_DIR)/lag.sdc
+export LAG_SDC         = $(LAG_DIR)/lag.sdc
+export LAG_DRIVER      = sg13g2_buf_1
+
+# ----------------------------------------------------------------------------
+# Library views
+# ----------------------------------------------------------------------------
+
+# Decap cells beside some kit cells break M1.b in the kit's deck, so the
+# gaps take plain fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -32,3 +42,33 @@ export CORE_UTILIZATION = 54
 
 export PLACE_DENSITY = 0.60
 export OR_SEED       = 2101
+
+# ----------------------------------------------------------------------------
+# Timing repair
+# ----------------------------------------------------------------------------
+
+# Synthesis maps on the typical Liberty, and every later step repairs at the
+# slow and the fast corner.
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+
+# Leaves of eight registers keep each clock net within the fanout of eight,
+# on the platform's own clock buffers. Timing is repaired after the tree
+# only once the SDC has been read again for the port budgets.
+#
+# The kit's registers span about 100 um, so at the pecan block's 100 um
+# between buffers the tree had no buffer between its root and its sixteen
+# leaves and the root drove all sixteen. At 50 um a level of four buffers
+# sits between them.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_CLUSTER_DIAMETER   = 60
+export CTS_BUF_DISTANCE       = 50
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(LAG_DIR)/post_cts.tcl
