@@ -5,7 +5,7 @@ pecan-stick design review table
 1 Scope
 =======
 
-This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, findings 15 to 18 of the review of the block sign-off, and one case of a second review of the plan. It gives the state at the release step that adds the drives inv_2, inv_4, buf_2, buf_4 and buf_8, the NOR2 and the LEF's antenna data.
+This table follows each finding of the design review of the architecture and of the review of the block flow, numbered as there, findings 15 to 19 of the review of the block sign-off, and one case of a second review of the plan. It gives the state at the release step that signs the lag off as a block with signoff/lag.toml.
 
 2 Findings
 ==========
@@ -55,7 +55,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - Reset leaves the sample registers holding the code of state (0, 0), so count_00 reads 1 after the first clock edge where equation 2.4 of *Components for wide bandwidth signal processing in radio astronomy* (Chapter 2.1.1) gives 0.
      - medium
      - A valid flag, cleared by rst_n and set by the first clock edge, gates all nine counter enables. The testbench starts a stream with no zero sample straight after reset.
-     - blocks/lag/lag.v holds the valid flag. The state-table test (``make lag-states``, blocks/lag/states.py with the testbench blocks/lag/lag_tb.v) compares all nine counters with a model of tests/cases/lag_states.csv, and its stream starts with no zero sample straight after every reset. tests/test_lag_states.py works the first edges after a reset out by hand against the model. The lag_state fault, which swaps two counter enables, is caught by the same test.
+     - blocks/lag/lag.v holds the valid flag. The testbench blocks/lag/lag_tb.sv compares all nine counters at every falling clock edge with its own model of tests/cases/lag_states.csv, and each of its runs starts every release of reset with x = y = +1, so a false (0, 0) count shows in count_00. signoff's bench and gatesim checks run it on the RTL, the synthesised netlist and the final netlist. The lag_state fault, which swaps two counter enables, is caught by the bench in signoff/lag.toml.
    * - 8
      - The reset flip-flop's 16 gate columns and two diffusion breaks give a floor of 31 sites before routing, above the 30 sites first booked.
      - medium
@@ -74,8 +74,8 @@ The table below gives, for each finding, the failing case, its severity, the fix
    * - 11
      - With rst_n released asynchronously, registers at different depths of the reset buffer tree leave reset on different clock edges, so the valid flag can leave reset before a sample register and count_00 takes a false count that a zero-delay RTL testbench cannot show.
      - high
-     - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc makes rst_n a false path only into the two synchroniser registers, so the recovery and removal of every other register are timed.
-     - The synchroniser in blocks/lag/lag.v and its false path in blocks/lag/lag.sdc. The state-table test releases rst_n at five offsets from the clock edge and asserts it three times mid-stream, and its model follows the synchroniser's two-edge latency. The lag bench, benches/lag/fmax.py, times recovery and removal of the routed block with propagated clocks and fails on negative hold or removal slack, which tests/test_lag_fmax.py shows with crafted reports. In ``make lag-fmax`` at commit 692bbba the worst check at ss is the output setup of core.count_mp[2], the least hold or removal slack is 0.0146 ns at ss and 0.0608 ns at tt, and the worst recovery path simulated by ``make lag-path`` runs from core.rst_sync_n to core.count_mm[6] through five buffers. The state-table test also passes on the final netlist, 6_final.v, in tests/test_lag_block.py.
+     - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc bounds rst_n into the two synchroniser registers by set_max_delay -ignore_clock_latency of one period with set_false_path -hold, so the recovery and removal of every other register are timed.
+     - The synchroniser in blocks/lag/lag.v and its bound in blocks/lag/lag.sdc. signoff's constrained and exceptions checks pass on that bound in ``signoff run signoff/lag.toml``, and its slack check times recovery and removal at tt, ss and ff. In the ``make test`` run at commit CICOMMIT rst_n reaches the synchroniser with 1.105 ns to spare of its bound at ss. Behind rst_sync_n, the least recovery slack is 1.532 ns at ss, into core.count_p0[6], and the least removal slack is 0.427 ns at ff, into core.x_sign_q. The testbench's runs release rst_n at five offsets inside the cycle and assert it again one, two and three edges after a release, and its model follows the synchroniser's two-edge latency. signoff's gatesim check runs them on the final netlist.
    * - 12
      - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
      - medium
@@ -84,8 +84,8 @@ The table below gives, for each finding, the failing case, its severity, the fix
    * - 13
      - A lag bench that adds the slack instead of subtracting it, or slips MHz against GHz, still passes a 10 % comparison of one path's delay, and with port delays given as shares of the period 1 / (period - slack) is not the right formula.
      - medium
-     - Port delays are given in ns, and the block is timed again at the period 1 / lag.fmax_mhz, where the worst slack must lie within 1 % of that period of zero.
-     - blocks/lag/lag.sdc gives every port delay in ns. benches/lag/fmax.py times the block again at 1 / lag.fmax_mhz and fails unless the worst slack there lies within 1 % of that period of zero. tests/test_lag_fmax.py checks the formula at a worked point (4.0 ns and 1.5 ns of slack give 400 MHz) and a retimed slack just inside and just outside 1 %. benches/lag/path.py (``make lag-path``, run by tests/test_lag_path.py) simulates the worst register path in ngspice at tt from the extracted cells and the SPEF's wire capacitance, and requires its delay to agree with OpenSTA's within 10 %. The lag's fmax rows have left the library's limits file, and the block's own limits, signoff/lag.limits.toml, give its clock of 4.0 ns. Until signoff/lag.toml signs the block off (``plan:lag:signoff`` in signoff/pending), ``make lag-fmax`` fails unless the ss figure reaches 250 MHz, which tests/test_lag_judge.py shows just inside and just past that bound.
+     - Port delays are given in ns. The clock period is judged by signoff's timing check, and the fmax goals come from its slack figures. The path simulation compares every stage's arrival rather than the path's end alone.
+     - blocks/lag/lag.sdc gives every port delay in ns, and signoff/lag.limits.toml computes lag_fmax_ss_mhz and lag_fmax_tt_mhz as 1000 / (period - setup slack) from signoff's setup_slack figures of each corner. The project's own fmax bench and its judge are retired. ``make lag-path`` (benches/lag/path.py, run in ``make test``) simulates the worst path of group clk and the worst register-launched path of signoff's typical timing report in ngspice, and requires every stage's arrival to lie within 10 % of signoff's, divided by the late derate, so that rise and fall errors that cancel over the path still show. tests/test_lag_path.py shows a stage just past 10 % failing, and a stage of the wrong sense failing.
    * - 14
      - Timing-driven global placement calls remove_buffers, which deletes the spare pecan_hv_buf_1 between a tie cell and a port, while a test that looks for the cell alone still passes on the buffers that the flow inserts.
      - low
@@ -95,7 +95,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The kit's Magic rules extract the antenna diode dantenna only from n+ Activ outside ThickGateOx, and the row template covers every cell with ThickGateOx, so a diode drawn in the row extracts as no device.
      - high
      - No diode is drawn in this release. The LEF gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA on every input pin and ANTENNADIFFAREA on every output pin, measured on the layout, so that check_antennas can judge every gate, and antenna repair stays off.
-     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. In the ``make test`` run at commit 0642f9a the flow's route step ran check_antennas on this data and found no net or pin violation. signoff's judgement of the block's antennas belongs to the block's own sign-off, which stands in signoff/pending as plan:lag:signoff.
+     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. In the ``make test`` run at commit 0642f9a the flow's route step ran check_antennas on this data and found no net or pin violation. In the ``make test`` run at commit CICOMMIT signoff's antenna check on the routed block found no net that breaks an antenna rule.
    * - 16
      - spare_dffr_1 has CLK, D and RESET_B on the tie net, so the block's constrained check finds an unclocked register pin and an unconstrained endpoint.
      - high
@@ -111,6 +111,11 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - medium
      - The budget is restated, and each release step that adds a corner or cells times ``make test`` on a clean clone with 8 and with 2 cores.
      - With the six new cells, ``.ci/run`` on a clean clone at commit 0642f9a, with HOME an empty folder and CI=true, printed 642 s on 8 cores and 1585 s held to two cores by ``taskset -c 0,1``, of which characterisation took 228 s and 900 s. At commit 3a921a4, with a finer time step in the register's tables, the 8-core run printed 762 s. The fast corner's runs had printed 669 s and 1653 s. doc/datasheet.rst, sections 4 and 7, gives both runs.
+   * - 19
+     - ``make test`` ran only signoff/pecan.toml, so a failing signoff/lag.toml would never fail a landing.
+     - high
+     - ``make test`` runs ``signoff run`` on signoff/pecan.toml and then on signoff/lag.toml, and fails when either fails.
+     - The Makefile's test target ends with signoff-block, ``signoff run signoff/lag.toml``, after signoff-library, and make stops with an error when either run exits non-zero. In the ``make test`` run of ``.ci/run`` at commit CICOMMIT the last line of the library's run was SIGNOFF OPEN, with only the 'tool:' area rows of signoff/pending failing, and the last line of the block's run was SIGNOFF PASS.
    * - Second review, 1
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high
