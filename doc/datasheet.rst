@@ -477,22 +477,58 @@ In both divider estimates the loop with Q falling is the slower, 596.95 ps at tt
 6 Lag block
 ===========
 
-The pecan_hv figures of this section come from the ``make test`` run of ``.ci/run`` on a clean clone at commit 0642f9a, and from ``make lag-path`` on the build of that run. The sg13g2_stdcell figures of sections 6.3 and 6.4 come from an earlier run of ``make block-kit``, which is run by hand, and were not made again.
+The pecan_hv figures of this section come from ``make block`` and ``signoff run signoff/lag.toml --record`` at commit 179fac3, whose report is build/signoff/lag/report.json and whose main figures stand in runs/signoff.csv. The ``make test`` run of section 7 gave the same figures within the 2 % of signoff's record check. The sg13g2_stdcell figures come from ``make block-kit`` and ``signoff run signoff/lag_kit.toml --record`` at the same commit, whose report is build/signoff/lag_kit/report.json.
 
 6.1 Design
 ----------
 
-The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins, the register aside. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
+The lag block is lag_top of blocks/lag, one lag of a three-level correlator with one spare of each row cell that has signal pins, the register aside. ``make block`` places and routes it with OpenROAD-flow-scripts on the installed ihp-sg13g2 platform, with lef/pecan_hv.lef, the three Liberty files of lib/ and the GDS of build/gds. The core is 154.56 um by 156.24 um in 31 rows, with the kit's TopMetal1 and TopMetal2 ring and stripes, and pecan_hv_tap_1 closes both ends of every row. The figure below shows the routed block with Activ, GatPoly and Metal1 to TopMetal2. It is drawn by blocks/lag/picture.py (``make lag-picture``) from 6_final.gds of ``make block``.
 
 .. figure:: lag_block.png
    :width: 100 %
 
    The routed lag block, 194.88 um by 196.56 um.
 
-6.2 Cells
+6.2 Constraints
+---------------
+
+blocks/lag/lag.sdc holds the constraints in the table below. The flow reads it at every step, and signoff reads the same file from the project's root. Port delays count from the mean clock arrival at the registers, which the SDC takes from /opt/signoff/sdc.tcl (at_mean_arrival). Before the clock tree is built that is the clock port itself, and afterwards a reference pin at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk period
+     - 4.0 ns
+     - the demultiplexed sample rate, 4 GS/s over 16
+   * - Clock uncertainty, setup and hold
+     - 0.2 ns and 0.05 ns
+     - signoff/lag.limits.toml
+   * - Timing derates, early and late, cells and nets
+     - 0.95 and 1.05
+     - the 5 % that signoff's sdc check requires
+   * - Input delay, min and max
+     - 0.1 ns and 1.0 ns from the mean clock arrival
+     - the port budgets of signoff/lag.limits.toml
+   * - Output delay, min and max
+     - 0.0 ns and 1.0 ns from the mean clock arrival
+     - the port budgets of signoff/lag.limits.toml
+   * - Driving cell and output load
+     - pecan_hv_buf_1, 10 fF
+     - signoff/lag.limits.toml
+   * - rst_n into the synchroniser
+     - set_max_delay 4.0 ns -ignore_clock_latency, and set_false_path -hold
+     - rst_n is asynchronous and only the two synchroniser registers take it
+
+The flow repairs timing at ss and ff (CORNERS slow fast, with the Liberty of each) with setup and hold margins of 0.05 ns. Synthesis maps on the typical Liberty. The clock tree is built of pecan_hv_buf_8 and pecan_hv_buf_4 with leaf clusters of at most eight sinks, 60 um across, and buffers every 100 um toward the root (CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE), so that no clock net exceeds the Liberty fanout of eight. Timing is not repaired inside the clock tree step (SKIP_CTS_REPAIR_TIMING = 1). blocks/lag/post_cts.tcl instead marks the tree built, reads the SDC again so that the port budgets follow the built tree, repairs setup and hold and places the cells again. After the tree it found no setup or hold violation to repair. Antenna repair stays off, as the library has no antenna diode cell.
+
+6.3 Cells
 ---------
 
-The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 154 buffers are named by the flow step that inserted them. Four are spares. The clock tree has 17 pecan_hv_buf_8 and 15 pecan_hv_buf_4 as dummy loads that balance its leaves. 80 pecan_hv_buf_1 buffer the input and output ports and 13 repair hold. Global placement's repair placed 24, of pecan_hv_buf_1, pecan_hv_buf_2 and pecan_hv_buf_4, and one pecan_hv_buf_4, max_cap180, repairs the load capacitance of the synchronised reset.
+The routed block holds the cells in the table below. The counts are those of the COMPONENTS of build/block/results/ihp-sg13g2/lag/base/6_final.def after ``make block``, as ``python3 blocks/lag/spares.py 6_final.v --def 6_final.def`` prints them. The 143 buffers are named by the flow step that inserted them, and four of them are spares. The clock tree has 25 pecan_hv_buf_8 and one pecan_hv_buf_4 as a dummy load that balances a leaf. 80 pecan_hv_buf_1 buffer the input and output ports. The resizer inserted 33 more, of all four drives, while it repaired loads, long wires and setup. No buffer repairs hold.
 
 .. list-table::
    :header-rows: 1
@@ -514,13 +550,13 @@ The routed block holds the cells in the table below. The counts are those of the
    * - pecan_hv_xor2_1
      - 74
    * - pecan_hv_buf_1
-     - 104
+     - 92
    * - pecan_hv_buf_2
-     - 6
+     - 5
    * - pecan_hv_buf_4
-     - 26
+     - 19
    * - pecan_hv_buf_8
-     - 18
+     - 27
    * - pecan_hv_tiehi
      - 3
    * - pecan_hv_tielo
@@ -528,23 +564,205 @@ The routed block holds the cells in the table below. The counts are those of the
    * - pecan_hv_tap_1
      - 62
    * - pecan_hv_fill_1
-     - 193
+     - 187
    * - pecan_hv_fill_2
-     - 1840
+     - 1826
 
-6.3 Area, wiring and speed beside the kit
------------------------------------------
+6.4 Sign-off of the block
+-------------------------
 
-The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell cells with ``make block-kit``, which is run by hand. That block is the lag alone, since the spares of lag_top are pecan_hv cells, on the platform's own tracks, power grid and tap script. Its SDC is blocks/lag/lag.sdc with the kit's driving cell, and its core is sized by CORE_UTILIZATION 54, the share of the pecan_hv core that the cells take at the floorplan. Both blocks use PLACE_DENSITY 0.60 and OR_SEED 2101. The figures of the two blocks are given in the table below, each with the report of its run. Paths of reports lie below build/block for pecan_hv and build/block_kit for the kit.
+signoff/lag.toml signs the routed block off as a design of kind block. It reads the flow's 1_2_yosys.v, 6_final.odb and 6_final.gds, the platform's technology LEF with lef/pecan_hv.lef, the GDS of build/gds, the netlists of spice/ and the models of verilog/pecan_hv.v. The spares' constant outputs are allowed by name. The run ended ``SIGNOFF PASS lag``. Its timing checks at each corner are given in the table below, each the least slack of its kind, in ns. Recovery includes the bounded path from rst_n into the synchroniser, which is the least at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 18 18 38
+
+   * - Corner
+     - Setup
+     - Hold
+     - Recovery
+     - Removal
+     - Output setup
+     - Output hold
+   * - tt_3p30V_25C
+     - 1.5028
+     - 0.2147
+     - 1.7730
+     - 0.6071
+     - 2.0776
+     - 0.4309
+   * - ss_3p00V_125C
+     - 0.3163
+     - 0.3054
+     - 1.1053
+     - 0.9563
+     - 1.6869
+     - 0.6843
+   * - ff_3p60V_m40C
+     - 1.8659
+     - 0.1606
+     - 2.1157
+     - 0.4270
+     - 2.2828
+     - 0.2976
+
+The other checks of the run are given in the table below with their verdicts and main figures. All of them passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Check
+     - Figure
+   * - bench
+     - six runs, each ending BENCH PASS, 24,419 clock cycles compared with the model in all, 15.3 s with the Verilator build
+   * - gatesim
+     - every run on the synthesised and the final netlist, from three random starts and from all ones
+   * - coverage, mutants
+     - 100 % of 57 lines and 27 branches; 26 of 30 mutants and 20 of 20 in control logic caught
+   * - equiv, rtl, structure, crossings
+     - the final netlist equal to the synthesised one and to the RTL; rst_n a reset crossing into the two-stage synchroniser
+   * - clocks
+     - a built tree of 81 clock pins; clock-pin slew 55.2 ps at tt (at most 150 ps); clock skew 16.4 ps; the registers on port paths within 9.8 ps of the mean clock arrival at ss (at most 300 ps)
+   * - electrical
+     - no pin over Liberty's slew or capacitance or the fanout of 8; the largest load 62.6 fF on place204 at ff
+   * - sdc, constrained, exceptions
+     - derates, uncertainty and port budgets as the limits require; two exceptions, both commented, matching four endpoints
+   * - antenna
+     - no net breaks an antenna rule of the technology LEF
+   * - power
+     - 13.685 mW on the workload run at 4.0 ns and tt: internal 10.295 mW, switching 3.390 mW, leakage under 0.001 mW; of the total, the clock network 8.516 mW
+   * - ir
+     - 0.101 % (3.32 mV) on VDD and 0.093 % (3.07 mV) on VSS
+   * - routing
+     - no router violation, open or short; 14,499 um of signal wire and 3,032 vias
+   * - drc, lvs
+     - no marker of the kit's 862 KLayout rules; 2,667 instances, 601 nets and 95 ports matched, and each of the 13 cells used against its netlist
+   * - faults
+     - lag_state caught by the bench, which printed BENCH FAIL count_p0 = 1, expected 0 at cycle 17 of the states run
+
+The clock network takes 62 % of the power, as its 25 pecan_hv_buf_8 switch every cycle at 3.3 V while the counters' data toggles far less.
+
+6.5 Speed
+---------
+
+The speed of the lag is recorded as two goals of signoff/lag.limits.toml without a bound, lag_fmax_ss_mhz and lag_fmax_tt_mhz, each 1000 / (4.0 ns - worst setup slack of its corner) from signoff's slack figures. Recovery and removal are judged at the period but do not enter them. The figures are given in the table below beside those of the project's former fmax bench, which timed the routed block at commit 0642f9a with no derates and no clock uncertainty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Goal
+     - signoff, this step
+     - Former fmax bench, 0642f9a
+     - Reference
+   * - lag_fmax_ss_mhz
+     - 271.47 MHz
+     - 281.14 MHz
+     - 250 MHz, the 4.0 ns clock
+   * - lag_fmax_tt_mhz
+     - 400.45 MHz
+     - 434.54 MHz
+     - 500 MHz, the stretch figure
+
+The ss figure meets the 4.0 ns clock with 0.316 ns to spare, on the register path from core.x_mag_q to core.count_mp[4]. The tt figure falls 20 % short of the stretch figure. At tt the limiting path starts at the input port clear, whose 1.0 ns budget and buffer tree to the 72 counter registers leave 1.503 ns of slack, while the register paths leave more. The 0.2 ns of setup uncertainty and the 5 % derates account for most of the difference from the former figures.
+
+``make lag-path`` (benches/lag/path.py) checks signoff's path delays by a second simulation. It reads signoff's timing report of tt, build/signoff/lag/timing/func/tt_3p30V_25C/setup.rpt, the netlist and the typical SPEF that signoff timed, and simulates two paths in ngspice from the extracted cells, with each net's wire capacitance lumped. Each stage's arrival, counted from the path's start, must lie within 10 % of signoff's divided by the late derate of 1.05. The run of ``make test`` printed the arrivals in the table below, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Stage
+     - Cell
+     - Edge
+     - signoff
+     - ngspice
+     - Ratio
+   * - clear to core.count_p0[4]/D, group clk
+     - input3/X
+     - pecan_hv_buf_1
+     - fall
+     - 283.1
+     - 285.3
+     - 1.008
+   * -
+     - place199/X
+     - pecan_hv_buf_4
+     - fall
+     - 567.9
+     - 578.0
+     - 1.018
+   * -
+     - place196/X
+     - pecan_hv_buf_2
+     - fall
+     - 851.2
+     - 863.7
+     - 1.015
+   * -
+     - _442_/Y
+     - pecan_hv_nor2_1
+     - rise
+     - 993.7
+     - 999.3
+     - 1.006
+   * -
+     - count_p0[4]/D
+     - pecan_hv_dffr_1
+     - rise
+     - 994.3
+     - 999.3
+     - 1.005
+   * - core.rst_sync_n to core.count_p0[6]/RESET_B, group asynchronous
+     - core.rst_sync_n/Q
+     - pecan_hv_dffr_1
+     - rise
+     - 345.1
+     - 342.1
+     - 0.991
+   * -
+     - wire206/X
+     - pecan_hv_buf_4
+     - rise
+     - 555.3
+     - 561.2
+     - 1.010
+   * -
+     - place184/X
+     - pecan_hv_buf_4
+     - rise
+     - 839.6
+     - 856.5
+     - 1.020
+   * -
+     - place181/X
+     - pecan_hv_buf_2
+     - rise
+     - 1194.3
+     - 1219.1
+     - 1.021
+   * -
+     - count_p0[6]/RESET_B
+     - pecan_hv_dffr_1
+     - rise
+     - 1199.3
+     - 1219.1
+     - 1.017
+
+The first path sets lag_fmax_tt_mhz. The second is the worst path of the report that a register launches. It is a recovery path, since the register paths of group clk have more slack at tt than the five paths from clear that the report lists. The deck leaves out wire resistance, so its endpoint arrival equals its last stage's, where signoff adds 0.6 ps and 5.0 ps of wire delay.
+
+6.6 Beside the kit
+------------------
+
+``make block-kit``, which is run by hand, places and routes the lag alone on the kit's sg13g2_stdcell cells with blocks/lag/kit/config.mk and signs it off with signoff/lag_kit.toml, at the kit's own slow, typical and fast corners. That configuration reads the same RTL and blocks/lag/lag.sdc with sg13g2_buf_1 as the driving cell, and signoff/lag_kit.limits.toml states the limits of signoff/lag.limits.toml for the kit's corners. The kit block's flow differs in its core, sized by CORE_UTILIZATION 54, in its clock buffers every 50 um, and in the platform's own tracks, grid, tap cells and clock buffers. Its sign-off ended ``SIGNOFF PASS lag_kit``. The figures of both blocks are given in the table below, each the figure of its report.json with the same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
 
    * - Figure
      - pecan_hv
      - sg13g2_stdcell
-     - Report
+     - Figure name
    * - Supply, typical corner
      - 3.3 V
      - 1.2 V
@@ -552,106 +770,71 @@ The same RTL is placed and routed by the same flow on the kit's sg13g2_stdcell c
    * - Core
      - 154.56 um x 156.24 um
      - 113.28 um x 109.62 um
-     - logs/ihp-sg13g2/lag/base/2_1_floorplan.log
+     - core_width_um, core_height_um
    * - Core area
-     - 24,149 um2
+     - 24,148 um2
      - 12,418 um2
-     - logs/ihp-sg13g2/lag/base/6_report.json
+     - core_area_um2
    * - Cell area and utilisation
-     - 14,779 um2, 61 %
-     - 8,201 um2, 66 %
-     - logs/ihp-sg13g2/lag/base/6_report.log, "Design area"
-   * - Registers, logic cells, buffers and inverters
-     - 81, 300, 216
-     - 81, 270, 168
-     - logs/ihp-sg13g2/lag/base/6_report.json
-   * - Total wire length
-     - 14,367 um
-     - 11,530 um
-     - logs/ihp-sg13g2/lag/base/5_2_route.log
-   * - fmax, typical corner
-     - 434.54 MHz (tt)
-     - 510.02 MHz (typ)
-     - build/lag_fmax/tt, build/block_kit/fmax/typ, fmax_report.txt
-   * - fmax, slow corner
-     - 281.14 MHz (ss)
-     - 396.83 MHz (slow)
-     - build/lag_fmax/ss, build/block_kit/fmax/slow, fmax_report.txt
+     - 14,561 um2, 61.5 %
+     - 8,165 um2, 65.8 %
+     - cell_area_um2, utilisation_pct
+   * - Synthesised cells
+     - 462
+     - 387
+     - synth_cells
+   * - Signal wire length
+     - 14,499 um
+     - 11,611 um
+     - wire_length_um
+   * - Setup slack at slow, typical and fast
+     - 0.316, 1.503, 1.866 ns
+     - 1.264, 1.849, 2.202 ns
+     - setup_slack_func_CORNER_ns
+   * - Hold slack at slow, typical and fast
+     - 0.305, 0.215, 0.161 ns
+     - 0.166, 0.124, 0.076 ns
+     - hold_slack_func_CORNER_ns
+   * - fmax at the slow corner
+     - 271.47 MHz
+     - 365.51 MHz
+     - lag_fmax_ss_mhz, lag_fmax_slow_mhz
+   * - fmax at the typical corner
+     - 400.45 MHz
+     - 464.80 MHz
+     - lag_fmax_tt_mhz, lag_fmax_typ_mhz
+   * - Clock-pin slew at typical
+     - 55.2 ps
+     - 26.8 ps
+     - clock_slew_ps
+   * - Clock latency, slow corner
+     - 1.005 ns
+     - 0.569 ns
+     - clock_latency_ns
+   * - Power on the workload at 4.0 ns, typical
+     - 13.685 mW
+     - 1.941 mW
+     - power_mw
+   * - Internal, switching and leakage power
+     - 10.295, 3.390, 0.000 mW
+     - 1.646, 0.295, 0.000 mW
+     - internal_, switching_, leakage_power_mw
+   * - Clock network power
+     - 8.516 mW
+     - 0.589 mW
+     - clock_power_mw
+   * - IR drop
+     - 0.101 %
+     - 0.093 %
+     - ir_drop_pct
+   * - Router violations, DRC markers
+     - 0, 0
+     - 0, 0
+     - router_violations, drc_violations
 
-The pecan_hv counts include ten of the fourteen spare instances, and the other four are tie cells. The flow counts the pecan_hv tie cells apart from the logic cells, but it counts the kit's two sg13g2_tiehi as logic cells, as the kit's LEF gives them the class CORE. The pecan_hv block takes 1.9 times the core area of the kit block, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells.
+Every timing, layout and deck check passed on both blocks. The pecan_hv block takes 1.9 times the kit's core area, which follows from its 5.04 um rows against the kit's 3.78 um and from its wider cells. It draws 7.0 times the kit's power, close to the square of the supply ratio, 7.6. Both blocks are limited at the typical corner by the path from the port clear, and the kit also at its slow corner.
 
-6.4 Speed
----------
-
-The speed of the lag block is the highest clock at which the routed block meets setup and recovery at a corner. benches/lag/fmax.py times 6_final.v with the corner's Liberty and 6_final.spef in OpenSTA, with propagated clocks and with port delays fixed in ns, and takes 1 / (period - worst slack). It then times the block again at that period. ``make lag-fmax`` runs benches/lag/judge.py on signoff/lag.limits.toml, the block's own limits file, which gives a 4.0 ns clock. judge.py runs the bench at ss and tt and prints the two figures as lag_fmax_ss_mhz and lag_fmax_tt_mhz. It fails unless lag_fmax_ss_mhz reaches 250 MHz, and it records lag_fmax_tt_mhz without a bound. This check stands in for the block's own sign-off, signoff/lag.toml, which is not built yet. The kit's figures come from the same fmax.py in ``make block-kit``. The limiting check of each run is given in the table below, from fmax_report.txt of build/lag_fmax/tt and build/lag_fmax/ss for pecan_hv and of build/block_kit/fmax/typ and build/block_kit/fmax/slow for the kit. At the retimed period the worst slack was 0.0000 ns in both kit runs and in both pecan_hv runs, which the bench allows within 0.0230 ns of zero at tt and 0.0356 ns at ss. No hold or removal slack was negative.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 8 12 12 30 12 10
-
-   * - Block
-     - Corner
-     - Slack at 4.0 ns
-     - Check
-     - Limiting path
-     - Least hold or removal slack
-     - fmax, MHz
-   * - pecan_hv
-     - tt
-     - 1.6987 ns
-     - setup
-     - core.valid to core.count_pm[4]
-     - 0.0598 ns
-     - 434.54
-   * - pecan_hv
-     - ss
-     - 0.4431 ns
-     - setup
-     - core.valid to core.count_pm[4]
-     - 0.0469 ns
-     - 281.14
-   * - sg13g2_stdcell
-     - typ
-     - 2.0393 ns
-     - setup
-     - the port clear to count_m0[6]
-     - 0.1589 ns
-     - 510.02
-   * - sg13g2_stdcell
-     - slow
-     - 1.4800 ns
-     - setup
-     - the port clear to count_m0[6]
-     - 0.2112 ns
-     - 396.83
-
-lag_fmax_ss_mhz exceeds that bound by 12.5 %. lag_fmax_tt_mhz falls short of 500 MHz, the stretch figure for tt, which is not a row of the limits file. The port delays of 1.0 ns take a larger share of the kit's shorter periods, so its limiting paths start at an input port.
-
-The path delay that OpenSTA reports is checked by a second simulation. ``make lag-path`` (benches/lag/path.py) takes the worst register-to-register path at tt, builds it in ngspice from the extracted cells with each net's wire capacitance from 6_final.spef and the Liberty capacitance of its other loads, and drives the launching register's clock with OpenSTA's slew. The path that it simulated in this run is given in the table below. Wire resistance is left out of the ngspice deck.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 30 13 13 14
-
-   * - Path
-     - Cells
-     - OpenSTA
-     - ngspice
-     - Ratio
-   * - core.valid to core.count_pm[4]/D, setup
-     - pecan_hv_dffr_1, three pecan_hv_nand2_1, three pecan_hv_nor2_1 and pecan_hv_xor2_1
-     - 2151.2 ps
-     - 2153.2 ps
-     - 1.001
-
-tests/test_lag_path.py simulates the worst path and the worst path in the clock group clk. In this build both are the path above, which lies in group clk, and both runs passed within 10 % in the ``make test`` run.
-
-6.5 Sign-off of the block
--------------------------
-
-signoff's routed item reads 6_final.odb and 6_final.gds. In the ``make test`` run it found an instance of every row cell as now drawn, the kit's DRC deck found no violation, and LVS matched 4893 devices. The flow's detailed router left no violation. signoff's routed item does not judge antennas. The flow's route step ran check_antennas on the LEF's antenna data and found no net or pin violation, as 5_2_route.log records. Antenna repair is off, as the library has no antenna diode cell.
-
-6.6 Clock leaf
+6.7 Clock leaf
 --------------
 
 The clock tree of the block clusters at most eight register pins on one leaf buffer, and the block's clock pins must see a slew of at most 150 ps at tt. benches/sizing/clock_leaf.sp is a pre-layout deck at tt, 3.3 V and 25 C, in which each of pecan_hv_buf_4 and pecan_hv_buf_8 drives the CLK pins of eight pecan_hv_dffr_1 and 30 fF of wire, from the schematic netlists committed in spice/. D is held low and RESET_B high. The buffer's input is a ramp of 150 ps from 20 % to 80 %, a conservative edge for a leaf fed by a trunk buffer. Slews are taken at the CLK pins from 20 % to 80 % of the supply, the thresholds of lib/pecan_hv_tt_3p30V_25C.lib, and delays from 50 % of the input to 50 % of the CLK pins.

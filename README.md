@@ -79,7 +79,7 @@ The make targets are listed in the table below. `make` and `make test` each set 
 | `make lag-synth` | synthesises lag_top with Yosys on the typical Liberty into build/lag/lag_top.v and finds every spare in it |
 | `make block` | places and routes lag_top with OpenROAD-flow-scripts into build/block, from an empty folder |
 | `make lag-picture` | draws doc/lag_block.png from the last routed block with KLayout |
-| `make block-kit` | places and routes the lag on the kit's sg13g2_stdcell cells into build/block_kit and times it at the kit's typical and slow corners, for the datasheet's comparison. It is run by hand and is not part of `make test` |
+| `make block-kit` | places and routes the lag alone on the kit's sg13g2_stdcell cells into build/block_kit with blocks/lag/kit/config.mk, then runs `signoff run signoff/lag_kit.toml` at the kit's slow, typical and fast corners, for the datasheet's comparison. KIT_CHECKS, if set, narrows the run to those checks with --only. It is run by hand and is not part of `make test` |
 | `make signoff` | runs `signoff run signoff/pecan.toml` and then `signoff run signoff/lag.toml`, and fails when either fails |
 | `make lag-path` | writes the lag's timing report with `signoff run signoff/lag.toml --only timing`, simulates two of its paths in ngspice at tt, from the extracted cells and that run's typical SPEF, and compares every stage's arrival with the run's timing report within 10 % |
 | `make energy` | simulates the supply energy of pecan_hv_inv_1's output edges and pecan_hv_dffr_1's reset edges in ngspice at tt, from the extracted cells, and compares each with the internal power of the typical Liberty, within 5 % or 2 fJ |
@@ -255,7 +255,7 @@ The stream's codes come from a xorshift generator of the bench's own, so a run d
 
 ## 9 Routed lag block
 
-`make block` places and routes lag_top with the installed OpenROAD-flow-scripts on its ihp-sg13g2 platform. blocks/lag/Makefile includes the flow's Makefile with blocks/lag/config.mk as the design configuration and build/block as WORK_HOME, so a run leaves nothing under $FLOW_HOME. The flow reads lef/pecan_hv.lef, lib/pecan_hv_tt_3p30V_25C.lib and the GDS of build/gds, and every run starts from an empty build/block. No platform file is copied into the repository. The block's configuration replaces the platform's settings as in the table below.
+`make block` places and routes lag_top with the installed OpenROAD-flow-scripts on its ihp-sg13g2 platform. blocks/lag/Makefile includes the flow's Makefile with blocks/lag/config.mk as the design configuration and build/block as WORK_HOME, so a run leaves nothing under $FLOW_HOME. The flow reads lef/pecan_hv.lef, the three Liberty files of lib/ and the GDS of build/gds, and every run starts from an empty build/block. No platform file is copied into the repository. The block's configuration replaces the platform's settings as in the table below.
 
 | Platform setting | Block's value | File |
 |---|---|---|
@@ -265,6 +265,9 @@ The stream's codes come from a xorshift generator of the bench's own, so a run d
 | power grid | Metal1 follow-pins 0.44 um wide at the 10.08 um pitch of two rows, with the kit's TopMetal1 and TopMetal2 ring and stripes | blocks/lag/pdn.tcl |
 | tap and end cells | pecan_hv_tap_1 at both ends of every row, no tap inside a row | blocks/lag/tapcell.tcl |
 | PWR_NETS_VOLTAGES | VDD 3.3 | blocks/lag/config.mk |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | repair at ss and ff, with setup and hold margins of 0.05 ns, while synthesis maps on the typical Liberty | blocks/lag/config.mk |
+| CTS_BUF_LIST, CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | a clock tree of pecan_hv_buf_8 and pecan_hv_buf_4, with leaves of at most eight sinks within 60 um and buffers every 100 um toward the root | blocks/lag/config.mk |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | no repair inside the clock tree step. The step script marks the tree built, reads the SDC again so that the port budgets follow the tree, then repairs setup and hold and places the cells again | blocks/lag/config.mk, blocks/lag/post_cts.tcl |
 
 The core is 154.56 um by 156.24 um, 31 rows, with its origin at 20.16 um on both axes, a multiple of the row track and of the site. blocks/lag/spares.tcl runs at the start of the floorplan step, as PRE_FLOORPLAN_TCL. It joins the spares to VDD and VSS and marks them dont_touch, so that neither the tie repair, the buffer removal nor the resizer replaces them. In a run that held the spares before the power grid's global_connect, their supply pins stayed unconnected and LVS failed, which is why the spares join the supply nets there first. The library has no antenna diode cell, so antenna repair is off.
 
@@ -276,7 +279,7 @@ The tests of the routed block, in tests/test_lag_block.py, are listed in the tab
 | spares | blocks/lag/spares.py finds all fourteen spare instances, the two input ties among them, by name and cell in the flow's 1_2_yosys.v and 6_final.v |
 | physical cells | pecan_hv_tap_1, pecan_hv_fill_1 and pecan_hv_fill_2 are placed in 6_final.def and absent from 6_final.v |
 
-The routed block is signed off by `signoff run signoff/lag.toml`, whose timing check holds it to the clock period of signoff/lag.limits.toml at every corner and records lag_fmax_ss_mhz and lag_fmax_tt_mhz as goals without a bound. The block's figures are given in doc/datasheet.rst, section 6.
+The routed block is signed off by `signoff run signoff/lag.toml`, which judges its function, logic, timing at tt, ss and ff, layout, antennas, power, IR drop, and the kit's DRC and LVS, and records lag_fmax_ss_mhz and lag_fmax_tt_mhz as goals without a bound. Its main figures stand in runs/signoff.csv, which signoff's record check compares with each run. After a change that moves them, `signoff run signoff/lag.toml --record` writes the file again, and it is committed with the change. The block's figures are given in doc/datasheet.rst, section 6.
 
 benches/lag/path.py, run by `make lag-path`, simulates two paths of that run's typical corner again in ngspice. It reads the timing report build/signoff/lag/timing/func/tt_3p30V_25C/setup.rpt, the constraints effective.sdc beside it, the netlist that signoff timed, build/signoff/lag/layout/final.v, and the run's parasitics of the corner, build/signoff/lag/parasitics/tt_3p30V_25C.spef. The report gives no input pins, so each stage's input is the one pin of its instance on the net that the stage before drives in final.v. The two paths are listed in the table below.
 
