@@ -88,7 +88,7 @@ def test_escaped_names_read():
     instances, outputs = spares.read(CASE.read_text())
     assert instances["core.rst_sync_n$_DFF_PN0_"].pins["Q"] == "core.rst_sync_n"
     assert instances["core.count_pp[0]$_DFFE_PN0P_"].pins["Q"] == "count_pp[0]"
-    assert "count_pp" in outputs and "spare_tielo_l_lo" in outputs
+    assert "count_pp[7]" in outputs and "spare_tielo_l_lo" in outputs
 
 
 @pytest.mark.parametrize("text, message", [

@@ -16,6 +16,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from pecan import cell, characterise, liberty_reader, ngspice      # noqa: E402
+from pecan.netlist import Netlist as Structure, NetlistError       # noqa: E402
+from pecan.netlist import read as read_structure                  # noqa: E402
 
 
 class PathError(Exception):
@@ -316,21 +318,7 @@ def late_derate(text, source="effective.sdc"):
 # Netlist
 # ----------------------------------------------------------------------------
 
-TOKEN   = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|\S")
-COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", re.DOTALL)
-DIRECTIONS = ("input", "output", "inout")
-
-
-def identifier(token):
-    return token[1:] if token.startswith("\\") else token
-
-
-@dataclass
-class Netlist:
-    cells: dict               # instance to cell
-    pins:  dict               # instance to {pin: net}
-    ports: dict               # port bit to direction
-    nets:  dict = field(default_factory=dict)     # net to [(instance, pin)]
+class Netlist(Structure):
 
     def net_of(self, instance, pin):
         if not instance:
@@ -349,103 +337,13 @@ class Netlist:
 
 
 def read_netlist(text, top=TOP, source="netlist"):
-    tokens = TOKEN.findall(COMMENT.sub(" ", text))
-    body = None
-    for index in range(len(tokens) - 1):
-        if tokens[index] == "module" and identifier(tokens[index + 1]) == top:
-            if "endmodule" not in tokens[index:]:
-                raise PathError(f"{source}: module {top} has no endmodule")
-            body = tokens[index + 2:tokens.index("endmodule", index)]
-            break
-    if body is None:
-        raise PathError(f"{source}: no module {top}")
-
-    cells, pins, ports = {}, {}, {}
-    statement = []
-    statements = []
-    for token in body:
-        if token == ";":
-            statements.append(statement)
-            statement = []
-        else:
-            statement.append(token)
-    if statement:
-        raise PathError(f"{source}: module {top} ends without ';'")
-
-    for number, words in enumerate(statements):
-        if not words:
-            continue
-        where = f"{source}: statement {number + 1} '{' '.join(words[:4])}'"
-
-        # Header, declarations and instances
-        if number == 0 and words[0] == "(":
-            continue
-        if words[0] in DIRECTIONS or words[0] == "wire":
-            names, bits = declared(words[1:], where)
-            if words[0] in DIRECTIONS:
-                for name in names:
-                    for bit in bits:
-                        ports[name if bit is None else f"{name}[{bit}]"] = words[0]
-            continue
-        if words[0] == "assign":
-            raise PathError(f"{where}: an assign joins two nets, which the bench does not follow")
-        if len(words) < 4 or words[2] != "(" or words[-1] != ")":
-            raise PathError(f"{where}: does not parse")
-        instance = identifier(words[1])
-        if instance in cells:
-            raise PathError(f"{where}: instance {instance} appears twice")
-        cells[instance] = identifier(words[0])
-        pins[instance] = connections(words[3:-1], where)
-
-    nets = {}
-    for instance, connected in pins.items():
-        for pin, net in connected.items():
-            nets.setdefault(net, []).append((instance, pin))
-    return Netlist(cells, pins, ports, nets)
-
-
-def declared(words, where):
-    """Names of a declaration and its bits, None for a scalar."""
-    bits = [None]
-    if words[:1] == ["["]:
-        if len(words) < 5 or words[4] != "]" or words[2] != ":" \
-                or not (words[1].isdigit() and words[3].isdigit()):
-            raise PathError(f"{where}: range does not parse")
-        high, low = int(words[1]), int(words[3])
-        bits = list(range(min(high, low), max(high, low) + 1))
-        words = words[5:]
-    names = [identifier(word) for word in words if word != ","]
-    if not names or any(not re.match(r"^[^\[\](),;:]+$", name) for name in names):
-        raise PathError(f"{where}: declaration does not parse")
-    return names, bits
-
-
-def connections(words, where):
-    """Pin to net of a named port list."""
-    found, index = {}, 0
-    while index < len(words):
-        if words[index] == ",":
-            index += 1
-            continue
-        if words[index] != "." or index + 2 >= len(words) or words[index + 2] != "(":
-            raise PathError(f"{where}: connection list does not parse")
-        pin, depth, net = words[index + 1], 1, []
-        index += 3
-        while index < len(words) and depth:
-            depth += {"(": 1, ")": -1}.get(words[index], 0)
-            if depth:
-                net.append(identifier(words[index]))
-            index += 1
-        if depth:
-            raise PathError(f"{where}: connection of {pin} is not closed")
-        if pin in found:
-            raise PathError(f"{where}: pin {pin} connected twice")
-        if not net:
-            continue
-        if "{" in net or "," in net:
-            raise PathError(f"{where}: pin {pin} takes a concatenation")
-        found[pin] = "".join(net)
-    return found
+    try:
+        found = read_structure(text, top, source)
+    except NetlistError as error:
+        raise PathError(str(error)) from None
+    if found.assigns:
+        raise PathError(f"{source}: an assign joins two nets, which the bench does not follow")
+    return Netlist(**vars(found))
 
 
 # ----------------------------------------------------------------------------

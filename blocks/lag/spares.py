@@ -3,11 +3,17 @@
 # ============================================================================
 
 import argparse
-import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
+
+# Run as a script, so the package is found from the repository root
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from pecan import netlist as structure      # noqa: E402
 
 TOP = "lag_top"
 
@@ -36,10 +42,6 @@ INPUT_TIES = (
 # The flow places these after synthesis and leaves them out of 6_final.v.
 PHYSICAL = ("pecan_hv_tap_1", "pecan_hv_fill_1", "pecan_hv_fill_2")
 
-KEYWORDS = {"input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
-TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|\S")
-COMMENT = re.compile(r"//[^\n]*|/\*.*?\*/|\(\*.*?\*\)", re.DOTALL)
-
 
 class SpareError(Exception):
     pass
@@ -51,76 +53,19 @@ class Instance:
     pins: dict
 
 
-def name(token):
-    return token[1:] if token.startswith("\\") else token
-
-
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-def module_tokens(text, top, source):
-    tokens = TOKEN.findall(COMMENT.sub(" ", text))
-    for index in range(len(tokens) - 1):
-        if tokens[index] == "module" and name(tokens[index + 1]) == top:
-            end = tokens.index("endmodule", index)
-            return tokens[index + 2:end]
-    raise SpareError(f"{source}: no module {top}")
-
-
-def statements(tokens):
-    current = []
-    for token in tokens:
-        if token == ";":
-            if current:
-                yield current
-            current = []
-        else:
-            current.append(token)
-
-
-def connections(tokens, where):
-    """Pin to net text of a named port list."""
-    pins, index = {}, 0
-    while index < len(tokens):
-        if tokens[index] == ",":
-            index += 1
-            continue
-        if tokens[index] != "." or index + 2 >= len(tokens) or tokens[index + 2] != "(":
-            raise SpareError(f"{where}: connection list does not parse")
-        pin, depth, net = tokens[index + 1], 1, []
-        index += 3
-        while index < len(tokens) and depth:
-            depth += {"(": 1, ")": -1}.get(tokens[index], 0)
-            if depth:
-                net.append(name(tokens[index]))
-            index += 1
-        if depth:
-            raise SpareError(f"{where}: connection of {pin} is not closed")
-        pins[pin] = "".join(net)
-    return pins
-
-
 def read(text, top=TOP, source="<netlist>"):
     """Instances of the top module by name, and its output ports."""
-    instances, outputs = {}, set()
-    for number, statement in enumerate(statements(module_tokens(text, top, source))):
-        # Port list of the module header
-        if number == 0 and statement[0] == "(":
-            continue
-        if statement[0] in KEYWORDS:
-            if statement[0] == "output":
-                outputs.update(name(token) for token in statement[1:]
-                               if token not in (",", "[", "]", ":") and not token.isdigit())
-            continue
-        if len(statement) < 4 or statement[2] != "(" or statement[-1] != ")":
-            raise SpareError(f"{source}: statement '{' '.join(statement[:4])} ...' does not parse")
-        instance = name(statement[1])
-        if instance in instances:
-            raise SpareError(f"{source}: instance {instance} appears twice")
-        instances[instance] = Instance(name(statement[0]),
-                                       connections(statement[3:-1], f"{source}: {instance}"))
-    return instances, outputs
+    try:
+        found = structure.read(text, top, source)
+    except structure.NetlistError as error:
+        raise SpareError(str(error)) from None
+    instances = {instance: Instance(cell, found.pins[instance])
+                 for instance, cell in found.cells.items()}
+    return instances, found.outputs()
 
 
 def cell_counts(instances):

@@ -46,7 +46,7 @@ The repository is arranged as in the table below.
 
 | Folder | Contents |
 |---|---|
-| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, bench cell assembly, LEF and Verilog writers, Liberty reader, characteriser, Liberty writer, datasheet cell table and the Liberty speed estimate |
+| pecan/ | the generator: rule table, template, stick parser, compactor, drawing, bench cell assembly, LEF and Verilog writers, Liberty reader, structural netlist reader, characteriser, Liberty writer, datasheet cell table and the Liberty speed estimate |
 | cells/ | one Hdl21 module and one stick diagram for each library cell, and one Hdl21 module and one placement file for each bench cell |
 | template/ | the row template's design choices |
 | rules/ | the generated rule table |
