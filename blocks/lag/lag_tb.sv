@@ -389,34 +389,12 @@ module lag_tb;
     localparam logic [11:0] SPARE_LEVELS = 12'b0100_0001_1111;
     wire [11:0] spares;
 
+    // Ports of the same name join the bench's signals
 `ifdef LAG_ALONE
-    lag dut (
+    lag dut (.*);
 `else
     lag_top dut (
-`endif
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .clear    (clear),
-        .x_sign   (x_sign),
-        .x_mag    (x_mag),
-        .y_sign   (y_sign),
-        .y_mag    (y_mag),
-        .p_sign   (p_sign),
-        .p_mag    (p_mag),
-        .count_pp (count_pp),
-        .count_p0 (count_p0),
-        .count_pm (count_pm),
-        .count_0p (count_0p),
-        .count_00 (count_00),
-        .count_0m (count_0m),
-        .count_mp (count_mp),
-        .count_m0 (count_m0),
-`ifdef LAG_ALONE
-        .count_mm (count_mm)
-    );
-`else
-        .count_mm (count_mm),
-
+        .*,
         .spare_inv_1_y    (spares[0]),
         .spare_inv_2_y    (spares[1]),
         .spare_inv_4_y    (spares[2]),
