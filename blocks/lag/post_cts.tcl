@@ -2,10 +2,8 @@
 # post_cts.tcl        timing repair on the built clock tree
 # ============================================================================
 
-# Port budgets
-
-# at_mean_arrival in the SDC gives reference-pin delays only once the tree
-# is marked built, so the constraints are read again here.
+# at_mean_arrival in the SDC gives the port budgets reference pins on the
+# tree only once the tree is marked built, so the constraints are read again.
 set ::clock_tree_built 1
 source $::env(LAG_SDC)
 
