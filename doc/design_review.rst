@@ -75,7 +75,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - With rst_n released asynchronously, registers at different depths of the reset buffer tree leave reset on different clock edges, so the valid flag can leave reset before a sample register and count_00 takes a false count that a zero-delay RTL testbench cannot show.
      - high
      - A two-flop synchroniser, rst_meta_n and rst_sync_n, is cleared by rst_n and released on the clock, and rst_sync_n is the only reset of every other register. blocks/lag/lag.sdc bounds rst_n into the two synchroniser registers by set_max_delay -ignore_clock_latency of one period with set_false_path -hold, so the recovery and removal of every other register are timed.
-     - The synchroniser in blocks/lag/lag.v and its bound in blocks/lag/lag.sdc. signoff's constrained and exceptions checks pass on that bound in ``signoff run signoff/lag.toml``, and its slack check times recovery and removal at tt, ss and ff. In the ``make test`` run at commit CICOMMIT rst_n reaches the synchroniser with 1.105 ns to spare of its bound at ss. Behind rst_sync_n, the least recovery slack is 1.532 ns at ss, into core.count_p0[6], and the least removal slack is 0.427 ns at ff, into core.x_sign_q. The testbench's runs release rst_n at five offsets inside the cycle and assert it again one, two and three edges after a release, and its model follows the synchroniser's two-edge latency. signoff's gatesim check runs them on the final netlist.
+     - The synchroniser in blocks/lag/lag.v and its bound in blocks/lag/lag.sdc. signoff's constrained and exceptions checks pass on that bound in ``signoff run signoff/lag.toml``, and its slack check times recovery and removal at tt, ss and ff. In the ``make test`` run at commit c551d33 rst_n reaches the synchroniser with 1.105 ns to spare of its bound at ss. Behind rst_sync_n, the least recovery slack is 1.532 ns at ss, into core.count_p0[6], and the least removal slack is 0.427 ns at ff, into core.x_sign_q. The testbench's runs release rst_n at five offsets inside the cycle and assert it again one, two and three edges after a release, and its model follows the synchroniser's two-edge latency. signoff's gatesim check runs them on the final netlist.
    * - 12
      - The tap cell is placed after synthesis and the fill cells after detailed routing, and 6_final.v leaves out physical-only cells, so a test that requires every row cell in both netlists fails on every run.
      - medium
@@ -95,7 +95,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The kit's Magic rules extract the antenna diode dantenna only from n+ Activ outside ThickGateOx, and the row template covers every cell with ThickGateOx, so a diode drawn in the row extracts as no device.
      - high
      - No diode is drawn in this release. The LEF gives ANTENNAMODEL OXIDE1 with ANTENNAGATEAREA on every input pin and ANTENNADIFFAREA on every output pin, measured on the layout, so that check_antennas can judge every gate, and antenna repair stays off.
-     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. In the ``make test`` run at commit 0642f9a the flow's route step ran check_antennas on this data and found no net or pin violation. In the ``make test`` run at commit CICOMMIT signoff's antenna check on the routed block found no net that breaks an antenna rule.
+     - pecan/lef.py follows each pin's net on the drawn layout and writes its gate and diffusion areas. tests/test_lef.py checks inv_1's A against 2.00 x 0.45 + 1.08 x 0.45 = 1.386 um2 by hand (the LEF gives 1.3860), inv_4's A against its four fingers (5.5440), every other input against the W x L sum of its module, inv_1's Y against its drawn drain columns (1.0472), and refuses a layout whose gate poly misses the pin's net or whose drain contacts are gone. In the ``make test`` run at commit 0642f9a the flow's route step ran check_antennas on this data and found no net or pin violation. In the ``make test`` run at commit c551d33 signoff's antenna check on the routed block found no net that breaks an antenna rule.
    * - 16
      - spare_dffr_1 has CLK, D and RESET_B on the tie net, so the block's constrained check finds an unclocked register pin and an unconstrained endpoint.
      - high
@@ -115,7 +115,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - ``make test`` ran only signoff/pecan.toml, so a failing signoff/lag.toml would never fail a landing.
      - high
      - ``make test`` runs ``signoff run`` on signoff/pecan.toml and then on signoff/lag.toml, and fails when either fails.
-     - The Makefile's test target ends with signoff-block, ``signoff run signoff/lag.toml``, after signoff-library, and make stops with an error when either run exits non-zero. In the ``make test`` run of ``.ci/run`` at commit CICOMMIT the last line of the library's run was SIGNOFF OPEN, with only the 'tool:' area rows of signoff/pending failing, and the last line of the block's run was SIGNOFF PASS.
+     - The Makefile's test target ends with signoff-block, ``signoff run signoff/lag.toml``, after signoff-library, and make stops with an error when either run exits non-zero. In the ``make test`` run of ``.ci/run`` at commit c551d33 the last line of the library's run was SIGNOFF OPEN, with only the 'tool:' area rows of signoff/pending failing, and the last line of the block's run was SIGNOFF PASS.
    * - Second review, 1
      - In a constraint table, a bisection within a 64 ps bracket can miss the true setup or hold limit and still return a value, because its six halvings never test the bracket's ends.
      - high

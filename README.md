@@ -52,9 +52,11 @@ The repository is arranged as in the table below.
 | rules/ | the generated rule table |
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the three corners |
-| blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block |
+| blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block, and in blocks/lag/kit/ the flow configuration of its kit comparison |
 | benches/ | the ring and divider decks, ring.sp and div2.sp, which signoff runs, the lag's path simulation in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
-| signoff/ | pecan.toml, the locked pecan.limits.toml, and pending |
+| signoff/ | pecan.toml with the locked pecan.limits.toml, lag.toml with the locked lag.limits.toml, lag_kit.toml with lag_kit.limits.toml for the kit comparison, and pending |
+| designs/ | the design files of the lag, lag.json, and of its kit comparison, lag_kit.json |
+| runs/ | signoff.csv, the recorded main figures of the block sign-offs |
 | tests/ | unit tests, with tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere and tests/faults/ for fault patches |
 | doc/ | datasheet and design review table |
 | .ci/ | the CI script, run |
