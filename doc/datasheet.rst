@@ -345,7 +345,7 @@ tests/test_energy.py runs the same decks and also requires each compared group w
 4 Characterisation time
 =======================
 
-The time to characterise the three corners is given in the table below for the thirteen cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss --corner ff`` printed in the ``make lib`` step of ``.ci/run`` on a clean clone at commit 0642f9a. The eight-worker run was made on this 8-core machine, and the two-worker run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote Liberty files equal to the committed ones, as signoff's rebuilt check found.
+The time to characterise the three corners is given in the table below for the thirteen cells that are simulated. Each figure is the last line that ``python -m pecan.characterise --corner tt --corner ss --corner ff`` printed in the ``make lib`` step of ``.ci/run`` on a clean clone, at commit c551d33 with eight workers and at commit 3f02a5e with two. The eight-worker run was made on this 8-core machine, and the two-worker run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs wrote Liberty files equal to the committed ones, as signoff's rebuilt check found.
 
 .. list-table::
    :header-rows: 1
@@ -357,13 +357,13 @@ The time to characterise the three corners is given in the table below for the t
    * - 8
      - 8
      - 3684
-     - 228 s
+     - 307 s
    * - 2
      - 2
      - 3684
-     - 900 s
+     - 1166 s
 
-At commit 3a921a4, where the register's clock to Q and clear tables take the finer time step of section 2.2 as well, the eight-worker run took 292 s for the same 3684 simulations. The 2-core run was not repeated there. The six cells of this release step add 597 simulations to the 3087 of the ten cells before. With eight workers the flip-flop's constraint tables of the three corners, 27 bisection jobs that wait for its clock to Q tables, still set the time.
+The register's clock to Q and clear tables take the finer time step of section 2.2, which at commit 0642f9a they did not. The runs there took 228 s with eight workers and 900 s with two for the same 3684 simulations. The six cells of this release step add 597 simulations to the 3087 of the ten cells before. With eight workers the flip-flop's constraint tables of the three corners, 27 bisection jobs that wait for its clock to Q tables, still set the time.
 
 5 Toggle rate
 =============
@@ -871,7 +871,7 @@ The clock tree's leaf buffer is therefore pecan_hv_buf_8, whose rising edge leav
 7 Test time
 ===========
 
-The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. Both runs were made at commit 0642f9a with a read-only copy of the shared lock beside the clone, HOME an empty folder and CI=true. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same lag fmax figures and the same sign-off verdict, and both lie within the 60 minutes that CI must end within. The 2-core run takes 44 % of that time.
+The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given in the table below for this 8-core machine and for the same run held to two cores by ``taskset -c 0,1``, which stands for a 2-core machine. The 8-core run was made at commit c551d33 and the 2-core run at commit 3f02a5e, which adds only a shared netlist reader, the bench's port connections by name and comments. Both had a read-only copy of the shared lock beside the clone, HOME an empty folder and CI=true. The characterisation time is the last line of ``pecan.characterise``, the flow time the total of the flow's elapsed-time table at the end of ``make block``, and the unit test time the line that pytest prints. Both runs gave the same block, the same figures of the lag's sign-off, whose record check passed 18 of 18, and the same verdicts, SIGNOFF OPEN for the library with only the 'tool:' area rows open and SIGNOFF PASS for the lag. Both lie within the 60 minutes that CI must end within, and the 2-core run takes 60 % of that time.
 
 .. list-table::
    :header-rows: 1
@@ -882,14 +882,14 @@ The time of ``make test`` on a clean clone, as ``.ci/run`` prints it, is given i
      - Place and route
      - Unit tests
    * - 8
-     - 642 s
-     - 228 s
-     - 80 s
-     - 144 s
+     - 984 s
+     - 307 s
+     - 121 s
+     - 243 s
    * - 2
-     - 1585 s
-     - 900 s
-     - 117 s
-     - 161 s
+     - 2171 s
+     - 1166 s
+     - 158 s
+     - 217 s
 
-At commit 3a921a4, with the finer time step in the register's tables, the 8-core run printed 762 s, of which characterisation took 292 s. The runs before the six new cells, at commits 692bbba and 9699bfb, printed 669 s on 8 cores and 1653 s on 2. Their characterisation took 262 s and 932 s, their place and route 117 s and 214 s, and their unit tests 72 s and 92 s. The unit tests now run the sizing and clock leaf decks.
+The block's sign-off and its timing-only run for the path simulation are new in ``make test`` at this step, and the unit tests now build the lag's testbench with Verilator four times. At commit 0642f9a, before the block's sign-off and before the register's finer time step, the runs printed 642 s on 8 cores and 1585 s on 2, with characterisation at 228 s and 900 s.

@@ -110,7 +110,7 @@ The table below gives, for each finding, the failing case, its severity, the fix
      - The 2-core column of the CI budget summed to 60.5 minutes, and the library run grows with a third corner and six more cells.
      - medium
      - The budget is restated, and each release step that adds a corner or cells times ``make test`` on a clean clone with 8 and with 2 cores.
-     - With the six new cells, ``.ci/run`` on a clean clone at commit 0642f9a, with HOME an empty folder and CI=true, printed 642 s on 8 cores and 1585 s held to two cores by ``taskset -c 0,1``, of which characterisation took 228 s and 900 s. At commit 3a921a4, with a finer time step in the register's tables, the 8-core run printed 762 s. The fast corner's runs had printed 669 s and 1653 s. doc/datasheet.rst, sections 4 and 7, gives both runs.
+     - With the block's sign-off in ``make test``, ``.ci/run`` on a clean clone with HOME an empty folder and CI=true printed 984 s on 8 cores at commit c551d33 and 2171 s held to two cores by ``taskset -c 0,1`` at commit 3f02a5e, of which characterisation took 307 s and 1166 s. Before the block's sign-off, at commit 0642f9a, the runs printed 642 s and 1585 s. doc/datasheet.rst, sections 4 and 7, gives both runs.
    * - 19
      - ``make test`` ran only signoff/pecan.toml, so a failing signoff/lag.toml would never fail a landing.
      - high
