@@ -32,10 +32,11 @@ def result(name):
 # ----------------------------------------------------------------------------
 
 def block_copy(tmp_path, edit=None):
-    """The block's Makefile and config.mk in a project folder of their own."""
+    """The block's Makefile, config.mk and repair.mk in a project folder of their own."""
     folder = tmp_path / "blocks" / "lag"
     folder.mkdir(parents=True)
     shutil.copy(LAG / "Makefile", folder)
+    shutil.copy(LAG / "repair.mk", folder)
     text = (LAG / "config.mk").read_text()
     (folder / "config.mk").write_text(edit(text) if edit else text)
     shutil.copytree(ROOT / "cells", tmp_path / "cells")

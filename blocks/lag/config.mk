@@ -16,10 +16,6 @@ export DESIGN_NICKNAME = lag
 export VERILOG_FILES   = $(LAG_DIR)/lag.v $(LAG_DIR)/lag_top.v
 export SDC_FILE        = $(LAG_DIR)/lag.sdc
 
-# SDC_FILE is unset when the step scripts run, so the clock tree step reads
-# the constraints again under a name of its own.
-export LAG_SDC         = $(LAG_DIR)/lag.sdc
-
 # ----------------------------------------------------------------------------
 # Library views
 # ----------------------------------------------------------------------------
@@ -65,30 +61,16 @@ export PLACE_DENSITY = 0.60
 export OR_SEED       = 2101
 
 # ----------------------------------------------------------------------------
-# Timing repair
+# Timing repair and clock tree
 # ----------------------------------------------------------------------------
 
-# Synthesis maps on the typical Liberty, and every later step repairs at the
-# slow and the fast corner.
-export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(ROOT_DIR)/lib/pecan_hv_ss_3p00V_125C.lib
-export FAST_LIB_FILES     = $(ROOT_DIR)/lib/pecan_hv_ff_3p60V_m40C.lib
-export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.05
+# The tree is built of the two strongest buffers.
+export SLOW_LIB_FILES   = $(ROOT_DIR)/lib/pecan_hv_ss_3p00V_125C.lib
+export FAST_LIB_FILES   = $(ROOT_DIR)/lib/pecan_hv_ff_3p60V_m40C.lib
+export CTS_BUF_LIST     = pecan_hv_buf_8 pecan_hv_buf_4
+export CTS_BUF_DISTANCE = 100
 
-# ----------------------------------------------------------------------------
-# Clock tree
-# ----------------------------------------------------------------------------
-
-# Leaves of eight registers keep each clock net within the fanout of eight.
-# The port budgets follow the built tree, so timing is repaired after the
-# tree only once the SDC has been read again.
-export CTS_BUF_LIST           = pecan_hv_buf_8 pecan_hv_buf_4
-export CTS_CLUSTER_SIZE       = 8
-export CTS_CLUSTER_DIAMETER   = 60
-export CTS_BUF_DISTANCE       = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(LAG_DIR)/post_cts.tcl
+include $(LAG_DIR)/repair.mk
 
 # The library has no antenna diode cell.
 export SKIP_ANTENNA_REPAIR          = 1

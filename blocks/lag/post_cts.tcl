@@ -8,7 +8,6 @@ set ::clock_tree_built 1
 source $::env(LAG_SDC)
 
 # Setup and hold repair
-estimate_parasitics -placement
 repair_timing_helper
 
 # Legal placement

@@ -17,7 +17,6 @@ export DESIGN_NAME     = lag
 export DESIGN_NICKNAME = lag
 export VERILOG_FILES   = $(LAG_DIR)/lag.v
 export SDC_FILE        = $(LAG_DIR)/lag.sdc
-export LAG_SDC         = $(LAG_DIR)/lag.sdc
 export LAG_DRIVER      = sg13g2_buf_1
 
 # ----------------------------------------------------------------------------
@@ -44,31 +43,15 @@ export PLACE_DENSITY = 0.60
 export OR_SEED       = 2101
 
 # ----------------------------------------------------------------------------
-# Timing repair
+# Timing repair and clock tree
 # ----------------------------------------------------------------------------
 
-# Synthesis maps on the typical Liberty, and every later step repairs at the
-# slow and the fast corner.
-export CORNERS            = slow fast
-export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.05
+# The tree takes the platform's own clock buffers. The kit's registers span
+# about 100 um, so at the pecan block's 100 um between buffers the tree had
+# no buffer between its root and its sixteen leaves and the root drove all
+# sixteen. At 50 um a level of four buffers sits between them.
+export SLOW_LIB_FILES   = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES   = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export CTS_BUF_DISTANCE = 50
 
-# ----------------------------------------------------------------------------
-# Clock tree
-# ----------------------------------------------------------------------------
-
-# Leaves of eight registers keep each clock net within the fanout of eight,
-# on the platform's own clock buffers. Timing is repaired after the tree
-# only once the SDC has been read again for the port budgets.
-#
-# The kit's registers span about 100 um, so at the pecan block's 100 um
-# between buffers the tree had no buffer between its root and its sixteen
-# leaves and the root drove all sixteen. At 50 um a level of four buffers
-# sits between them.
-export CTS_CLUSTER_SIZE       = 8
-export CTS_CLUSTER_DIAMETER   = 60
-export CTS_BUF_DISTANCE       = 50
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(LAG_DIR)/post_cts.tcl
+include $(LAG_DIR)/repair.mk

@@ -52,7 +52,7 @@ The repository is arranged as in the table below.
 | rules/ | the generated rule table |
 | spice/, lef/, verilog/ | committed views |
 | lib/ | Liberty files of the three corners |
-| blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block, and in blocks/lag/kit/ the flow configuration of its kit comparison |
+| blocks/lag/ | RTL, testbench, SDC and flow configuration of the demonstration block, and in blocks/lag/kit/ the flow configuration of its kit comparison, which shares the block's repair and clock tree settings, blocks/lag/repair.mk |
 | benches/ | the ring and divider decks, ring.sp and div2.sp, which signoff runs, the lag's path simulation in benches/lag/, and pre-layout sizing decks in benches/sizing/ |
 | signoff/ | pecan.toml with the locked pecan.limits.toml, lag.toml with the locked lag.limits.toml, lag_kit.toml with lag_kit.limits.toml for the kit comparison, and pending |
 | designs/ | the design files of the lag, lag.json, and of its kit comparison, lag_kit.json |
@@ -267,9 +267,9 @@ The stream's codes come from a xorshift generator of the bench's own, so a run d
 | power grid | Metal1 follow-pins 0.44 um wide at the 10.08 um pitch of two rows, with the kit's TopMetal1 and TopMetal2 ring and stripes | blocks/lag/pdn.tcl |
 | tap and end cells | pecan_hv_tap_1 at both ends of every row, no tap inside a row | blocks/lag/tapcell.tcl |
 | PWR_NETS_VOLTAGES | VDD 3.3 | blocks/lag/config.mk |
-| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | repair at ss and ff, with setup and hold margins of 0.05 ns, while synthesis maps on the typical Liberty | blocks/lag/config.mk |
-| CTS_BUF_LIST, CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | a clock tree of pecan_hv_buf_8 and pecan_hv_buf_4, with leaves of at most eight sinks within 60 um and buffers every 100 um toward the root | blocks/lag/config.mk |
-| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | no repair inside the clock tree step. The step script marks the tree built, reads the SDC again so that the port budgets follow the tree, then repairs setup and hold and places the cells again | blocks/lag/config.mk, blocks/lag/post_cts.tcl |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | repair at ss and ff, with setup and hold margins of 0.05 ns, while synthesis maps on the typical Liberty | blocks/lag/config.mk, blocks/lag/repair.mk |
+| CTS_BUF_LIST, CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | a clock tree of pecan_hv_buf_8 and pecan_hv_buf_4, with leaves of at most eight sinks within 60 um and buffers every 100 um toward the root | blocks/lag/config.mk, blocks/lag/repair.mk |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | no repair inside the clock tree step. The step script marks the tree built, reads the SDC again so that the port budgets follow the tree, then repairs setup and hold and places the cells again | blocks/lag/repair.mk, blocks/lag/post_cts.tcl |
 
 The core is 154.56 um by 156.24 um, 31 rows, with its origin at 20.16 um on both axes, a multiple of the row track and of the site. blocks/lag/spares.tcl runs at the start of the floorplan step, as PRE_FLOORPLAN_TCL. It joins the spares to VDD and VSS and marks them dont_touch, so that neither the tie repair, the buffer removal nor the resizer replaces them. In a run that held the spares before the power grid's global_connect, their supply pins stayed unconnected and LVS failed, which is why the spares join the supply nets there first. The library has no antenna diode cell, so antenna repair is off.
 
