@@ -251,11 +251,11 @@ def test_cell_that_disagrees_with_the_netlist_fails():
         routed(text=text)
 
 
+# The reader's own refusals are tested in tests/test_netlist.py. Here one of
+# them reaches the bench as its error, and the bench refuses an assign.
 @pytest.mark.parametrize("old, new, message", [
-    ("endmodule", "",                               "has no endmodule"),
-    ("module lag_top", "module lag",                "no module lag_top"),
+    ("module lag_top", "module lag", "no module lag_top"),
     (" pecan_hv_tiehi", " assign _0005_ = net2;\n pecan_hv_tiehi", "an assign joins"),
-    (".Y(_0006_));", ".Y(_0006_)",                  "does not parse"),
 ])
 def test_garbled_netlist_fails(old, new, message):
     with pytest.raises(path.PathError, match=message):
